@@ -1,0 +1,56 @@
+CONFIG := signoff/lodtrim.toml
+SIGNOFF := signoff
+KIT := $(PDK_ROOT)/ihp-sg13g2
+CORES ?= $(shell nproc)
+
+.PHONY: all build typ corners mc devices test selftest signoff layout model cal-yield datasheet clean
+
+all: build
+
+# LOGIC IMAGE FOR CO-SIMULATION
+build: build/lodtrim_cal.vvp
+
+build/lodtrim_cal.vvp: rtl/lodtrim_cal_cosim.sv rtl/lodtrim_cal.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# CHANNEL RUNS
+typ: build
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+corners: build
+	$(SIGNOFF) sim -j $(CORES) $(CONFIG) channel --corner slow,fast
+
+mc: build
+	$(SIGNOFF) sim -j $(CORES) $(CONFIG) mc --corner tt,slow,fast
+
+# DEVICE SWEEP, VT AND GM/ID AGAINST L
+devices:
+	@for corner in "slow ss -40 1.08" "tt tt 27 1.2" "fast ff 105 1.32"; do \
+	  set -- $$corner; mkdir -p build/devices/$$1; \
+	  cp $(KIT)/libs.tech/ngspice/.spiceinit build/devices/$$1/; \
+	  printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vsup=%s\n' $$2 $$3 $$4 > build/devices/$$1/corner.inc; \
+	  cp bench/devices.sp build/devices/$$1/; \
+	  echo "corner $$1"; \
+	  (cd build/devices/$$1 && PDK=ihp-sg13g2 ngspice -b devices.sp > run.log 2>&1) || exit 1; \
+	  grep '^row\|^l \|^trip' build/devices/$$1/run.log || exit 1; \
+	done
+
+# TESTS
+selftest: build
+	tclsh tests/run.tcl
+
+signoff: build
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run -j $(CORES) $$config || exit 1; \
+	done
+
+test: selftest signoff
+
+# NOT BUILT YET
+layout model cal-yield datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+* lodtrim transimpedance, awake, AC
+
+.lib cornerMOSlv.lib mos_tt
+.include spice/lodtrim_channel.spice
+.include bench/photodiode.spice
+
+* SUPPLIES AND BIAS
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iiref 0 iref 10u
+riref iref 0 10meg
+
+* STATIC LOGIC INPUTS
+* mid code b = 32 (sign 1, magnitude 0), awake, det unmasked
+vsign trim_sign 0 {dvdd}
+vmag4 trim_mag4 0 0
+vmag3 trim_mag3 0 0
+vmag2 trim_mag2 0 0
+vmag1 trim_mag1 0 0
+vmag0 trim_mag0 0 0
+vsearch search 0 0
+vawake awake 0 {dvdd}
+vdeten det_en 0 {dvdd}
+
+* PHOTODIODE
+iph 0 pd dc 0 ac 1
+xpd in pd photodiode
+
+xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
++ search awake det_en cmp det lodtrim_channel
+
+.control
+set num_threads=1
+op
+ac dec 100 1e5 3e9
+let tz = db(abs(v(out)))
+meas ac tz_low find tz at=1e6
+let tz_peak = vecmax(tz)
+let edge = tz_low - 3
+meas ac f3db when tz=edge fall=last
+let peaking = tz_peak - tz_low
+let bw = f3db/1e6
+echo "tz_dbohm = $&tz_low"
+echo "bw_mhz = $&bw"
+echo "peaking_db = $&peaking"
+.endc
+.end

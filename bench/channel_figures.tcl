@@ -1,0 +1,507 @@
+#!/usr/bin/env tclsh
+
+set required_columns {
+    time iph avdd iavdd out ref dvdd cmp det rst_n cal_en sleep awake det_en
+    search cal_done trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
+}
+set logic_columns {
+    cal_en cal_done sleep awake search det
+    trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
+}
+set code_columns {trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0}
+set ns 1e-9
+set pulse_threshold 0.5e-6
+set strong_threshold 3e-6
+set stop_slack 1e-12
+set field_index {time 0 power 1 iavdd 2 out 3}
+
+proc fail {message} {
+    puts stderr "channel_figures: $message"
+    exit 1
+}
+
+# COMMAND LINE
+
+proc parse_arguments {arguments} {
+    set stop ""
+    set path ""
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        switch -glob -- $word {
+            --stop {
+                if {[llength $arguments] == 0} {
+                    fail "--stop needs the stop time in seconds"
+                }
+                set arguments [lassign $arguments stop]
+            }
+            -* {
+                fail "unknown option $word"
+            }
+            default {
+                if {$path ne ""} {
+                    fail "more than one data file given"
+                }
+                set path $word
+            }
+        }
+    }
+    if {$stop eq ""} {
+        fail "usage: channel_figures.tcl --stop TSTOP ?FILE?"
+    }
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $stop] || [scan $stop %g] <= 0} {
+        fail "stop time '$stop' is not a positive number of seconds"
+    }
+    if {$path eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            fail "no data file given and SIGNOFF_DIR is not set"
+        }
+        set path [file join $::env(SIGNOFF_DIR) channel.dat]
+    }
+    list [scan $stop %g] $path
+}
+
+# TABLE
+
+# The table is read in one pass. Logic columns and iph are reduced to their
+# crossings on the way, and time, avdd x iavdd, iavdd and out are packed as
+# doubles into one string. Keeping every column as Tcl lists took 1.3 GB and
+# 55 s for 400k rows, against 35 MB and 4 s this way.
+proc read_table {path} {
+    global required_columns logic_columns pulse_threshold
+    global table count initial_mask final_mask edges pulses
+    if {[catch {open $path r} channel]} {
+        fail "cannot open $path"
+    }
+    set line_number 0
+    set names {}
+    while {[gets $channel line] >= 0} {
+        incr line_number
+        set names [regexp -all -inline {\S+} $line]
+        if {[llength $names] > 0} {
+            break
+        }
+    }
+    if {[llength $names] == 0} {
+        fail "$path is empty"
+    }
+    foreach name $required_columns {
+        set matches [lsearch -all -exact $names $name]
+        if {[llength $matches] == 0} {
+            fail "column $name is missing from $path"
+        }
+        if {[llength $matches] > 1} {
+            fail "column $name appears more than once in $path"
+        }
+    }
+    set width [llength $names]
+    set variables [lmap name $names {expr {$name in $required_columns ? $name : "unused"}}]
+    set previous_variables [lmap name $names {expr {$name in $required_columns ? "previous($name)" : "unused"}}]
+    set format "[string repeat {%g } $width]%n"
+    foreach name $logic_columns {
+        set edges($name) {}
+    }
+    set pulses {}
+    set table ""
+    set count 0
+    set previous_line ""
+    set previous_mask 0
+    set in_pulse 0
+    set peak 0.0
+
+    while {[gets $channel line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+
+        # Only number characters may pass before llength, which would fail on a
+        # brace or a quote. Then each field must be exactly one scanned number.
+        if {[regexp {[^-+.0-9eE \t\r]} $line]} {
+            fail "line $line_number of $path holds a value that is not a number"
+        }
+        set fields [llength $line]
+        if {$fields != $width} {
+            fail "line $line_number of $path has $fields fields where the header names $width"
+        }
+        if {[scan $line $format {*}$variables consumed] != $width + 1
+                || $consumed != [string length $line]} {
+            fail "line $line_number of $path holds a value that is not a number"
+        }
+        if {$count > 0 && $time < $previous_time} {
+            fail "time runs backwards at line $line_number of $path"
+        }
+
+        # logic levels as one bit each, in the order of logic_columns
+        set half [expr {0.5 * $dvdd}]
+        set mask [expr {($cal_en > $half) | ($cal_done > $half) << 1 | ($sleep > $half) << 2
+            | ($awake > $half) << 3 | ($search > $half) << 4 | ($det > $half) << 5
+            | ($trim_sign > $half) << 6 | ($trim_mag4 > $half) << 7 | ($trim_mag3 > $half) << 8
+            | ($trim_mag2 > $half) << 9 | ($trim_mag1 > $half) << 10 | ($trim_mag0 > $half) << 11}]
+        if {$count == 0} {
+            set initial_mask $mask
+        } elseif {$mask != $previous_mask} {
+            scan $previous_line $format {*}$previous_variables unused
+            set bit 0
+            foreach name $logic_columns {
+                if {($mask ^ $previous_mask) >> $bit & 1} {
+                    set before [expr {$previous($name) - 0.5 * $previous(dvdd)}]
+                    set after [expr {[set $name] - $half}]
+                    lappend edges($name) [crossing $previous_time $time $before $after] \
+                        [expr {$mask >> $bit & 1 ? "rise" : "fall"}]
+                }
+                incr bit
+            }
+        }
+
+        # photocurrent pulses as {start end peak}
+        if {($iph > $pulse_threshold) != $in_pulse} {
+            if {$count == 0} {
+                set pulse_start $time
+            } else {
+                set at [crossing $previous_time $time \
+                    [expr {$previous_iph - $pulse_threshold}] [expr {$iph - $pulse_threshold}]]
+                if {$in_pulse} {
+                    lappend pulses [list $pulse_start $at $peak]
+                } else {
+                    set pulse_start $at
+                }
+            }
+            set in_pulse [expr {!$in_pulse}]
+            set peak $iph
+        }
+        if {$in_pulse && $iph > $peak} {
+            set peak $iph
+        }
+
+        append table [binary format dddd $time [expr {$avdd * $iavdd}] $iavdd $out]
+        set previous_line $line
+        set previous_mask $mask
+        set previous_time $time
+        set previous_iph $iph
+        incr count
+    }
+    close $channel
+
+    if {$count < 2} {
+        fail "$path holds fewer than two rows"
+    }
+    if {$in_pulse} {
+        lappend pulses [list $pulse_start $time $peak]
+    }
+    set final_mask $previous_mask
+}
+
+# WAVEFORM ACCESS
+
+proc row_time {row} {
+    global table
+    binary scan $table @[expr {32 * $row}]d time
+    return $time
+}
+
+proc start_time {} {
+    row_time 0
+}
+
+proc end_time {} {
+    global count
+    row_time [expr {$count - 1}]
+}
+
+# Largest row whose time is at or before t, for t inside the table.
+proc locate {t} {
+    global count
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[row_time $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc value_at {field t} {
+    global table field_index
+    set row [locate $t]
+    binary scan $table @[expr {32 * $row}]d8 pair
+    set column [dict get $field_index $field]
+    set time0 [lindex $pair 0]
+    set time1 [lindex $pair 4]
+    set value0 [lindex $pair $column]
+    set value1 [lindex $pair [expr {4 + $column}]]
+    if {$time1 <= $time0} {
+        return $value1
+    }
+    expr {$value0 + ($value1 - $value0) * ($t - $time0) / ($time1 - $time0)}
+}
+
+# Corner points {t v ...} of the piecewise-linear waveform over [start, end],
+# ends interpolated.
+proc window_points {label field start end} {
+    global table count field_index
+    if {$end <= $start} {
+        fail "the $label window is empty"
+    }
+    if {$start < [start_time] || $end > [end_time]} {
+        fail "the $label window runs outside the data"
+    }
+    set first [expr {[locate $start] + 1}]
+    set last [locate $end]
+    set column [dict get $field_index $field]
+    set points [list $start [value_at $field $start]]
+    if {$last >= $first} {
+        binary scan $table @[expr {32 * $first}]d[expr {4 * ($last - $first + 1)}] rows
+        foreach {time power current out} $rows {
+            if {$time > $start && $time < $end} {
+                lappend points $time [lindex [list $time $power $current $out] $column]
+            }
+        }
+    }
+    lappend points $end [value_at $field $end]
+}
+
+proc window_mean {label field start end} {
+    set area 0.0
+    set previous ""
+    foreach {time value} [window_points $label $field $start $end] {
+        if {$previous ne ""} {
+            set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous)}]
+        }
+        set previous $time
+        set previous_value $value
+    }
+    expr {$area / ($end - $start)}
+}
+
+proc window_extremes {label field start end} {
+    set points [window_points $label $field $start $end]
+    set low [lindex $points 1]
+    set high $low
+    foreach {time value} $points {
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    list $low $high
+}
+
+# Time at which a margin going from before to after crosses zero.
+proc crossing {time0 time1 before after} {
+    expr {$time0 + ($time1 - $time0) * $before / ($before - $after)}
+}
+
+proc edges {name direction} {
+    global edges
+    set result {}
+    foreach {time kind} $edges($name) {
+        if {$kind eq $direction} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+# High intervals {start end} of a logic column. One open at either end of the
+# table starts or ends there.
+proc high_runs {name} {
+    global edges logic_columns initial_mask final_mask
+    set bit [lsearch -exact $logic_columns $name]
+    set result {}
+    if {$initial_mask >> $bit & 1} {
+        set start [start_time]
+    }
+    foreach {time kind} $edges($name) {
+        if {$kind eq "rise"} {
+            set start $time
+        } else {
+            lappend result [list $start $time]
+        }
+    }
+    if {$final_mask >> $bit & 1} {
+        lappend result [list $start [end_time]]
+    }
+    return $result
+}
+
+proc first_after {times after reason} {
+    foreach time $times {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    fail $reason
+}
+
+# Length of [start, end] not covered by any of the windows {start end}.
+proc uncovered {start end windows} {
+    set cursor $start
+    set length 0.0
+    foreach window [lsort -real -index 0 $windows] {
+        lassign $window window_start window_end
+        if {$window_end <= $cursor} {
+            continue
+        }
+        if {$window_start >= $end} {
+            break
+        }
+        if {$window_start > $cursor} {
+            set length [expr {$length + $window_start - $cursor}]
+        }
+        set cursor $window_end
+        if {$cursor >= $end} {
+            break
+        }
+    }
+    if {$cursor < $end} {
+        set length [expr {$length + $end - $cursor}]
+    }
+    return $length
+}
+
+proc overlaps {runs start end} {
+    foreach run $runs {
+        if {[lindex $run 0] <= $end && [lindex $run 1] >= $start} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc excursion {pulse} {
+    global ns
+    lassign $pulse start end
+    set baseline [window_mean "pulse baseline" out [expr {$start - 50*$ns}] $start]
+    set bottom [lindex [window_extremes pulse out $start [expr {$end + 30*$ns}]] 0]
+    expr {$baseline - $bottom}
+}
+
+# MEASUREMENT
+
+lassign [parse_arguments $argv] stop path
+read_table $path
+set end_time [end_time]
+if {$end_time < $stop - $stop_slack} {
+    fail "the run ended early at $end_time s, before the stop time $stop s"
+}
+
+# events
+set cal_start [first_after [edges cal_en rise] [expr {[start_time] - 1.0}] "cal_en never rises"]
+set cal_done [first_after [edges cal_done rise] $cal_start "cal_done never rises after cal_en"]
+set sleep_start [first_after [edges sleep rise] $cal_done "sleep never rises after calibration"]
+set asleep [first_after [edges awake fall] $sleep_start "awake never falls after sleep rises"]
+set wake [first_after [edges awake rise] $asleep "awake never rises again after sleep"]
+
+# pulses as {start end strong}
+set pulses [lmap pulse $pulses {
+    lassign $pulse start end peak
+    list $start $end [expr {$peak >= $strong_threshold}]
+}]
+set before_sleep {}
+set after_wake {}
+foreach pulse $pulses {
+    set start [lindex $pulse 0]
+    if {$start > $cal_done && $start < $sleep_start} {
+        lappend before_sleep $pulse
+    } elseif {$start > $wake} {
+        lappend after_wake $pulse
+    }
+}
+foreach {group label} [list $before_sleep "before sleep" $after_wake "after wake"] {
+    set strong [llength [lsearch -all -exact -index 2 $group 1]]
+    set weak [llength [lsearch -all -exact -index 2 $group 0]]
+    if {$strong < 1 || $weak < 1} {
+        fail "$strong strong and $weak weak pulses $label, at least one of each is needed"
+    }
+}
+set first_pulse [lindex $before_sleep 0]
+set wake_pulse [lindex $after_wake 0]
+
+# calibration
+set cal_time_us [expr {($cal_done - $cal_start) * 1e6}]
+
+# power
+set dark_start [expr {$cal_done + 100*$ns}]
+set dark_end [expr {[lindex $first_pulse 0] - 10*$ns}]
+set awake_mw [expr {[window_mean dark power $dark_start $dark_end] * 1e3}]
+set sleep_mw [expr {[window_mean sleep power [expr {$asleep + 200*$ns}] [expr {$wake - 10*$ns}]] * 1e3}]
+
+# wake error
+set out_quiescent [window_mean dark out $dark_start $dark_end]
+set wake_end [expr {min($wake + 100*$ns, [lindex $wake_pulse 0] - 10*$ns)}]
+lassign [window_extremes wake out [expr {$wake + 20*$ns}] $wake_end] low high
+set wake_error_mv [expr {max(abs($high - $out_quiescent), abs($low - $out_quiescent)) * 1e3}]
+
+# detections
+set det_runs [high_runs det]
+set missed_pulses 0
+set false_hits 0
+set pulse_windows {}
+foreach pulse $pulses {
+    lassign $pulse start end strong
+    set window_end [expr {$end + 30*$ns}]
+    lappend pulse_windows [list $start $window_end]
+    set hit [overlaps $det_runs $start $window_end]
+    if {$strong && !$hit} {
+        incr missed_pulses
+    }
+    if {!$strong && $hit} {
+        incr false_hits
+    }
+}
+set det_episodes 0
+foreach run $det_runs {
+    lassign $run start end
+    set start [expr {max($start, $cal_done)}]
+    if {$end > $start && [uncovered $start $end $pulse_windows] > 0} {
+        incr det_episodes
+    }
+}
+
+set searches_after_wake 0
+foreach edge [edges search rise] {
+    if {$edge > $cal_done} {
+        incr searches_after_wake
+    }
+}
+
+# The code at a sample after the sleep edge differs from the code at the edge
+# exactly when a bit crosses dvdd/2 at or after the edge.
+set code_changes 0
+foreach name $code_columns {
+    foreach {time kind} $edges($name) {
+        if {$time >= $sleep_start} {
+            set code_changes 1
+        }
+    }
+}
+
+# core back on after wake
+set wake_pulse_start [lindex $wake_pulse 0]
+set dark_current [window_mean dark iavdd $dark_start $dark_end]
+set woken_current [window_mean "wake current" iavdd \
+    [expr {$wake_pulse_start - 310*$ns}] [expr {$wake_pulse_start - 10*$ns}]]
+set wake_current_faults [expr {abs($woken_current - $dark_current) > 0.1 * abs($dark_current)}]
+
+set last_strong_before [lindex [lsearch -all -inline -exact -index 2 $before_sleep 1] end]
+set first_strong_after [lindex [lsearch -all -inline -exact -index 2 $after_wake 1] 0]
+set reference_excursion [excursion $last_strong_before]
+set wake_excursion [excursion $first_strong_after]
+set wake_excursion_faults [expr {abs($wake_excursion - $reference_excursion) > 0.1 * abs($reference_excursion)}]
+
+set counts [list missed_pulses $missed_pulses false_hits $false_hits det_episodes $det_episodes \
+    searches_after_wake $searches_after_wake code_changes $code_changes \
+    wake_current_faults $wake_current_faults wake_excursion_faults $wake_excursion_faults]
+set errors [tcl::mathop::+ {*}[dict values $counts]]
+
+# REPORT
+
+foreach name {cal_time_us awake_mw sleep_mw wake_error_mv} {
+    puts "$name = [format %.6g [set $name]]"
+}
+puts "errors = $errors"
+foreach {name value} $counts {
+    puts "$name = $value"
+}

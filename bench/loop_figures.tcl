@@ -1,0 +1,99 @@
+proc fail {message} {
+    puts stderr "loop_figures: $message"
+    exit 1
+}
+
+# READ ONE WRDATA FILE
+proc read_table {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set header [string trim [lindex $lines 0]]
+    set names [regexp -all -inline {\S+} $header]
+    if {[llength [lsort -unique $names]] != [llength $names]} { fail "$path repeats a column name" }
+    foreach need {frequency t_re t_im input_cap} {
+        if {[lsearch -exact $names $need] < 0} { fail "$path has no column $need" }
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} { fail "$path line $number has [llength $fields] fields" }
+        set row [dict create]
+        foreach name $names value $fields {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                fail "$path line $number: '$value' is not a finite number"
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 3} { fail "$path holds too few points" }
+    return $rows
+}
+
+# LOOP FIGURES
+# Phase is unwrapped from the lowest frequency, where a negative-feedback loop gain is positive.
+proc loop_figures {rows} {
+    set pi [expr {acos(-1)}]
+    set first [lindex $rows 0]
+    set a0 [expr {hypot([dict get $first t_re], [dict get $first t_im])}]
+    if {[dict get $first t_re] <= 0} { fail "loop gain at the lowest frequency is not positive" }
+    if {$a0 <= 1} { fail "loop gain $a0 never reaches unity" }
+    set previous_phase 0.0
+    set previous_magnitude $a0
+    set previous_frequency [dict get $first frequency]
+    set phase 0.0
+    foreach row $rows {
+        set re [dict get $row t_re]
+        set im [dict get $row t_im]
+        set raw [expr {atan2($im, $re) * 180.0 / $pi}]
+        set phase [expr {$raw + 360.0 * round(($previous_phase - $raw) / 360.0)}]
+        set magnitude [expr {hypot($re, $im)}]
+        set frequency [dict get $row frequency]
+        if {$magnitude <= 1.0 && $previous_magnitude > 1.0} {
+            set share [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
+            set crossover [expr {exp(log($previous_frequency) + $share * (log($frequency) - log($previous_frequency)))}]
+            set crossing_phase [expr {$previous_phase + $share * ($phase - $previous_phase)}]
+            return [list $a0 $crossover [expr {180.0 + $crossing_phase}]]
+        }
+        set previous_phase $phase
+        set previous_magnitude $magnitude
+        set previous_frequency $frequency
+    }
+    fail "loop gain does not fall to unity within the sweep"
+}
+
+proc value_at {rows column frequency} {
+    set previous {}
+    foreach row $rows {
+        if {[dict get $row frequency] >= $frequency} {
+            if {$previous eq {}} { return [dict get $row $column] }
+            set f0 [dict get $previous frequency]
+            set f1 [dict get $row frequency]
+            set share [expr {($frequency - $f0) / ($f1 - $f0)}]
+            return [expr {[dict get $previous $column] + $share * ([dict get $row $column] - [dict get $previous $column])}]
+        }
+        set previous $row
+    }
+    fail "no point at [expr {$frequency / 1e6}] MHz"
+}
+
+# MAIN
+set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
+set awake [read_table [file join $folder loop_awake.dat]]
+set sleep [read_table [file join $folder loop_sleep.dat]]
+
+lassign [loop_figures $awake] a0 crossover margin
+lassign [loop_figures $sleep] sleep_a0 sleep_crossover sleep_margin
+set cin [value_at $awake input_cap 1e7]
+
+puts [format "pm_deg = %.2f" $margin]
+puts [format "a0 = %.3f" $a0]
+puts [format "crossover_mhz = %.2f" [expr {$crossover / 1e6}]]
+puts [format "cin_pf = %.4f" [expr {$cin * 1e12}]]
+puts [format "sleep_pm_deg = %.2f" $sleep_margin]
+puts [format "sleep_a0 = %.3f" $sleep_a0]
+puts [format "sleep_crossover_mhz = %.2f" [expr {$sleep_crossover / 1e6}]]

@@ -1,0 +1,89 @@
+* lodtrim offset before and after calibration, one mismatch sample
+
+.lib cornerMOSlv.lib mos_tt
+.include spice/lodtrim_channel.spice
+.include bench/photodiode.spice
+.include bench/lodtrim_cal_cosim.spice
+.model lodtrim_cal_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/lodtrim_cal.vvp"])
+
+* SUPPLIES AND BIAS
+* The supplies start settled. The operating point is solved asleep, because the
+* co-simulated logic drives its outputs low there, and reset wakes the core at 5 ns.
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iiref 0 iref 10u
+riref iref 0 10meg
+
+* CLOCK, 20 MHZ, 200 PS EDGES THROUGH 50 OHM
+vclk clk_source 0 pulse(0 {dvdd} 10n 200p 200p 24.8n 50n)
+rclk clk_source clk 50
+xbclk clk_load clk dvdd 0 sg13g2_buf_1
+
+* CONTROL PINS, THRESHOLD CODE 0
+vrst rst_n 0 pwl(0 {dvdd} 5n {dvdd} 5.5n 0 1u 0 1.001u {dvdd})
+vcalen cal_en 0 pwl(0 0 1u 0 1.001u {dvdd})
+vsleep sleep 0 0
+vthr4 thr4 0 0
+vthr3 thr3 0 0
+vthr2 thr2 0 0
+vthr1 thr1 0 0
+vthr0 thr0 0 0
+
+* INPUT CURRENT RAMPS
+* Up and down over both signs, once at the reset code and once after calibration.
+* The trip is the mean of the up and down crossings, which cancels the delay.
+iph 0 pd_source pwl(0 0 100n -3u 500n 3u 900n -3u 950n 0
++ 2.3u 0 2.35u -1u 2.75u 1u 3.15u -1u 3.2u 0)
+vpd pd_source pd 0
+xpd in pd photodiode
+
+* CHANNEL AND LOGIC
+xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
++ search awake det_en cmp det lodtrim_channel
+xlogic dvdd clk rst_n cal_en sleep thr4 thr3 thr2 thr1 thr0 cmp trim_sign trim_mag4 trim_mag3
++ trim_mag2 trim_mag1 trim_mag0 search awake det_en cal_done lodtrim_cal_cosim
+
+.control
+set num_threads=1
+tran 0.1n 3.2u 0 1n
+
+let iph = i(vpd)
+let half = v(dvdd) / 2
+let high = v(cmp) - half
+
+* BEFORE CALIBRATION, CODE 32
+* Code 32 sinks half an LSB, 0.125 uA, which is taken off the trip.
+let up = 1
+let down = 1
+meas tran up find iph when high = 0 rise = 1 from = 100n to = 500n
+meas tran down find iph when high = 0 fall = 1 from = 500n to = 900n
+if up gt 0.5 or down gt 0.5
+  echo "mc: no trip before calibration within +-3 uA"
+  quit 1
+end
+let before = ((up + down) / 2 - 0.125e-6) * 1e6
+
+* AFTER CALIBRATION, THRESHOLD 0
+let up = 1
+let down = 1
+meas tran up find iph when high = 0 rise = 1 from = 2.35u to = 2.75u
+meas tran down find iph when high = 0 fall = 1 from = 2.75u to = 3.15u
+if up gt 0.5 or down gt 0.5
+  echo "mc: no trip after calibration within +-1 uA"
+  quit 1
+end
+let after = (up + down) / 2 * 1e6
+
+* CALIBRATION MUST END BEFORE THE SECOND RAMP
+let done_level = v(cal_done) - half
+let done_at = 1
+meas tran done_at when done_level = 0 rise = 1
+if done_at gt 2.3e-6
+  echo "mc: calibration did not end before the second ramp"
+  quit 1
+end
+
+echo "offset_before_ua = $&before"
+echo "offset_after_ua = $&after"
+.endc
+.end

@@ -1,0 +1,61 @@
+* lodtrim start-up from a supply ramp
+
+.lib cornerMOSlv.lib mos_tt
+.include spice/lodtrim_channel.spice
+.include bench/photodiode.spice
+
+.param ramp = 1u
+
+* SUPPLIES AND BIAS
+* Both supplies and the reference current ramp together over 1 us from zero.
+vavdd avdd 0 pwl(0 0 {ramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {ramp} {dvdd})
+iiref 0 iref pwl(0 0 {ramp} 10u)
+riref iref 0 10meg
+
+* STATIC LOGIC INPUTS, FOLLOWING DVDD
+* reset code b = 32, awake, det masked
+bsign trim_sign 0 v = v(dvdd)
+vmag4 trim_mag4 0 0
+vmag3 trim_mag3 0 0
+vmag2 trim_mag2 0 0
+vmag1 trim_mag1 0 0
+vmag0 trim_mag0 0 0
+vsearch search 0 0
+bawake awake 0 v = v(dvdd)
+vdeten det_en 0 0
+
+* PHOTODIODE, DARK
+iph 0 pd 0
+xpd in pd photodiode
+
+xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
++ search awake det_en cmp det lodtrim_channel
+
+.control
+set num_threads=1
+tran 1n 3u 0 2n uic
+
+* SETTLING AFTER THE RAMP
+* Each line is held to its value at 3 us. The last time it leaves a 10 mV band is
+* its settling time, and the slowest line gives the figure.
+let ramp_end = 1e-6
+let worst = 0
+foreach line out ref xdut.vbn xdut.vbp
+  let error = abs(v($line) - v($line)[length(v($line)) - 1])
+  let left = -1
+  meas tran left when error = 0.01 cross = last
+  if left lt 0
+    echo "startup: no settling edge found on $line"
+    quit 1
+  end
+  let settle = left - ramp_end
+  if settle gt worst
+    let worst = settle
+  end
+  echo "settling of $line: $&settle s after the ramp"
+end
+let settle_ns = worst * 1e9
+echo "settle_ns = $&settle_ns"
+.endc
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. They
+worked concrete cases through it and reported only faults they could show. Each finding
+below was checked against the plan and the kit, and the plan was fixed before design.
+A second reading of the plan added S1 and S2. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss, 1.08 V, -40 C short-channel devices have Vtn and Vtp near 0.5 V each, so an
+       inverter at its trip point is subthreshold and its current falls many times.
+     - blocker
+     - L from a Vt(L) sweep at three corners. At L = 0.3 um, Vtn + \|Vtp\| is 0.84 V at slow
+       and a self-biased inverter draws 3.6 times less than at typical, not 14 to 40.
+     - ``make devices``; ac and loop rows at slow
+   * - R2
+     - The comparator's PMOS pair at a 0.54 V common mode leaves no room for its tail at slow.
+     - blocker
+     - Long-L pair in weak inversion with its n-well on the common source; P/N = 2 puts Vm
+       at 0.49 V at slow.
+     - comparator block test at slow; offset and function rows at slow
+   * - R3
+     - A four-pole loop with A0 of 30 to 40 has 31 to 43 deg of margin, and a self-biased
+       chain has its highest gain at slow, where its poles are lowest.
+     - blocker
+     - Complementary diode loads on every stage, so each gain is a ratio of widths.
+       A0 is 14.7 to 18.5 over the corners and no feedback capacitor is used.
+     - phase_margin, sleep_phase_margin, peaking, transimpedance at every corner
+   * - R4
+     - A feedback capacitor of 82.5 fF leaves 68 to 72 MHz at slow and crosses on the
+       amplifier's own poles.
+     - major
+     - No feedback capacitor. The loop holds its margin without one.
+     - bandwidth and peaking rows at slow and fast
+   * - R5
+     - The input capacitance omitted A1's Miller term and reaches 1.2 pF.
+     - major
+     - Cin recomputed after L was chosen. The loop bench prints it (0.78 pF at typical).
+     - loop bench, cin_pf
+   * - R6
+     - CI time of the first bench plan was at least 26 minutes on 8 cores before layout.
+     - major
+     - mc is a short co-simulated calibration with current ramps, the channel run is 7 us,
+       and faults are aimed only at the short benches.
+     - CI wall time in the README
+   * - R7
+     - Sleep power at fast is at least 2.5 mW, against the 1.3 mW stretch limit.
+     - minor
+     - None. Capping A3's current moves its trip point off A1's and breaks the hold.
+     - sleep_power stretch row
+   * - R8
+     - During the make-before-break overlap `out` falls to the trip, so `det` fires at
+       every sleep entry and wake.
+     - major
+     - det = cmp AND det_en. det_en falls one clock before awake and rises one clock after.
+     - channel errors, det across the transitions
+   * - R9
+     - A core whose bypass sticks closed still passes the channel run.
+     - major
+     - The channel run compares supply current and the 5 uA excursion after wake with
+       their values before sleep, measures each window on its own, and voids a short run.
+     - planted fault bypass_closed_awake; channel errors
+   * - R10
+     - The search can start before the bias lines settle.
+     - major
+     - rst_n must be held low until 1 us after the supply ramp ends (see S2). The startup
+       bench watches vbn and vbp, and the channel run starts from a ramp.
+     - startup row; channel run from a supply ramp
+   * - R11
+     - d_cosim drives its outputs low at the operating point and Icarus sees no reset held
+       from time zero. An unknown `cmp` reaches the code.
+     - major
+     - rst_n is asserted a few ns after time zero; `cmp` has a single-threshold bridge;
+       decisions are if/else on the synchronised `cmp`.
+     - RTL bench, unknown cmp case; reset_unknowns row
+   * - R12
+     - The residual is one-sided and reaches the stretch limit; a live change of thr can pass
+       through 0 for a clock.
+     - minor
+     - A 0.125 uA search cell centres the residual; thr is loaded after two equal samples.
+     - offset and offset_tight rows; RTL bench, split thr case
+   * - R13
+     - cal_done rose on the edge that applied the threshold, so the dark window saw `det`.
+     - minor
+     - cal_done and det_en one clock after the add.
+     - cal_time and function rows
+   * - S1
+     - With thr = 31 a channel whose search ends at 36 clips at 63 and detects 1 uA below a
+       channel with no offset.
+     - major
+     - The threshold added is min(thr, 24), which leaves room for b_cal up to 39. The
+       datasheet gives 24 (6 uA) as the largest usable threshold.
+     - RTL bench, b_cal = 37 with thr = 31
+   * - S2
+     - An enable taken during a 20-clock ready count ends 2.15 us after enable.
+     - major
+     - No ready counter. rst_n must stay low until 1 us after the supply ramp ends, and
+       cal_en may rise at reset release. The channel run enables at release.
+     - cal_time row, measured from cal_en at reset release

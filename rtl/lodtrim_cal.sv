@@ -1,0 +1,209 @@
+// Start-up offset search and threshold code of one lodtrim channel.
+`timescale 1ns/1ps
+
+module lodtrim_cal (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cal_en,
+  input  logic       sleep,
+  input  logic [4:0] thr,
+  input  logic       cmp,
+  output logic       trim_sign,
+  output logic [4:0] trim_mag,
+  output logic       search,
+  output logic       awake,
+  output logic       det_en,
+  output logic       cal_done
+);
+
+  localparam logic [5:0] CODE_RESET = 6'd32;
+  localparam logic [5:0] CODE_MAX   = 6'd63;
+  localparam logic [4:0] THR_MAX    = 5'd24;   // full threshold for b_cal up to 39
+  localparam logic [1:0] LAST_PHASE = 2'd2;    // settle, then two synchroniser clocks
+
+  typedef enum logic [2:0] {IDLE, START, TRIAL, ADD, READY} state_t;
+
+  function automatic logic [5:0] sign_magnitude(input logic [5:0] offset_binary);
+    return {offset_binary[5], offset_binary[5] ? offset_binary[4:0] : ~offset_binary[4:0]};
+  endfunction
+
+  // RESET RELEASE
+  logic [1:0] reset_sync;
+  logic       core_rst_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign core_rst_n = reset_sync[1];
+
+  // INPUT SYNCHRONISERS
+  // These clear on the raw rst_n so that they already run during the two
+  // clocks of reset release. A cal_en raised together with rst_n then starts
+  // the search as early as one raised later, which keeps the 25 clock budget.
+  logic [1:0] enable_sync;
+  logic [1:0] cmp_sync;
+  logic [1:0] sleep_sync;
+  logic [1:0][4:0] thr_sync;
+  logic       cmp_synced;
+  logic       sleep_synced;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      enable_sync <= '0;
+      cmp_sync    <= '0;
+      sleep_sync  <= '0;
+      thr_sync[0] <= '0;
+      thr_sync[1] <= '0;
+    end else begin
+      enable_sync <= {enable_sync[0], cal_en};
+      cmp_sync    <= {cmp_sync[0], cmp};
+      sleep_sync  <= {sleep_sync[0], sleep};
+      thr_sync[0] <= thr;
+      thr_sync[1] <= thr_sync[0];
+    end
+
+  assign cmp_synced   = cmp_sync[1];
+  assign sleep_synced = sleep_sync[1];
+
+  // CORE REGISTERS
+  state_t     state, state_next;
+  logic [5:0] sar, sar_next;           // b_cal once the search is over
+  logic [5:0] trial, trial_next;       // one-hot bit under test
+  logic [1:0] phase, phase_next;
+  logic [4:0] thr_held;                // last synchronised sample
+  logic [4:0] thr_loaded;
+  logic       enable_previous;
+  logic       search_next;
+  logic       awake_next;
+  logic       det_en_next;
+  logic       cal_done_next;
+  logic [5:0] code_next;
+
+  // THRESHOLD
+  logic [4:0] thr_effective;
+  logic [6:0] threshold_sum;
+  logic [5:0] code_with_threshold;
+
+  assign thr_effective       = (thr_loaded > THR_MAX) ? THR_MAX : thr_loaded;
+  assign threshold_sum       = {1'b0, sar} + {2'b00, thr_effective};
+  assign code_with_threshold = (threshold_sum > {1'b0, CODE_MAX}) ? CODE_MAX : threshold_sum[5:0];
+
+  // SEARCH SEQUENCE
+  logic enable_rise;
+
+  assign enable_rise = enable_sync[1] & ~enable_previous;
+
+  always_comb begin
+    state_next    = state;
+    sar_next      = sar;
+    trial_next    = trial;
+    phase_next    = phase;
+    search_next   = search;
+    cal_done_next = cal_done;
+
+    case (state)
+      IDLE, READY:
+        if (enable_rise) begin
+          state_next    = START;
+          cal_done_next = 1'b0;
+        end else if (state == READY) begin
+          cal_done_next = 1'b1;
+        end
+
+      START: begin
+        state_next  = TRIAL;
+        sar_next    = CODE_RESET;
+        trial_next  = 6'b100000;
+        phase_next  = '0;
+        search_next = 1'b1;
+      end
+
+      TRIAL:
+        if (phase != LAST_PHASE) begin
+          phase_next = phase + 2'd1;
+        end else begin
+          phase_next = '0;
+
+          // An unknown cmp takes the else branch and clears the bit.
+          if (cmp_synced) sar_next = sar;
+          else             sar_next = sar & ~trial;
+
+          if (trial == 6'b000001) begin
+            state_next  = ADD;
+            search_next = 1'b0;
+          end else begin
+            trial_next = trial >> 1;
+            sar_next   = sar_next | (trial >> 1);
+          end
+        end
+
+      ADD:
+        state_next = READY;
+
+      default:
+        state_next = IDLE;
+    endcase
+  end
+
+  always_comb
+    if (state == START || state == TRIAL) code_next = sar_next;
+    else                                  code_next = code_with_threshold;
+
+  // POWER SEQUENCE
+  // det_en leaves one clock before awake falls and returns one clock after
+  // awake rises, so the core's make-before-break switching is masked.
+  logic hold_awake;
+
+  assign hold_awake = (state == START || state == TRIAL || state == ADD)
+                   || (state_next == START || state_next == TRIAL || state_next == ADD);
+
+  always_comb begin
+    awake_next  = awake;
+    det_en_next = det_en;
+
+    if (hold_awake) begin
+      awake_next  = 1'b1;
+      det_en_next = 1'b0;
+    end else if (sleep_synced) begin
+      if (det_en) det_en_next = 1'b0;
+      else        awake_next  = 1'b0;
+    end else begin
+      if (!awake)              awake_next  = 1'b1;
+      else if (state == READY) det_en_next = 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      state                 <= IDLE;
+      sar                   <= CODE_RESET;
+      trial                 <= '0;
+      phase                 <= '0;
+      thr_held              <= '0;
+      thr_loaded            <= '0;
+      enable_previous       <= 1'b0;
+      {trim_sign, trim_mag} <= sign_magnitude(CODE_RESET);
+      search                <= 1'b0;
+      awake                 <= 1'b1;
+      det_en                <= 1'b0;
+      cal_done              <= 1'b0;
+    end else begin
+      state                 <= state_next;
+      sar                   <= sar_next;
+      trial                 <= trial_next;
+      phase                 <= phase_next;
+      enable_previous       <= enable_sync[1];
+
+      // A pin value is loaded only once two samples in a row agree.
+      thr_held <= thr_sync[1];
+      if (thr_sync[1] == thr_held) thr_loaded <= thr_held;
+
+      if (state != IDLE) {trim_sign, trim_mag} <= sign_magnitude(code_next);
+      search                <= search_next;
+      awake                 <= awake_next;
+      det_en                <= det_en_next;
+      cal_done              <= cal_done_next;
+    end
+
+endmodule

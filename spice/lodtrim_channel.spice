@@ -1,0 +1,28 @@
+.subckt lodtrim_channel avdd avss dvdd dvss in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2
++ trim_mag1 trim_mag0 search awake det_en cmp det
+
+* ANALOG BLOCKS
+xtia avdd avss in out out ref awake_a tia_core
+xdac avdd avss in vbn vbp sign_a mag4_a mag3_a mag2_a mag1_a mag0_a search_a trim_dac
+xcmp avdd avss out ref vbp cmp_a comparator
+xbias avdd avss iref vbn vbp bias
+
+* LOGIC BOUNDARY
+xbsign sign_a trim_sign dvdd dvss sg13g2_buf_1
+xbmag4 mag4_a trim_mag4 dvdd dvss sg13g2_buf_1
+xbmag3 mag3_a trim_mag3 dvdd dvss sg13g2_buf_1
+xbmag2 mag2_a trim_mag2 dvdd dvss sg13g2_buf_1
+xbmag1 mag1_a trim_mag1 dvdd dvss sg13g2_buf_1
+xbmag0 mag0_a trim_mag0 dvdd dvss sg13g2_buf_1
+xbsearch search_a search dvdd dvss sg13g2_buf_1
+xbawake awake_a awake dvdd dvss sg13g2_buf_2 ; drives the switch driver and its wire
+xbcmp cmp cmp_a dvdd dvss sg13g2_buf_1
+xdet det cmp det_en dvdd dvss sg13g2_and2_1 ; det masked across sleep and wake
+
+* WIRE LOAD ESTIMATES
+xcw_iref iref avss cparasitic c=20f
+xcw_vbn vbn avss cparasitic c=30f ; bias lines run along the DAC array
+xcw_vbp vbp avss cparasitic c=30f
+xcw_cmp cmp_a avss cparasitic c=5f
+
+.ends lodtrim_channel

@@ -1,0 +1,571 @@
+`timescale 1ns/1ps
+
+module tb_lodtrim_cal;
+
+  localparam real PERIOD_NS    = 50.0;
+  localparam real SETTLE_NS    = 20.0;  // stand-in DAC, TIA and comparator delay
+  localparam int  CLOCK_LIMIT  = 25;
+  localparam real TIME_LIMIT   = 1250.0;
+  localparam int  WAIT_LIMIT   = 100;
+  localparam int  SEARCH_CLOCKS = 18;
+  localparam int  NONE_UNKNOWN = -1;
+  localparam int  ALL_UNKNOWN  = 64;
+
+  // DUT
+  logic       clk    = 1'b0;
+  logic       rst_n  = 1'b1;
+  logic       cal_en = 1'b0;
+  logic       sleep  = 1'b0;
+  logic [4:0] thr    = 5'd8;
+  logic       cmp;
+  logic       trim_sign;
+  logic [4:0] trim_mag;
+  logic       search;
+  logic       awake;
+  logic       det_en;
+  logic       cal_done;
+
+  always #(PERIOD_NS / 2) clk = ~clk;
+
+  lodtrim_cal dut (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .cal_en    (cal_en),
+    .sleep     (sleep),
+    .thr       (thr),
+    .cmp       (cmp),
+    .trim_sign (trim_sign),
+    .trim_mag  (trim_mag),
+    .search    (search),
+    .awake     (awake),
+    .det_en    (det_en),
+    .cal_done  (cal_done)
+  );
+
+  // CHANNEL STAND-IN
+  real  offset_ua    = 0.0;           // input current that pulls out down
+  int   unknown_code = NONE_UNKNOWN;  // cmp is X while this code is tried
+  logic cmp_settled;
+
+  function automatic int code_of(input logic sign, input logic [4:0] magnitude);
+    return sign ? 32 + magnitude : 31 - magnitude;
+  endfunction
+
+  function automatic real dac_ua(input int code);
+    return (code - 31.5) * 0.25;
+  endfunction
+
+  // out sits below ref while the DAC sinks less than the offset and the search cell source
+  function automatic bit channel_low(input int code, input bit search_on, input real offset);
+    return dac_ua(code) < offset + (search_on ? 0.125 : 0.0);
+  endfunction
+
+  function automatic int applied_code();
+    return code_of(trim_sign, trim_mag);
+  endfunction
+
+  always @* begin
+    if (search && (unknown_code == ALL_UNKNOWN || code_of(trim_sign, trim_mag) == unknown_code))
+      cmp_settled = 1'bx;
+    else
+      cmp_settled = channel_low(code_of(trim_sign, trim_mag), search, offset_ua);
+  end
+
+  assign #(SETTLE_NS) cmp = cmp_settled;
+
+  // EXPECTED VALUES
+  function automatic int expected_b_cal(input real offset, input int unknown);
+    int code;
+    int trial;
+    code = 0;
+    for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+      trial = code | (1 << bit_index);
+      if (unknown != ALL_UNKNOWN && trial != unknown && channel_low(trial, 1'b1, offset))
+        code = trial;
+    end
+    return code;
+  endfunction
+
+  function automatic int expected_code(input int b_cal, input int thr_value);
+    int sum;
+    sum = b_cal + ((thr_value > 24) ? 24 : thr_value);
+    return (sum > 63) ? 63 : sum;
+  endfunction
+
+  // REPORTING
+  int failures        = 0;
+  int unknown_outputs = 0;
+  int cal_clocks_max  = 0;
+  bit reset_applied   = 1'b0;
+
+  task automatic report(input string name, input bit passed, input string reason);
+    if (passed) begin
+      $display("ok %s", name);
+    end else begin
+      $display("not ok %s: %s", name, reason);
+      failures++;
+    end
+  endtask
+
+  always @(negedge rst_n) reset_applied = 1'b1;
+
+  // Reduction XOR rather than $isunknown, which misreads concatenations in this Icarus.
+  function automatic bit outputs_unknown();
+    return (^{trim_sign, trim_mag, search, awake, det_en, cal_done}) === 1'bx;
+  endfunction
+
+  always @(clk) begin
+    #2;
+    if (reset_applied && outputs_unknown())
+      unknown_outputs++;
+  end
+
+  function automatic bit at_reset_values();
+    return trim_sign === 1'b1 && trim_mag === 5'd0 && search === 1'b0 && awake === 1'b1
+        && det_en === 1'b0 && cal_done === 1'b0;
+  endfunction
+
+  function automatic string output_text();
+    return $sformatf("trim_sign %b trim_mag %b search %b awake %b det_en %b cal_done %b",
+                     trim_sign, trim_mag, search, awake, det_en, cal_done);
+  endfunction
+
+  // CALIBRATION RUN
+  // Each figure counts clock edges from the cal_en edge; edge n is sampled 1 ns after it.
+  int  run_clocks;
+  real run_ns;
+  int  run_b_cal;
+  int  run_first_trial;
+  int  run_add_code;
+  int  run_search_rises;
+  int  run_search_clocks;
+  bit  run_awake_low;
+  bit  run_done_with_det;
+  bit  run_timed_out;
+
+  task automatic calibrate(input realtime enable_time);
+    bit search_previous;
+    bit done_cleared;
+    int code_history [0:WAIT_LIMIT];
+
+    search_previous   = search;
+    done_cleared      = !cal_done;
+    run_clocks        = 0;
+    run_b_cal         = -1;
+    run_first_trial   = -1;
+    run_add_code      = -1;
+    run_search_rises  = 0;
+    run_search_clocks = 0;
+    run_awake_low     = 1'b0;
+    run_done_with_det = 1'b0;
+    run_timed_out     = 1'b1;
+    code_history[0]   = applied_code();
+
+    for (int n = 1; n <= WAIT_LIMIT && run_timed_out; n++) begin
+      @(posedge clk);
+      #1;
+      code_history[n] = applied_code();
+      if (search && !search_previous) begin
+        run_search_rises++;
+        run_first_trial = code_history[n];
+      end
+      if (!search && search_previous) run_b_cal = code_history[n];
+      if (search) run_search_clocks++;
+      if (!awake && (search || search_previous)) run_awake_low = 1'b1;
+      search_previous = search;
+
+      if (!cal_done) done_cleared = 1'b1;
+      if (cal_done && done_cleared) begin
+        run_clocks        = n;
+        run_ns            = $realtime - enable_time;
+        run_add_code      = code_history[n - 1];
+        run_done_with_det = det_en;
+        run_timed_out     = 1'b0;
+      end
+    end
+
+    if (!run_timed_out && run_clocks > cal_clocks_max) cal_clocks_max = run_clocks;
+  endtask
+
+  // Checks one finished run against the stand-in's answer; returns an empty string on a pass.
+  function automatic string run_problem(input int b_expected, input int thr_value, input bit det_expected);
+    if (run_timed_out)
+      return $sformatf("cal_done not seen within %0d clocks", WAIT_LIMIT);
+    if (run_b_cal != b_expected)
+      return $sformatf("b_cal %0d, expected %0d", run_b_cal, b_expected);
+    if (applied_code() != expected_code(b_expected, thr_value))
+      return $sformatf("code %0d after the add, expected %0d", applied_code(),
+                       expected_code(b_expected, thr_value));
+    if (run_add_code != applied_code())
+      return $sformatf("code %0d one clock before cal_done, expected the added code %0d",
+                       run_add_code, applied_code());
+    if (run_search_rises != 1 || run_search_clocks != SEARCH_CLOCKS)
+      return $sformatf("search high for %0d clocks in %0d pulses, expected %0d in one",
+                       run_search_clocks, run_search_rises, SEARCH_CLOCKS);
+    if (run_first_trial != 32)
+      return $sformatf("first trial code %0d, expected 32", run_first_trial);
+    if (run_awake_low)
+      return "awake low during the search";
+    if (run_done_with_det != det_expected)
+      return $sformatf("det_en %b when cal_done rose, expected %b", run_done_with_det, det_expected);
+    if (run_clocks > CLOCK_LIMIT || run_ns > TIME_LIMIT)
+      return $sformatf("calibration took %0d clocks (%.1f ns)", run_clocks, run_ns);
+    return "";
+  endfunction
+
+  task automatic start_and_calibrate();
+    realtime enable_time;
+    @(posedge clk);
+    #1;
+    cal_en      = 1'b1;
+    enable_time = $realtime;
+    calibrate(enable_time);
+  endtask
+
+  task automatic drop_enable();
+    cal_en = 1'b0;
+    repeat (4) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic search_case(input real offset, input int b_known);
+    string name;
+    string problem;
+    int    b_model;
+    real   residual;
+
+    name      = $sformatf("search_%+.2fua", offset);
+    offset_ua = offset;
+    thr       = 5'd8;
+    start_and_calibrate();
+    problem   = run_problem(b_known, 8, 1'b1);
+    b_model   = expected_b_cal(offset, NONE_UNKNOWN);
+    residual  = dac_ua(run_b_cal) - offset;
+
+    if (problem == "" && b_model != b_known)
+      problem = $sformatf("stand-in reference gives %0d, table gives %0d", b_model, b_known);
+    if (problem == "" && offset > -7.875 && offset < 7.875 && (residual < -0.125 || residual >= 0.125))
+      problem = $sformatf("residual %.3f uA outside [-0.125, 0.125)", residual);
+    report(name, problem == "", problem);
+    drop_enable();
+  endtask
+
+  // THRESHOLD CHANGE
+  // Moves thr from one value to another through an intermediate value held for gap_ns.
+  task automatic thr_split_case(input string name, input int b_cal, input logic [4:0] from_value,
+                                input logic [4:0] middle, input logic [4:0] to_value,
+                                input real lead_ns, input real gap_ns);
+    int    code_from;
+    int    code_to;
+    int    forbidden;
+    string problem;
+
+    code_from = expected_code(b_cal, from_value);
+    code_to   = expected_code(b_cal, to_value);
+    forbidden = -1;
+    problem   = "";
+
+    thr = from_value;
+    repeat (8) @(posedge clk);
+    #1;
+    if (applied_code() != code_from)
+      problem = $sformatf("code %0d before the change, expected %0d", applied_code(), code_from);
+
+    @(posedge clk);
+    #(lead_ns);
+    thr = middle;
+    #(gap_ns);
+    thr = to_value;
+
+    for (int n = 0; n < 12; n++) begin
+      @(posedge clk);
+      #1;
+      if (applied_code() != code_from && applied_code() != code_to && forbidden < 0)
+        forbidden = applied_code();
+      if (search) problem = "search started on a thr change";
+    end
+
+    if (problem == "" && forbidden >= 0)
+      problem = $sformatf("code passed through %0d, allowed %0d and %0d", forbidden, code_from, code_to);
+    if (problem == "" && applied_code() != code_to)
+      problem = $sformatf("code %0d after the change, expected %0d", applied_code(), code_to);
+    report(name, problem == "", problem);
+  endtask
+
+  task automatic thr_live_case(input int b_cal, input logic [4:0] value);
+    string name;
+    string problem;
+    name    = $sformatf("thr_update_%0d_to_%0d", thr, value);
+    problem = "";
+    thr     = value;
+    for (int n = 0; n < 8; n++) begin
+      @(posedge clk);
+      #1;
+      if (search) problem = "search started on a thr change";
+    end
+    if (problem == "" && applied_code() != expected_code(b_cal, value))
+      problem = $sformatf("code %0d, expected %0d", applied_code(), expected_code(b_cal, value));
+    if (problem == "" && !cal_done)
+      problem = "cal_done dropped";
+    report(name, problem == "", problem);
+  endtask
+
+  // SLEEP AND WAKE
+  // Steps count clocks and returns the first clock at which awake and det_en changed.
+  int  watch_awake_change;
+  int  watch_det_change;
+  bit  watch_searched;
+  bit  watch_code_moved;
+  bit  watch_done_dropped;
+
+  task automatic watch(input int clocks, input int code_expected);
+    logic awake_start;
+    logic det_start;
+    awake_start        = awake;
+    det_start          = det_en;
+    watch_awake_change = -1;
+    watch_det_change   = -1;
+    watch_searched     = 1'b0;
+    watch_code_moved   = 1'b0;
+    watch_done_dropped = 1'b0;
+    for (int n = 1; n <= clocks; n++) begin
+      @(posedge clk);
+      #1;
+      if (awake !== awake_start && watch_awake_change < 0) watch_awake_change = n;
+      if (det_en !== det_start && watch_det_change < 0) watch_det_change = n;
+      if (search) watch_searched = 1'b1;
+      if (applied_code() != code_expected) watch_code_moved = 1'b1;
+      if (!cal_done) watch_done_dropped = 1'b1;
+    end
+  endtask
+
+  // SEQUENCE
+  initial begin : sequence_block
+    int  held_code;
+    bit  held_search;
+    bit  sleep_problem;
+    bit  awake_fell_late;
+    int  awake_low_clock;
+    realtime enable_time;
+
+    // reset, asserted before the first clock edge
+    #5;
+    rst_n = 1'b0;
+    #1;
+    report("reset_async_assert", at_reset_values(), output_text());
+
+    repeat (5) @(posedge clk);
+    #10;
+    rst_n = 1'b1;
+    repeat (10) @(posedge clk);
+    #1;
+    report("reset_values", at_reset_values(), output_text());
+
+    // search over both signs and the range ends, b_cal read off the DAC law by hand
+    search_case(-9.0,  0);
+    search_case(-7.7,  1);
+    search_case(-5.4,  10);
+    search_case(-3.3,  18);
+    search_case(-0.6,  29);
+    search_case(-0.1,  31);
+    search_case(0.1,   32);
+    search_case(1.2,   36);
+    search_case(2.6,   42);
+    search_case(3.4,   45);
+    search_case(5.05,  52);
+    search_case(7.7,   62);
+    search_case(9.0,   63);
+
+    report("cal_time", cal_clocks_max > 0 && cal_clocks_max <= CLOCK_LIMIT,
+           $sformatf("%0d clocks from cal_en to cal_done, limit %0d", cal_clocks_max, CLOCK_LIMIT));
+
+    // threshold add and clamp
+    offset_ua = 1.3;
+    thr       = 5'd31;
+    repeat (6) @(posedge clk);
+    start_and_calibrate();
+    begin
+      string problem;
+      problem = run_problem(37, 31, 1'b1);
+      if (problem == "" && applied_code() != 61)
+        problem = $sformatf("code %0d, expected 61", applied_code());
+      report("thr_clamp_37_plus_31", problem == "", problem);
+    end
+    drop_enable();
+
+    thr_live_case(37, 5'd8);
+    thr_live_case(37, 5'd24);
+    thr_live_case(37, 5'd25);
+    thr_live_case(37, 5'd0);
+    thr_live_case(37, 5'd8);
+
+    // thr bits split across clock edges, in both orders and both directions
+    thr_split_case("thr_split_8_to_7_bit3_first", 37, 5'd8, 5'd0, 5'd7, 20.0, PERIOD_NS);
+    thr_split_case("thr_split_7_to_8_bit3_first", 37, 5'd7, 5'd15, 5'd8, 20.0, PERIOD_NS);
+    thr_split_case("thr_split_8_to_7_low_first", 37, 5'd8, 5'd15, 5'd7, 20.0, PERIOD_NS);
+    thr_split_case("thr_split_7_to_8_low_first", 37, 5'd7, 5'd0, 5'd8, 20.0, PERIOD_NS);
+    thr_split_case("thr_split_8_to_7_at_edge", 37, 5'd8, 5'd0, 5'd7, PERIOD_NS - 1.0, 2.0);
+    thr_split_case("thr_split_7_to_8_at_edge", 37, 5'd7, 5'd0, 5'd8, PERIOD_NS - 1.0, 2.0);
+
+    offset_ua = 7.1;
+    thr       = 5'd8;
+    repeat (6) @(posedge clk);
+    start_and_calibrate();
+    begin
+      string problem;
+      problem = run_problem(60, 8, 1'b1);
+      if (problem == "" && applied_code() != 63)
+        problem = $sformatf("code %0d, expected 63", applied_code());
+      report("thr_clamp_60_plus_8", problem == "", problem);
+    end
+    drop_enable();
+
+    // unknown cmp during the search
+    offset_ua    = 1.2;
+    unknown_code = 32;
+    start_and_calibrate();
+    begin
+      string problem;
+      problem = run_problem(expected_b_cal(1.2, 32), 8, 1'b1);
+      if (problem == "" && run_b_cal != 31)
+        problem = $sformatf("b_cal %0d, expected 31 with the MSB decision unknown", run_b_cal);
+      report("cmp_unknown_msb", problem == "", problem);
+    end
+    drop_enable();
+
+    unknown_code = ALL_UNKNOWN;
+    start_and_calibrate();
+    begin
+      string problem;
+      problem = run_problem(expected_b_cal(1.2, ALL_UNKNOWN), 8, 1'b1);
+      if (problem == "" && run_b_cal != 0)
+        problem = $sformatf("b_cal %0d, expected 0 with every decision unknown", run_b_cal);
+      report("cmp_unknown_all", problem == "", problem);
+    end
+    unknown_code = NONE_UNKNOWN;
+    drop_enable();
+
+    // sleep requested during the search
+    offset_ua = 2.6;
+    @(posedge clk);
+    #1;
+    cal_en      = 1'b1;
+    enable_time = $realtime;
+    fork
+      calibrate(enable_time);
+      begin
+        repeat (8) @(posedge clk);
+        #7;
+        sleep = 1'b1;
+      end
+    join
+    begin
+      string problem;
+      problem = run_problem(42, 8, 1'b0);
+      awake_low_clock = -1;
+      for (int n = 0; n < 3 && problem == ""; n++) begin
+        if (!awake && awake_low_clock < 0) awake_low_clock = n;
+        if (det_en) problem = "det_en rose while sleep was requested";
+        @(posedge clk);
+        #1;
+      end
+      if (problem == "" && awake_low_clock < 0)
+        problem = "awake still high two clocks after cal_done";
+      report("sleep_during_search_held", problem == "", problem);
+    end
+
+    held_code = applied_code();
+    sleep     = 1'b0;
+    watch(8, held_code);
+    report("wake_after_held_sleep_order",
+           watch_awake_change > 0 && watch_det_change == watch_awake_change + 1,
+           $sformatf("awake rose at clock %0d, det_en at clock %0d", watch_awake_change, watch_det_change));
+    drop_enable();
+
+    // sleep and wake from a calibrated, detecting channel
+    held_code     = applied_code();
+    sleep_problem = 1'b0;
+    report("detecting_before_sleep", awake && det_en && cal_done, output_text());
+
+    @(posedge clk);
+    #13;
+    sleep = 1'b1;
+    watch(8, held_code);
+    report("sleep_order", watch_det_change > 0 && watch_awake_change == watch_det_change + 1,
+           $sformatf("det_en fell at clock %0d, awake at clock %0d", watch_det_change, watch_awake_change));
+    held_search   = watch_searched;
+    sleep_problem = watch_code_moved;
+
+    watch(40, held_code);
+    held_search   = held_search | watch_searched;
+    sleep_problem = sleep_problem | watch_code_moved;
+    report("asleep_state", !awake && !det_en && cal_done && !watch_done_dropped, output_text());
+
+    @(posedge clk);
+    #29;
+    sleep = 1'b0;
+    watch(8, held_code);
+    report("wake_order", watch_awake_change > 0 && watch_det_change == watch_awake_change + 1,
+           $sformatf("awake rose at clock %0d, det_en at clock %0d", watch_awake_change, watch_det_change));
+    held_search   = held_search | watch_searched;
+    sleep_problem = sleep_problem | watch_code_moved;
+
+    watch(40, held_code);
+    held_search   = held_search | watch_searched;
+    sleep_problem = sleep_problem | watch_code_moved;
+    report("no_search_after_wake", !held_search && !watch_done_dropped,
+           "search or cal_done moved across sleep and wake");
+    report("code_through_sleep", !sleep_problem && applied_code() == held_code,
+           $sformatf("code %0d after wake, %0d before sleep", applied_code(), held_code));
+
+    // a new cal_en edge after cal_done, then cal_en held high
+    offset_ua = -2.3;
+    start_and_calibrate();
+    begin
+      string problem;
+      problem = run_problem(22, 8, 1'b1);
+      report("cal_en_new_edge_restarts", problem == "", problem);
+    end
+
+    held_code = applied_code();
+    watch(60, held_code);
+    report("cal_en_held_no_restart", !watch_searched && !watch_done_dropped && !watch_code_moved,
+           $sformatf("search %b, cal_done dropped %b, code moved %b while cal_en stayed high",
+                     watch_searched, watch_done_dropped, watch_code_moved));
+
+    // reset in the middle of a search, released together with cal_en
+    drop_enable();
+    offset_ua = 3.4;
+    @(posedge clk);
+    #1;
+    cal_en = 1'b1;
+    repeat (10) @(posedge clk);
+    #13;
+    rst_n  = 1'b0;
+    cal_en = 1'b0;
+    #1;
+    report("reset_async_assert_in_search", at_reset_values(), output_text());
+
+    repeat (3) @(posedge clk);
+    #12;
+    rst_n       = 1'b1;
+    cal_en      = 1'b1;
+    enable_time = $realtime;
+    calibrate(enable_time);
+    begin
+      string problem;
+      problem = run_problem(45, 8, 1'b1);
+      report("reset_release_start", problem == "", problem);
+    end
+    drop_enable();
+
+    report("no_unknown_outputs", unknown_outputs == 0,
+           $sformatf("%0d unknown output samples after reset", unknown_outputs));
+
+    $display("cal_clocks = %0d", cal_clocks_max);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,578 @@
+#!/usr/bin/env tclsh
+
+# SETTINGS
+set root [file dirname [file dirname [file normalize [info script]]]]
+set deck_dir [file join $root tests blocks]
+set run_timeout 600   ;# seconds for one ngspice run
+
+# corner -> .lib sections, supply, temperature and the TIA trip point Vm
+set corners {
+    tt   {mos mos_tt res res_typ cap cap_typ vsup 1.2  temp 27  vm 0.50}
+    slow {mos mos_ss res res_wcs cap cap_wcs vsup 1.08 temp -40 vm 0.47}
+    fast {mos mos_ff res res_bcs cap cap_bcs vsup 1.32 temp 105 vm 0.55}
+}
+
+# BOUNDS
+set full_scale_ua 7.875        ;# code 0 sources it, code 63 sinks it
+set end_tolerance 0.10
+set dnl_limit_lsb 0.2
+set search_ua 0.125
+set search_tolerance 0.10
+set dac_supply_max_ua 30.0
+set dac_cin_max_ff 50.0
+# Channel noise budget at fast is 13 nA with Rf 9.5 nA and the amplifier 4 nA,
+# which leaves 7.9 nA for the DAC at code 6 and its bias lines together.
+set dac_noise_max_na 7.9
+set tail_min_ua 30.0           ;# 40 uA nominal
+set tail_max_ua 50.0
+set tail_vsd_min 0.1
+set trip_max_mv 10.0
+set cmp_high_min 0.9           ;# fraction of avdd, out 150 mV below ref
+set cmp_low_max 0.1            ;# out 150 mV above ref
+set delay_max_ns 10.0
+set bias_min_ua 8.0            ;# one 10 uA branch from avdd
+set bias_max_ua 12.0
+set settle_max_ns 700.0
+
+# Known answers of the reference signals in the decks
+set reference_bounds {
+    sign_reference_ua         {1.0 0.01}
+    cap_reference_ff          {20.0 0.5}
+    trip_reference_mv         {4.0 0.1}
+    delay_rise_reference_ns   {2.0 0.05}
+    delay_fall_reference_ns   {3.0 0.05}
+    settle_reference_ns       {480.0 5.0}
+}
+
+# LISTED MISSES
+# case -> what the first cut gives; printed as "miss", never counted as a pass
+set listed_misses [dict create]
+
+# REPORTING
+set count_passed 0
+set count_failed 0
+set count_missed 0
+
+proc report {case ok reason} {
+    global count_passed count_failed count_missed listed_misses
+    if {$ok} {
+        puts "ok $case"
+        incr count_passed
+    } elseif {[dict exists $listed_misses $case]} {
+        puts "miss $case: $reason ([dict get $listed_misses $case])"
+        incr count_missed
+    } else {
+        puts "not ok $case: $reason"
+        incr count_failed
+    }
+}
+
+proc report_all {outcomes} {
+    foreach outcome $outcomes {
+        lassign $outcome case ok reason
+        report $case $ok $reason
+    }
+}
+
+# PARSING
+# Returns a dict with results, levels and cin, or raises an error naming the
+# first line that could not be read.
+proc parse_output {text} {
+    set results [dict create]
+    set levels [dict create]
+    set cin [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^Error} $line]} {
+            error "ngspice reported: $line"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            result {
+                if {[llength $words] != 4 || [lindex $words 2] ne "="} {
+                    error "unparsed line: $line"
+                }
+                set value [lindex $words 3]
+                if {![string is double -strict $value]} {
+                    error "unparsed line: $line"
+                }
+                dict set results [lindex $words 1] $value
+            }
+            level {
+                if {[llength $words] != 4} {
+                    error "unparsed line: $line"
+                }
+                lassign $words - code current supply
+                if {![string is integer -strict $code]
+                    || ![string is double -strict $current]
+                    || ![string is double -strict $supply]} {
+                    error "unparsed line: $line"
+                }
+                dict set levels $code [list $current $supply]
+            }
+            cin {
+                if {[llength $words] != 4} {
+                    error "unparsed line: $line"
+                }
+                lassign $words - code_value at_10 at_80
+                if {![string is double -strict $code_value]
+                    || ![string is double -strict $at_10]
+                    || ![string is double -strict $at_80]} {
+                    error "unparsed line: $line"
+                }
+                dict set cin [expr {int(floor($code_value))}] [list $at_10 $at_80]
+            }
+        }
+    }
+    return [dict create results $results levels $levels cin $cin]
+}
+
+# Looks up a printed figure; a missing one becomes a failed outcome.
+proc figure {parsed name value_var outcomes_var case} {
+    upvar $value_var value $outcomes_var outcomes
+    if {![dict exists $parsed results $name]} {
+        lappend outcomes [list $case 0 "missing figure $name"]
+        return 0
+    }
+    set value [dict get $parsed results $name]
+    return 1
+}
+
+proc within {value nominal tolerance} {
+    expr {abs($value - $nominal) <= $tolerance}
+}
+
+proc reference_outcomes {parsed prefix names} {
+    global reference_bounds
+    set outcomes {}
+    foreach name $names {
+        set case "$prefix/$name"
+        if {![figure $parsed $name value outcomes $case]} continue
+        lassign [dict get $reference_bounds $name] nominal tolerance
+        lappend outcomes [list $case [within $value $nominal $tolerance] \
+            "read $value, known answer $nominal +- $tolerance"]
+    }
+    return $outcomes
+}
+
+# Largest |step / LSB - 1| over the 63 steps, as {value code}. The LSB is the
+# mean step, so a gain error alone gives zero.
+proc worst_dnl {currents} {
+    set lsb [expr {([lindex $currents 0] - [lindex $currents end]) / 63.0}]
+    set worst 0.0
+    set worst_code 0
+    for {set code 0} {$code < 63} {incr code} {
+        set step [expr {[lindex $currents $code] - [lindex $currents $code+1]}]
+        set dnl [expr {$step / $lsb - 1.0}]
+        if {abs($dnl) > abs($worst)} {
+            set worst $dnl
+            set worst_code $code
+        }
+    }
+    return [list $worst $worst_code]
+}
+
+proc largest {values} {
+    set best [lindex $values 0]
+    foreach value $values {
+        if {$value > $best} {set best $value}
+    }
+    return $best
+}
+
+# DAC CHECKS
+proc check_dac {parsed prefix temperature} {
+    global full_scale_ua end_tolerance dnl_limit_lsb search_ua search_tolerance
+    global dac_supply_max_ua dac_cin_max_ff dac_noise_max_na
+    set outcomes {}
+    set levels [dict get $parsed levels]
+
+    set missing {}
+    for {set code 0} {$code < 64} {incr code} {
+        if {![dict exists $levels $code]} {lappend missing $code}
+    }
+    if {[llength $missing] || [dict size $levels] != 64} {
+        lappend outcomes [list $prefix/codes 0 \
+            "expected codes 0 to 63, missing {$missing}, got [dict size $levels]"]
+    } else {
+        lappend outcomes [list $prefix/codes 1 ""]
+        set currents {}
+        set supplies {}
+        for {set code 0} {$code < 64} {incr code} {
+            lassign [dict get $levels $code] current supply
+            lappend currents $current
+            lappend supplies $supply
+        }
+        set first [lindex $currents 0]
+        set last [lindex $currents end]
+
+        lappend outcomes [list $prefix/sign [expr {$first > 0 && $last < 0}] \
+            "code 0 gives $first uA and code 63 gives $last uA, expected a source then a sink"]
+        set tolerance [expr {$end_tolerance * $full_scale_ua}]
+        lappend outcomes [list $prefix/end_code0 [within $first $full_scale_ua $tolerance] \
+            "code 0 gives $first uA, expected $full_scale_ua +- $tolerance"]
+        lappend outcomes [list $prefix/end_code63 [within $last -$full_scale_ua $tolerance] \
+            "code 63 gives $last uA, expected -$full_scale_ua +- $tolerance"]
+
+        set reversals {}
+        for {set code 0} {$code < 63} {incr code} {
+            if {[lindex $currents $code] <= [lindex $currents $code+1]} {
+                lappend reversals $code
+            }
+        }
+        lappend outcomes [list $prefix/monotonic [expr {[llength $reversals] == 0}] \
+            "current does not fall from code to code+1 at codes {$reversals}"]
+
+        lassign [worst_dnl $currents] dnl dnl_code
+        lappend outcomes [list $prefix/dnl [expr {abs($dnl) < $dnl_limit_lsb}] \
+            "DNL $dnl LSB at code $dnl_code, limit $dnl_limit_lsb"]
+
+        set supply_max [largest $supplies]
+        lappend outcomes [list $prefix/supply [expr {$supply_max <= $dac_supply_max_ua}] \
+            "DAC avdd current up to $supply_max uA, limit $dac_supply_max_ua"]
+    }
+
+    if {[figure $parsed search_ua value outcomes $prefix/search]} {
+        set tolerance [expr {$search_tolerance * $search_ua}]
+        lappend outcomes [list $prefix/search [within $value $search_ua $tolerance] \
+            "search cell adds $value uA, expected $search_ua +- $tolerance"]
+    }
+
+    set cin [dict get $parsed cin]
+    if {[dict size $cin] == 0} {
+        lappend outcomes [list $prefix/cin 0 "no capacitance lines"]
+    } else {
+        set values [concat {*}[dict values $cin]]
+        set cin_max [largest $values]
+        set positive 1
+        foreach value $values {
+            if {$value <= 0} {set positive 0}
+        }
+        lappend outcomes [list $prefix/cin [expr {$positive && $cin_max <= $dac_cin_max_ff}] \
+            "capacitance at in up to $cin_max fF (all positive: $positive), limit $dac_cin_max_ff"]
+    }
+
+    if {[figure $parsed noise_na value outcomes $prefix/noise]} {
+        lappend outcomes [list $prefix/noise [expr {$value <= $dac_noise_max_na}] \
+            "$value nA rms at code 6, limit $dac_noise_max_na"]
+    }
+
+    # thermal noise of 100 kOhm from 1 to 80 MHz at the corner's temperature
+    if {[figure $parsed noise_reference_na value outcomes $prefix/noise_reference_na]} {
+        set expected [expr {sqrt(4 * 1.380649e-23 * ($temperature + 273.15) / 1e5 * 79e6) * 1e9}]
+        lappend outcomes [list $prefix/noise_reference_na \
+            [within $value $expected [expr {0.02 * $expected}]] \
+            "read $value nA, known answer $expected nA +- 2 %"]
+    }
+    lappend outcomes {*}[reference_outcomes $parsed $prefix {sign_reference_ua cap_reference_ff}]
+    return $outcomes
+}
+
+# COMPARATOR CHECKS
+proc check_comparator {parsed prefix} {
+    global tail_min_ua tail_max_ua tail_vsd_min trip_max_mv cmp_high_min cmp_low_max delay_max_ns
+    set outcomes {}
+    if {[figure $parsed tail_ua value outcomes $prefix/tail]} {
+        lappend outcomes [list $prefix/tail [expr {$value >= $tail_min_ua && $value <= $tail_max_ua}] \
+            "tail $value uA, bounds $tail_min_ua to $tail_max_ua"]
+    }
+    if {[figure $parsed tail_vsd value outcomes $prefix/tail_headroom]} {
+        lappend outcomes [list $prefix/tail_headroom [expr {$value >= $tail_vsd_min}] \
+            "tail keeps $value V at balance, needs $tail_vsd_min"]
+    }
+    if {[figure $parsed trip_mv value outcomes $prefix/trip]} {
+        lappend outcomes [list $prefix/trip [expr {abs($value) <= $trip_max_mv}] \
+            "trips at $value mV of out - ref, limit +- $trip_max_mv"]
+    }
+    if {[figure $parsed high_below high outcomes $prefix/polarity]
+        && [figure $parsed low_above low outcomes $prefix/polarity]} {
+        lappend outcomes [list $prefix/polarity [expr {$high >= $cmp_high_min && $low <= $cmp_low_max}] \
+            "cmp is $high of avdd with out below ref and $low with out above"]
+    }
+    foreach edge {rise fall} {
+        if {[figure $parsed delay_${edge}_ns value outcomes $prefix/delay_$edge]} {
+            lappend outcomes [list $prefix/delay_$edge [expr {$value > 0 && $value <= $delay_max_ns}] \
+                "$edge delay $value ns for 30 mV of overdrive, limit $delay_max_ns"]
+        }
+    }
+    lappend outcomes {*}[reference_outcomes $parsed $prefix \
+        {trip_reference_mv delay_rise_reference_ns delay_fall_reference_ns}]
+    return $outcomes
+}
+
+# BIAS CHECKS
+proc check_bias {parsed prefix} {
+    global bias_min_ua bias_max_ua settle_max_ns
+    set outcomes {}
+    if {[figure $parsed bias_ua value outcomes $prefix/current]} {
+        lappend outcomes [list $prefix/current [expr {$value >= $bias_min_ua && $value <= $bias_max_ua}] \
+            "bias draws $value uA from avdd, bounds $bias_min_ua to $bias_max_ua"]
+    }
+    foreach line {vbn vbp} {
+        if {[figure $parsed ${line}_settle_ns value outcomes $prefix/${line}_settle]} {
+            lappend outcomes [list $prefix/${line}_settle [expr {$value <= $settle_max_ns}] \
+                "$line settles $value ns after the supply ramp, limit $settle_max_ns"]
+        }
+    }
+    lappend outcomes {*}[reference_outcomes $parsed $prefix {settle_reference_ns}]
+    return $outcomes
+}
+
+# SELF-TESTS OF THE MEASUREMENT
+proc outcome_of {outcomes suffix} {
+    foreach outcome $outcomes {
+        if {[string match "*/$suffix" [lindex $outcome 0]]} {
+            return [lindex $outcome 1]
+        }
+    }
+    return missing
+}
+
+proc expect {name condition} {
+    if {$condition} {
+        report selftest/$name 1 ""
+    } else {
+        report selftest/$name 0 "measurement gave the wrong answer on a known input"
+    }
+}
+
+proc dac_text {currents {extra {}}} {
+    set text ""
+    set code 0
+    foreach current $currents {
+        append text "level $code $current 16.0\n"
+        incr code
+    }
+    append text "result search_ua = 0.125\n"
+    append text "cin 0.25 30.0 29.0\ncin 63.25 35.0 33.0\n"
+    append text "result noise_na = 7.0\n"
+    set noise [expr {sqrt(4 * 1.380649e-23 * 300.15 / 1e5 * 79e6) * 1e9}]
+    append text "result noise_reference_na = $noise\n"
+    append text "result sign_reference_ua = 1\nresult cap_reference_ff = 20\n"
+    append text $extra
+    return $text
+}
+
+proc ideal_currents {} {
+    set currents {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend currents [expr {(31.5 - $code) * 0.25}]
+    }
+    return $currents
+}
+
+proc run_selftests {} {
+    set ideal [ideal_currents]
+    set outcomes [check_dac [parse_output [dac_text $ideal]] st 27]
+    set all_ok 1
+    foreach outcome $outcomes {
+        if {![lindex $outcome 1]} {set all_ok 0}
+    }
+    expect dac_ideal_passes $all_ok
+    expect dac_ideal_dnl_zero [expr {abs([lindex [worst_dnl $ideal] 0]) < 1e-9}]
+
+    set doubled {}
+    foreach current $ideal {lappend doubled [expr {2 * $current}]}
+    set outcomes [check_dac [parse_output [dac_text $doubled]] st 27]
+    expect dac_factor_two_fails_ends [expr {![outcome_of $outcomes end_code0] && ![outcome_of $outcomes end_code63]}]
+
+    set swapped {}
+    foreach current $ideal {lappend swapped [expr {-$current}]}
+    set outcomes [check_dac [parse_output [dac_text $swapped]] st 27]
+    expect dac_swapped_sign_fails [expr {![outcome_of $outcomes sign] && ![outcome_of $outcomes monotonic]}]
+
+    # one step 0.3 LSB long and another 0.25 LSB short, in both orders
+    foreach {label big_code small_code} {early 5 50 late 50 5} {
+        set currents $ideal
+        for {set code [expr {$big_code + 1}]} {$code < 64} {incr code} {
+            lset currents $code [expr {[lindex $currents $code] - 0.3 * 0.25}]
+        }
+        for {set code [expr {$small_code + 1}]} {$code < 64} {incr code} {
+            lset currents $code [expr {[lindex $currents $code] + 0.25 * 0.25}]
+        }
+        # restore the end-to-end span so the mean step stays one LSB
+        lset currents 63 [expr {[lindex $currents 63] + 0.05 * 0.25}]
+        lassign [worst_dnl $currents] dnl dnl_code
+        expect dac_dnl_worst_$label [expr {abs($dnl - 0.3) < 0.02 && $dnl_code == $big_code}]
+        set outcomes [check_dac [parse_output [dac_text $currents]] st 27]
+        expect dac_dnl_limit_$label [expr {![outcome_of $outcomes dnl]}]
+    }
+
+    set reversed $ideal
+    lset reversed 10 [lindex $ideal 11]
+    lset reversed 11 [lindex $ideal 10]
+    set outcomes [check_dac [parse_output [dac_text $reversed]] st 27]
+    expect dac_reversal_fails [expr {![outcome_of $outcomes monotonic]}]
+
+    set outcomes [check_dac [parse_output [dac_text [lrange $ideal 0 62]]] st 27]
+    expect dac_missing_code_fails [expr {![outcome_of $outcomes codes]}]
+
+    foreach {label order} {first {60.0 10.0} last {10.0 60.0}} {
+        expect largest_$label [expr {[largest $order] == 60.0}]
+    }
+    set text [string map {"cin 63.25 35.0 33.0" "cin 63.25 61.0 33.0"} [dac_text $ideal]]
+    expect dac_cin_limit_fails [expr {![outcome_of [check_dac [parse_output $text] st 27] cin]}]
+    set text [string map {"cin 0.25 30.0 29.0" "cin 0.25 -30.0 29.0"} [dac_text $ideal]]
+    expect dac_cin_sign_fails [expr {![outcome_of [check_dac [parse_output $text] st 27] cin]}]
+
+    set text [string map {"result search_ua = 0.125\n" ""} [dac_text $ideal]]
+    expect dac_missing_search_fails [expr {![outcome_of [check_dac [parse_output $text] st 27] search]}]
+    set text [string map {"result search_ua = 0.125" "result search_ua = 0.25"} [dac_text $ideal]]
+    expect dac_double_search_fails [expr {![outcome_of [check_dac [parse_output $text] st 27] search]}]
+
+    set text [string map {"result noise_na = 7.0" "result noise_na = 7.O"} [dac_text $ideal]]
+    expect garbled_number_fails [catch {parse_output $text}]
+    set text [string map {"result noise_na = 7.0" "result noise_na ="} [dac_text $ideal]]
+    expect empty_figure_fails [catch {parse_output $text}]
+    expect short_level_line_fails [catch {parse_output "level 3 1.0\n"}]
+    expect ngspice_error_fails [catch {parse_output "Error: measure trip out of interval\n"}]
+
+    set good_comparator {
+        result tail_ua = 40
+        result tail_vsd = 0.16
+        result trip_mv = 1.0
+        result high_below = 1.0
+        result low_above = 0.0
+        result delay_rise_ns = 2.5
+        result delay_fall_ns = 2.7
+        result trip_reference_mv = 4
+        result delay_rise_reference_ns = 2
+        result delay_fall_reference_ns = 3
+    }
+    set outcomes [check_comparator [parse_output $good_comparator] st]
+    set all_ok 1
+    foreach outcome $outcomes {
+        if {![lindex $outcome 1]} {set all_ok 0}
+    }
+    expect comparator_good_passes $all_ok
+    set text [string map {"tail_ua = 40" "tail_ua = 80"} $good_comparator]
+    expect comparator_double_tail_fails [expr {![outcome_of [check_comparator [parse_output $text] st] tail]}]
+    set text [string map {"rise_reference_ns = 2" "rise_reference_ns = 3" "fall_reference_ns = 3" "fall_reference_ns = 2"} $good_comparator]
+    set outcomes [check_comparator [parse_output $text] st]
+    expect comparator_swapped_edges_fail [expr {![outcome_of $outcomes delay_rise_reference_ns] && ![outcome_of $outcomes delay_fall_reference_ns]}]
+    set text [string map {"trip_reference_mv = 4" "trip_reference_mv = -4"} $good_comparator]
+    expect comparator_trip_sign_fails [expr {![outcome_of [check_comparator [parse_output $text] st] trip_reference_mv]}]
+    set text [string map {"high_below = 1.0" "high_below = 0.0" "low_above = 0.0" "low_above = 1.0"} $good_comparator]
+    expect comparator_polarity_fails [expr {![outcome_of [check_comparator [parse_output $text] st] polarity]}]
+    set text [string map {"delay_fall_ns = 2.7" "delay_fall_ns = 12"} $good_comparator]
+    expect comparator_slow_edge_fails [expr {![outcome_of [check_comparator [parse_output $text] st] delay_fall]}]
+    set text [string map {"result trip_mv = 1.0\n" ""} $good_comparator]
+    expect comparator_missing_trip_fails [expr {![outcome_of [check_comparator [parse_output $text] st] trip]}]
+
+    set good_bias {
+        result bias_ua = 10
+        result vbn_settle_ns = 20
+        result vbp_settle_ns = 30
+        result settle_reference_ns = 480
+    }
+    set outcomes [check_bias [parse_output $good_bias] st]
+    set all_ok 1
+    foreach outcome $outcomes {
+        if {![lindex $outcome 1]} {set all_ok 0}
+    }
+    expect bias_good_passes $all_ok
+    set text [string map {"bias_ua = 10" "bias_ua = 20"} $good_bias]
+    expect bias_double_current_fails [expr {![outcome_of [check_bias [parse_output $text] st] current]}]
+    set text [string map {"settle_reference_ns = 480" "settle_reference_ns = 960"} $good_bias]
+    expect bias_settle_reference_fails [expr {![outcome_of [check_bias [parse_output $text] st] settle_reference_ns]}]
+    set text [string map {"vbp_settle_ns = 30" "vbp_settle_ns = 900"} $good_bias]
+    expect bias_slow_line_fails [expr {![outcome_of [check_bias [parse_output $text] st] vbp_settle]}]
+}
+
+# RUNNING THE DECKS
+proc setup_problems {} {
+    global env deck_dir
+    set problems {}
+    foreach tool {ngspice timeout} {
+        if {[auto_execok $tool] eq ""} {lappend problems "$tool not found"}
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        lappend problems "PDK_ROOT is not set"
+    } else {
+        foreach path {
+            ihp-sg13g2/libs.tech/ngspice/.spiceinit
+            ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+        } {
+            if {![file exists [file join $env(PDK_ROOT) $path]]} {
+                lappend problems "missing [file join $env(PDK_ROOT) $path]"
+            }
+        }
+    }
+    foreach deck {dac_transfer comparator bias} {
+        if {![file exists [file join $deck_dir $deck.sp]]} {
+            lappend problems "missing deck $deck.sp"
+        }
+    }
+    return $problems
+}
+
+proc write_corner {directory settings} {
+    set handle [open [file join $directory block_corner.inc] w]
+    puts $handle ".lib cornerMOSlv.lib [dict get $settings mos]"
+    puts $handle ".lib cornerRES.lib [dict get $settings res]"
+    puts $handle ".lib cornerCAP.lib [dict get $settings cap]"
+    puts $handle ".param vsup=[dict get $settings vsup] vm=[dict get $settings vm]"
+    puts $handle ".temp [dict get $settings temp]"
+    close $handle
+}
+
+# Runs one deck in the corner's folder and returns its output; any failure to
+# finish raises an error.
+proc run_deck {directory deck} {
+    global run_timeout deck_dir
+    set here [pwd]
+    cd $directory
+    set status [catch {exec timeout $run_timeout ngspice -b [file join $deck_dir $deck.sp] 2>@1} output options]
+    cd $here
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {$code eq "124"} {
+            error "timed out after $run_timeout s"
+        }
+        set first [lsearch -inline -nocase [split $output \n] *error*]
+        error "ngspice failed ([dict get $options -errorcode]): $first"
+    }
+    return $output
+}
+
+# MAIN
+run_selftests
+
+set problems [setup_problems]
+if {[llength $problems]} {
+    foreach problem $problems {
+        report setup 0 $problem
+    }
+} else {
+    # the PDK's .spiceinit loads its OSDI models through PDK
+    set env(PDK) ihp-sg13g2
+    set scratch_base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set scratch [file join $scratch_base lodtrim_blocks_[pid]]
+    file mkdir $scratch
+    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2/libs.tech/ngspice/.spiceinit]
+
+    dict for {corner settings} $corners {
+        set directory [file join $scratch $corner]
+        file mkdir $directory
+        file copy -force $spiceinit [file join $directory .spiceinit]
+        write_corner $directory $settings
+
+        foreach {deck block} {dac_transfer dac comparator comparator bias bias} {
+            set prefix $block/$corner
+            if {[catch {parse_output [run_deck $directory $deck]} parsed]} {
+                report $prefix/run 0 $parsed
+                continue
+            }
+            switch $block {
+                dac        {report_all [check_dac $parsed $prefix [dict get $settings temp]]}
+                comparator {report_all [check_comparator $parsed $prefix]}
+                bias       {report_all [check_bias $parsed $prefix]}
+            }
+        }
+    }
+    file delete -force $scratch
+}
+
+puts "misses: $count_missed"
+puts "blocks: $count_passed passed, $count_failed failed"
+exit [expr {$count_failed > 0}]

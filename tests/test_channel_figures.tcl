@@ -1,0 +1,324 @@
+#!/usr/bin/env tclsh
+
+set here [file dirname [file normalize [info script]]]
+set script [file join [file dirname $here] bench channel_figures.tcl]
+if {[llength $argv] > 0} {
+    set script [file normalize [lindex $argv 0]]
+}
+source [file join $here cases channel make_cases.tcl]
+
+set stop 6.1e-6
+set measured_names {cal_time_us awake_mw sleep_mw wake_error_mv}
+set count_names {
+    missed_pulses false_hits det_episodes searches_after_wake code_changes
+    wake_current_faults wake_excursion_faults
+}
+set tolerances {
+    cal_time_us {absolute 1e-4}
+    awake_mw {relative 1e-4}
+    sleep_mw {relative 1e-4}
+    wake_error_mv {absolute 2e-3}
+}
+
+set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary test_channel_figures_[pid]]
+file mkdir $scratch
+set passed 0
+set failed 0
+
+# HARNESS
+
+proc report {name problems} {
+    global passed failed
+    if {[llength $problems] == 0} {
+        puts "ok $name"
+        incr passed
+    } else {
+        puts "not ok $name: [join $problems {; }]"
+        incr failed
+    }
+}
+
+# Runs the script and returns {status stdout stderr}. The status is the exit
+# code, or a word when the script could not run to an exit of its own.
+proc run_script {arguments} {
+    global script scratch
+    set command [list [info nameofexecutable] $script {*}$arguments]
+    if {[auto_execok timeout] ne ""} {
+        set command [list timeout 120 {*}$command]
+    }
+    set out_path [file join $scratch stdout.txt]
+    set error_path [file join $scratch stderr.txt]
+    set status 0
+    if {[catch {exec {*}$command >$out_path 2>$error_path} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                set status [lindex $code 2]
+                if {$status == 124} {
+                    set status "timed out"
+                }
+            }
+            CHILDKILLED {
+                set status "killed by [lindex $code 2]"
+            }
+            default {
+                set status "could not run: $message"
+            }
+        }
+    }
+    set result [list $status]
+    foreach path [list $out_path $error_path] {
+        set channel [open $path r]
+        lappend result [read $channel]
+        close $channel
+    }
+    return $result
+}
+
+proc parse_figures {text} {
+    set figures {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {![regexp {^([a-z_]+) = (\S+)$} $line - name value] || ![string is double -strict $value]} {
+            error "unparsed line '$line'"
+        }
+        if {[dict exists $figures $name]} {
+            error "$name printed twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc within {value expected tolerance} {
+    lassign $tolerance kind size
+    if {$kind eq "relative"} {
+        set size [expr {$size * abs($expected)}]
+    }
+    expr {abs($value - $expected) <= $size}
+}
+
+# Checks a run that must print figures. Counts not named are expected to be
+# zero, and errors is their sum. Approximate holds {name value tolerance}
+# for hand-worked values that guard the generator's own answers.
+proc check_figures {name settings counts {approximate {}} {arguments {}}} {
+    global scratch stop measured_names count_names tolerances
+    set path [file join $scratch $name.dat]
+    if {[catch {channel_case::write $path {*}$settings} message]} {
+        report $name [list "generator failed: $message"]
+        return
+    }
+    if {[llength $arguments] == 0} {
+        set arguments [list --stop $stop $path]
+    }
+    lassign [run_script $arguments] status out errors
+    set problems {}
+    if {$status ne "0"} {
+        lappend problems "exit status $status: [string trim $errors]"
+    } elseif {[string trim $errors] ne ""} {
+        lappend problems "stderr not empty: [string trim $errors]"
+    }
+    if {[catch {parse_figures $out} figures]} {
+        lappend problems $figures
+        report $name $problems
+        return
+    }
+
+    set expected [channel_case::expected [channel_case::settings {*}$settings]]
+    set total 0
+    foreach count $count_names {
+        set value [expr {[dict exists $counts $count] ? [dict get $counts $count] : 0}]
+        dict set expected $count $value
+        incr total $value
+    }
+    dict set expected errors $total
+    set wanted [lsort [dict keys $expected]]
+    if {[lsort [dict keys $figures]] ne $wanted} {
+        lappend problems "printed [lsort [dict keys $figures]], expected $wanted"
+    }
+    dict for {figure value} $expected {
+        if {![dict exists $figures $figure]} {
+            continue
+        }
+        set printed [dict get $figures $figure]
+        if {$figure in $measured_names} {
+            if {![within $printed $value [dict get $tolerances $figure]]} {
+                lappend problems "$figure = $printed, expected [format %.6g $value]"
+            }
+        } elseif {$printed ne $value} {
+            lappend problems "$figure = $printed, expected $value"
+        }
+    }
+    foreach {figure value tolerance} $approximate {
+        if {[dict exists $figures $figure] && ![within [dict get $figures $figure] $value [list absolute $tolerance]]} {
+            lappend problems "$figure = [dict get $figures $figure], worked by hand as $value"
+        }
+    }
+    report $name $problems
+}
+
+# Checks a run that must stop with its own one-line reason and no figure.
+proc check_failure {name settings reason {arguments {}}} {
+    global scratch stop
+    set path [file join $scratch $name.dat]
+    if {$settings ne "none" && [catch {channel_case::write $path {*}$settings} message]} {
+        report $name [list "generator failed: $message"]
+        return
+    }
+    if {[llength $arguments] == 0} {
+        set arguments [list --stop $stop $path]
+    }
+    lassign [run_script $arguments] status out errors
+    set problems {}
+    if {$status ne "1"} {
+        lappend problems "exit status $status, expected 1"
+    }
+    if {[string trim $out] ne ""} {
+        lappend problems "printed [string trim $out]"
+    }
+    set lines [split [string trim $errors] \n]
+    if {[llength $lines] != 1 || ![string match "channel_figures: *" [lindex $lines 0]]} {
+        lappend problems "stderr is not one reason line: [string trim $errors]"
+    } elseif {[string first $reason [lindex $lines 0]] < 0} {
+        lappend problems "reason '[lindex $lines 0]' does not mention '$reason'"
+    }
+    report $name $problems
+}
+
+# CLEAN RUNS
+
+check_figures clean {} {} {
+    cal_time_us 1.5 1e-4
+    awake_mw 0.600917 2e-6
+    sleep_mw 0.00305579 2e-8
+    wake_error_mv 3.08637 1e-4
+}
+check_figures columns_reordered_with_extras {
+    columns {
+        trim_mag0 out iph det avdd iavdd ref time dvdd cmp rst_n cal_en sleep
+        awake det_en search cal_done trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1
+    }
+    extra_columns {v(in) 0.5 i(vdd) -1e-3}
+} {}
+check_figures slow_supplies {avdd 1.08 dvdd 1.08} {} {awake_mw 0.540826 2e-6}
+check_figures logic_threshold_follows_dvdd {
+    avdd 1.32 dvdd 1.32
+    det_glitches {{2.3e-6 5e-9 0.63} {2.5e-6 5e-9 0.70}}
+} {det_episodes 1}
+check_figures repeated_time_points {repeat_every 3} {}
+check_figures strong_pulses_with_a_foot {strong_foot {1e-6 1e-9}} {}
+check_figures stop_within_slack [list stop_at [expr {$stop - 0.5e-12}]] {}
+
+# DETECTION ERRORS
+
+check_figures missed_strong_pulse_before_sleep {missed 3.2e-6} {missed_pulses 1}
+check_figures missed_strong_pulse_after_wake {missed 5.7e-6} {missed_pulses 1}
+check_figures weak_pulse_hit {weak_hits 5.5e-6} {false_hits 1}
+check_figures det_in_dark {det_glitches {{2.3e-6 5e-9}}} {det_episodes 1}
+check_figures det_at_sleep {det_glitches {{3.73e-6 10e-9}}} {det_episodes 1}
+check_figures det_at_wake {det_glitches {{4.83e-6 10e-9}}} {det_episodes 1}
+check_figures det_held_past_pulse_window {late_release {3.2e-6 60e-9}} {det_episodes 1}
+check_figures det_late_inside_pulse_window {detections {3.2e-6 {33e-9 35e-9}}} {}
+check_figures det_during_calibration {det_glitches {{1.0e-6 5e-9}}} {}
+check_figures two_errors_add_up {missed 5.3e-6 det_glitches {{2.3e-6 5e-9}}} {missed_pulses 1 det_episodes 1}
+
+# LOGIC ERRORS
+
+check_figures search_after_wake {search_glitches {{4.95e-6 20e-9}}} {searches_after_wake 1}
+check_figures code_change_in_sleep {code_flips {{4.2e-6 trim_mag0}}} {code_changes 1}
+check_figures code_change_after_wake {code_flips {{5.1e-6 trim_sign}}} {code_changes 1}
+check_figures code_change_before_sleep {code_flips {{3.6e-6 trim_mag2}}} {}
+
+# WAKE FAULTS
+
+check_figures wake_current_high {wake_current_factor 1.2} {wake_current_faults 1}
+check_figures wake_current_low {wake_current_factor 0.8} {wake_current_faults 1}
+check_figures wake_current_near {wake_current_factor 1.05} {}
+check_figures wake_excursion_high {wake_excursion_factor 1.2} {wake_excursion_faults 1}
+check_figures wake_excursion_low {wake_excursion_factor 0.8} {wake_excursion_faults 1}
+check_figures wake_excursion_near {wake_excursion_factor 1.05} {}
+
+# WAKE ERROR
+
+# The dark mean of out sits 0.086 mV below the quiescent level, so a positive
+# bump reads 0.086 mV more than its height and a negative one that much less.
+check_figures wake_error_positive_first {wake_bumps {35e-9 0.008 70e-9 -0.005}} {} {wake_error_mv 8.086 1e-3}
+check_figures wake_error_negative_first {wake_bumps {35e-9 -0.008 70e-9 0.005}} {} {wake_error_mv 7.914 1e-3}
+check_figures wake_error_positive_last {wake_bumps {35e-9 0.005 70e-9 0.008}} {} {wake_error_mv 8.086 1e-3}
+check_figures wake_error_negative_last {wake_bumps {35e-9 -0.005 70e-9 -0.008}} {} {wake_error_mv 7.914 1e-3}
+
+# The first pulse after wake comes 60 ns after it, so the wake window ends
+# 50 ns after wake and the wake current window reaches back into sleep.
+check_figures wake_window_cut_by_pulse {
+    pulses_after {4.8801e-6 strong 5.5e-6 weak 5.7e-6 strong 5.9e-6 weak}
+    wake_bumps {25e-9 0.002 40e-9 0.004}
+} {wake_current_faults 1} {wake_error_mv 4.086 1e-3}
+
+# INPUT FAULTS
+
+check_failure early_end {stop_at 6.0e-6} "ended early"
+check_failure early_end_by_2ps [list stop_at [expr {$stop - 2e-12}]] "ended early"
+check_failure missing_column {drop_columns det} "column det is missing"
+check_failure garbled_number {garble {iavdd 500 4.8e-O4}} "not a number"
+check_failure two_points_in_a_number {garble {out 200 0.5.1}} "not a number"
+check_failure not_a_number {garble {out 300 nan}} "not a number"
+check_failure infinite_value {garble {iavdd 300 inf}} "not a number"
+check_failure brace_in_a_row {garble {out 250 \{0.5}} "not a number"
+check_failure short_row {short_row 400} "fields"
+check_failure time_backwards {garble {time 500 1.0e-9}} "backwards"
+check_failure missing_cal_done {cal_done_rises 0} "cal_done never rises"
+check_failure no_wake {sleep_fall 7e-6} "awake never rises"
+check_failure empty_dark_window {pulses_before {1.78e-6 strong 3.0e-6 weak 3.2e-6 strong 3.4e-6 weak}} "dark window is empty"
+check_failure no_weak_pulse_after_wake {pulses_after {5.3e-6 strong 5.7e-6 strong}} "weak pulses after wake"
+check_failure missing_file none "cannot open" [list --stop $stop [file join $scratch absent.dat]]
+check_failure no_stop_time {} "usage" [list [file join $scratch no_stop_time.dat]]
+
+set empty [file join $scratch empty.dat]
+close [open $empty w]
+check_failure empty_file none "empty" [list --stop $stop $empty]
+
+# NGSPICE PLAYBACK
+
+proc check_playback {} {
+    global scratch stop
+    set name ngspice_playback
+    set table [file join $scratch playback_table.dat]
+    set deck [file join $scratch playback.sp]
+    set data [file join $scratch playback.dat]
+    if {[auto_execok ngspice] eq ""} {
+        report $name [list "ngspice not found"]
+        return
+    }
+    channel_case::write $table
+    channel_case::replay_deck $table $deck $data $stop
+    set command [list ngspice -b $deck]
+    if {[auto_execok timeout] ne ""} {
+        set command [list timeout 120 {*}$command]
+    }
+    if {[catch {exec {*}$command >[file join $scratch playback.log] 2>@1} message]
+            || ![file exists $data]} {
+        report $name [list "ngspice run failed: $message"]
+        return
+    }
+    check_figures $name {} {} {} [list --stop $stop $data]
+}
+check_playback
+
+# DEFAULT FILE
+
+set saved [array get env SIGNOFF_DIR]
+set env(SIGNOFF_DIR) [file join $scratch default]
+file mkdir $env(SIGNOFF_DIR)
+channel_case::write [file join $env(SIGNOFF_DIR) channel.dat]
+check_figures default_file {} {} {} [list --stop $stop]
+unset env(SIGNOFF_DIR)
+check_failure no_signoff_dir none "SIGNOFF_DIR" [list --stop $stop]
+array set env $saved
+
+puts "$passed passed, $failed failed"
+if {$failed == 0} {
+    file delete -force $scratch
+} else {
+    puts "data sets kept in $scratch"
+}
+exit [expr {$failed > 0}]

@@ -1,0 +1,132 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set sources [list tests/rtl/tb_lodtrim_cal.sv rtl/lodtrim_cal.sv]
+set run_limit_s 120
+set clock_limit 25
+
+set passed 0
+set failed 0
+set work ""
+
+# RESULTS
+proc report {name ok {reason ""}} {
+    global passed failed
+    if {$ok} {
+        puts "ok $name"
+        incr passed
+    } else {
+        puts "not ok $name: $reason"
+        incr failed
+    }
+}
+
+proc finish {} {
+    global passed failed work
+    if {$work ne ""} {
+        file delete -force $work
+    }
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
+
+# BENCH OUTPUT
+# Returns a dict with the bench's own ok and not ok counts and every problem found.
+proc judge_bench {text} {
+    global clock_limit
+    set problems {}
+    set oks 0
+    set misses 0
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^ok \S+$} $line]} {
+            incr oks
+        } elseif {[regexp {^not ok (\S+): ?(.*)$} $line -> name reason]} {
+            incr misses
+            lappend problems "$name: $reason"
+        } elseif {[regexp {^(failures|unknown_outputs|cal_clocks) = (\d+)$} $line -> key value]} {
+            set figure($key) $value
+        } else {
+            lappend problems "unparsed line '$line'"
+        }
+    }
+
+    if {$oks + $misses == 0} {
+        lappend problems "no case lines"
+    }
+    foreach key {failures unknown_outputs cal_clocks} {
+        if {![info exists figure($key)]} {
+            lappend problems "no '$key =' line"
+        }
+    }
+    if {[info exists figure(failures)] && $figure(failures) != $misses} {
+        lappend problems "failures = $figure(failures) against $misses not ok lines"
+    }
+    if {[info exists figure(unknown_outputs)] && $figure(unknown_outputs) != 0} {
+        lappend problems "unknown_outputs = $figure(unknown_outputs)"
+    }
+    if {[info exists figure(cal_clocks)] && ($figure(cal_clocks) < 1 || $figure(cal_clocks) > $clock_limit)} {
+        lappend problems "cal_clocks = $figure(cal_clocks), limit $clock_limit"
+    }
+    return [dict create oks $oks misses $misses problems $problems]
+}
+
+# JUDGE ON KNOWN TEXT
+set good "ok reset_values\nok cal_time\ncal_clocks = 24\nfailures = 0\nunknown_outputs = 0\n"
+set samples [list \
+    judge_accepts_good            1 $good \
+    judge_rejects_not_ok          0 "ok a\nnot ok b: code 3, expected 4\ncal_clocks = 24\nfailures = 1\nunknown_outputs = 0\n" \
+    judge_rejects_missing_failures 0 "ok a\ncal_clocks = 24\nunknown_outputs = 0\n" \
+    judge_rejects_missing_unknowns 0 "ok a\ncal_clocks = 24\nfailures = 0\n" \
+    judge_rejects_unknowns        0 "ok a\ncal_clocks = 24\nfailures = 0\nunknown_outputs = 3\n" \
+    judge_rejects_count_mismatch  0 "ok a\nnot ok b: x\ncal_clocks = 24\nfailures = 0\nunknown_outputs = 0\n" \
+    judge_rejects_garbled_line    0 "ok a\nok\ncal_clocks = 24\nfailures = 0\nunknown_outputs = 0\n" \
+    judge_rejects_slow_search     0 "ok a\ncal_clocks = 26\nfailures = 0\nunknown_outputs = 0\n" \
+    judge_rejects_empty           0 "" \
+]
+foreach {name accept text} $samples {
+    set verdict [expr {[llength [dict get [judge_bench $text] problems]] == 0}]
+    report $name [expr {$verdict == $accept}] "judged [expr {$verdict ? {pass} : {fail}}]"
+}
+
+# TOOLS
+foreach tool {iverilog vvp timeout} {
+    if {[auto_execok $tool] eq ""} {
+        report tools 0 "$tool not found"
+        finish
+    }
+}
+
+# BUILD
+set work [file join /tmp lodtrim_rtl_[pid]]
+file delete -force $work
+file mkdir $work
+set image [file join $work tb_lodtrim_cal.vvp]
+set paths {}
+foreach source $sources {
+    lappend paths [file join $root $source]
+}
+if {[catch {exec iverilog -g2012 -o $image {*}$paths 2>@1} message]} {
+    report build 0 $message
+    finish
+}
+report build 1
+
+# RUN
+set status [catch {exec timeout $run_limit_s vvp -n $image 2>@1} output options]
+set output [regsub {\nchild process exited abnormally$} $output ""]
+puts $output
+if {$status} {
+    set code [lindex [dict get $options -errorcode] end]
+    if {$code == 124} {
+        report bench_run 0 "vvp stopped after $run_limit_s s"
+    } else {
+        report bench_run 0 "vvp failed ([dict get $options -errorcode])"
+    }
+}
+
+set verdict [judge_bench $output]
+incr passed [dict get $verdict oks]
+incr failed [dict get $verdict misses]
+set problems [dict get $verdict problems]
+report bench_output [expr {[llength $problems] == 0}] [join $problems "; "]
+finish
