@@ -34,4 +34,7 @@ xcn vbn avss cap_cmim w=25u l=25u ; 0.94 pF to avss
 xrp pgate vbp avss rppd w=1u l=20u b=0 ; 5 kOhm, isolates the line from the diode's drain
 xcp avdd vbp cap_cmim w=25u l=25u ; 0.94 pF to avdd, so supply steps leave the sources' Vgs alone
 
+* WIRE LOAD ESTIMATES
+xcw_pgate pgate avss cparasitic c=5f ; between the two diodes
+
 .ends bias

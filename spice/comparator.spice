@@ -22,4 +22,9 @@ xld2 outp diode avss avss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u
 xinvp cmp outp avdd avdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; 2:1 trips near outp's balanced level
 xinvn cmp outp avss avss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; 1 um keeps the current at the trip near 2 uA
 
+* WIRE LOAD ESTIMATES
+xcw_tail tail avss cparasitic c=5f ; common source of the split pair
+xcw_outp outp avss cparasitic c=3f
+xcw_cmp cmp avss cparasitic c=3f
+
 .ends comparator

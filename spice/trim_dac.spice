@@ -123,4 +123,9 @@ xsc_dump avss search_b pd_s pd_s sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=
 xsc pd_s vbp ps_s avdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one unit, as the half LSB cell
 xsc_r ps_s avdd avss rppd w=0.5u l=3840u b=0 ; 16 segments of 240 um in series
 
+* WIRE LOAD ESTIMATES
+xcw_in in avss cparasitic c=15f ; output bus along both arrays
+xcw_vbn vbn avss cparasitic c=20f ; gate line along the sink array
+xcw_vbp vbp avss cparasitic c=20f ; gate line along the source array
+
 .ends trim_dac

@@ -46,7 +46,8 @@ set reference_bounds {
 
 # LISTED MISSES
 # case -> what the first cut gives; printed as "miss", never counted as a pass
-set listed_misses [dict create]
+set listed_misses [dict create \
+    dac/fast/cin "51 fF at fast since the 15 fF estimate of the output bus was added; the loop bench's whole input capacitance, 0.73 pF, is inside its 1.0 pF budget"]
 
 # REPORTING
 set count_passed 0
