@@ -31,17 +31,13 @@ xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 op
 ac dec 100 1e5 3e9
-let tz = db(abs(v(out)))
-meas ac tz_low find tz at=1e6
-let tz_peak = vecmax(tz)
-let edge = tz_low - 3
-meas ac f3db when tz=edge fall=last
-let peaking = tz_peak - tz_low
-let bw = f3db/1e6
-echo "tz_dbohm = $&tz_low"
-echo "bw_mhz = $&bw"
-echo "peaking_db = $&peaking"
+* wrdata writes a complex vector as two columns, so tz is made real here.
+let tz = abs(v(out))
+wrdata ac.dat tz
 .endc
 .end

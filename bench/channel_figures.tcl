@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 set required_columns {
     time iph avdd iavdd out ref dvdd cmp det rst_n cal_en sleep awake det_en
     search cal_done trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
@@ -62,129 +64,85 @@ proc parse_arguments {arguments} {
 
 # TABLE
 
-# The table is read in one pass. Logic columns and iph are reduced to their
-# crossings on the way, and time, avdd x iavdd, iavdd and out are packed as
-# doubles into one string. Keeping every column as Tcl lists took 1.3 GB and
-# 55 s for 400k rows, against 35 MB and 4 s this way.
+# The reader keeps the required columns packed as doubles. One pass over them
+# reduces the logic columns and iph to their crossings, and packs time,
+# avdd x iavdd, iavdd and out into a second string for the windows below.
+# Keeping every column as Tcl lists took 1.3 GB and 55 s for 400k rows,
+# against 90 MB and 5 s this way.
 proc read_table {path} {
     global required_columns logic_columns pulse_threshold
     global table count initial_mask final_mask edges pulses
-    if {[catch {open $path r} channel]} {
-        fail "cannot open $path"
+    if {[catch {wrdata::load $path $required_columns} data]} {
+        fail $data
     }
-    set line_number 0
-    set names {}
-    while {[gets $channel line] >= 0} {
-        incr line_number
-        set names [regexp -all -inline {\S+} $line]
-        if {[llength $names] > 0} {
-            break
-        }
+    if {[wrdata::count $data] < 2} {
+        fail "$path holds fewer than two rows"
     }
-    if {[llength $names] == 0} {
-        fail "$path is empty"
-    }
-    foreach name $required_columns {
-        set matches [lsearch -all -exact $names $name]
-        if {[llength $matches] == 0} {
-            fail "column $name is missing from $path"
-        }
-        if {[llength $matches] > 1} {
-            fail "column $name appears more than once in $path"
-        }
-    }
-    set width [llength $names]
-    set variables [lmap name $names {expr {$name in $required_columns ? $name : "unused"}}]
-    set previous_variables [lmap name $names {expr {$name in $required_columns ? "previous($name)" : "unused"}}]
-    set format "[string repeat {%g } $width]%n"
+    set names [wrdata::columns $data]
+    set previous_names [lmap name $names {string cat previous( $name )}]
     foreach name $logic_columns {
         set edges($name) {}
     }
     set pulses {}
     set table ""
     set count 0
-    set previous_line ""
     set previous_mask 0
     set in_pulse 0
     set peak 0.0
 
-    while {[gets $channel line] >= 0} {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    for {set first 0} {$first < [wrdata::count $data]} {incr first $wrdata::chunk_rows} {
+        foreach $names [wrdata::rows $data $first $wrdata::chunk_rows] {
 
-        # Only number characters may pass before llength, which would fail on a
-        # brace or a quote. Then each field must be exactly one scanned number.
-        if {[regexp {[^-+.0-9eE \t\r]} $line]} {
-            fail "line $line_number of $path holds a value that is not a number"
-        }
-        set fields [llength $line]
-        if {$fields != $width} {
-            fail "line $line_number of $path has $fields fields where the header names $width"
-        }
-        if {[scan $line $format {*}$variables consumed] != $width + 1
-                || $consumed != [string length $line]} {
-            fail "line $line_number of $path holds a value that is not a number"
-        }
-        if {$count > 0 && $time < $previous_time} {
-            fail "time runs backwards at line $line_number of $path"
-        }
-
-        # logic levels as one bit each, in the order of logic_columns
-        set half [expr {0.5 * $dvdd}]
-        set mask [expr {($cal_en > $half) | ($cal_done > $half) << 1 | ($sleep > $half) << 2
-            | ($awake > $half) << 3 | ($search > $half) << 4 | ($det > $half) << 5
-            | ($trim_sign > $half) << 6 | ($trim_mag4 > $half) << 7 | ($trim_mag3 > $half) << 8
-            | ($trim_mag2 > $half) << 9 | ($trim_mag1 > $half) << 10 | ($trim_mag0 > $half) << 11}]
-        if {$count == 0} {
-            set initial_mask $mask
-        } elseif {$mask != $previous_mask} {
-            scan $previous_line $format {*}$previous_variables unused
-            set bit 0
-            foreach name $logic_columns {
-                if {($mask ^ $previous_mask) >> $bit & 1} {
-                    set before [expr {$previous($name) - 0.5 * $previous(dvdd)}]
-                    set after [expr {[set $name] - $half}]
-                    lappend edges($name) [crossing $previous_time $time $before $after] \
-                        [expr {$mask >> $bit & 1 ? "rise" : "fall"}]
-                }
-                incr bit
-            }
-        }
-
-        # photocurrent pulses as {start end peak}
-        if {($iph > $pulse_threshold) != $in_pulse} {
+            # logic levels as one bit each, in the order of logic_columns
+            set half [expr {0.5 * $dvdd}]
+            set mask [expr {($cal_en > $half) | ($cal_done > $half) << 1 | ($sleep > $half) << 2
+                | ($awake > $half) << 3 | ($search > $half) << 4 | ($det > $half) << 5
+                | ($trim_sign > $half) << 6 | ($trim_mag4 > $half) << 7 | ($trim_mag3 > $half) << 8
+                | ($trim_mag2 > $half) << 9 | ($trim_mag1 > $half) << 10 | ($trim_mag0 > $half) << 11}]
             if {$count == 0} {
-                set pulse_start $time
-            } else {
-                set at [crossing $previous_time $time \
-                    [expr {$previous_iph - $pulse_threshold}] [expr {$iph - $pulse_threshold}]]
-                if {$in_pulse} {
-                    lappend pulses [list $pulse_start $at $peak]
-                } else {
-                    set pulse_start $at
+                set initial_mask $mask
+            } elseif {$mask != $previous_mask} {
+                foreach $previous_names [wrdata::rows $data [expr {$count - 1}] 1] break
+                set bit 0
+                foreach name $logic_columns {
+                    if {($mask ^ $previous_mask) >> $bit & 1} {
+                        set before [expr {$previous($name) - 0.5 * $previous(dvdd)}]
+                        set after [expr {[set $name] - $half}]
+                        lappend edges($name) [crossing $previous_time $time $before $after] \
+                            [expr {$mask >> $bit & 1 ? "rise" : "fall"}]
+                    }
+                    incr bit
                 }
             }
-            set in_pulse [expr {!$in_pulse}]
-            set peak $iph
-        }
-        if {$in_pulse && $iph > $peak} {
-            set peak $iph
-        }
 
-        append table [binary format dddd $time [expr {$avdd * $iavdd}] $iavdd $out]
-        set previous_line $line
-        set previous_mask $mask
-        set previous_time $time
-        set previous_iph $iph
-        incr count
-    }
-    close $channel
+            # photocurrent pulses as {start end peak}
+            if {($iph > $pulse_threshold) != $in_pulse} {
+                if {$count == 0} {
+                    set pulse_start $time
+                } else {
+                    set at [crossing $previous_time $time \
+                        [expr {$previous_iph - $pulse_threshold}] [expr {$iph - $pulse_threshold}]]
+                    if {$in_pulse} {
+                        lappend pulses [list $pulse_start $at $peak]
+                    } else {
+                        set pulse_start $at
+                    }
+                }
+                set in_pulse [expr {!$in_pulse}]
+                set peak $iph
+            }
+            if {$in_pulse && $iph > $peak} {
+                set peak $iph
+            }
 
-    if {$count < 2} {
-        fail "$path holds fewer than two rows"
+            append table [binary format dddd $time [expr {$avdd * $iavdd}] $iavdd $out]
+            set previous_mask $mask
+            set previous_time $time
+            set previous_iph $iph
+            incr count
+        }
     }
+
     if {$in_pulse} {
         lappend pulses [list $pulse_start $time $peak]
     }

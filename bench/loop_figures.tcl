@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 proc fail {message} {
     puts stderr "loop_figures: $message"
     exit 1
@@ -5,33 +7,9 @@ proc fail {message} {
 
 # READ ONE WRDATA FILE
 proc read_table {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    set header [string trim [lindex $lines 0]]
-    set names [regexp -all -inline {\S+} $header]
-    if {[llength [lsort -unique $names]] != [llength $names]} { fail "$path repeats a column name" }
-    foreach need {frequency t_re t_im input_cap} {
-        if {[lsearch -exact $names $need] < 0} { fail "$path has no column $need" }
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} { fail "$path line $number has [llength $fields] fields" }
-        set row [dict create]
-        foreach name $names value $fields {
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                fail "$path line $number: '$value' is not a finite number"
-            }
-            dict set row $name $value
-        }
-        lappend rows $row
-    }
-    if {[llength $rows] < 3} { fail "$path holds too few points" }
-    return $rows
+    if {[catch {wrdata::load $path {frequency t_re t_im input_cap}} table]} { fail $table }
+    if {[wrdata::count $table] < 3} { fail "$path holds too few points" }
+    return [wrdata::records $table]
 }
 
 # LOOP FIGURES

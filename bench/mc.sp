@@ -45,45 +45,11 @@ xlogic dvdd clk rst_n cal_en sleep thr4 thr3 thr2 thr1 thr0 cmp trim_sign trim_m
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 tran 0.1n 3.2u 0 1n
-
 let iph = i(vpd)
-let half = v(dvdd) / 2
-let high = v(cmp) - half
-
-* BEFORE CALIBRATION, CODE 32
-* Code 32 sinks half an LSB, 0.125 uA, which is taken off the trip.
-let up = 1
-let down = 1
-meas tran up find iph when high = 0 rise = 1 from = 100n to = 500n
-meas tran down find iph when high = 0 fall = 1 from = 500n to = 900n
-if up gt 0.5 or down gt 0.5
-  echo "mc: no trip before calibration within +-3 uA"
-  quit 1
-end
-let before = ((up + down) / 2 - 0.125e-6) * 1e6
-
-* AFTER CALIBRATION, THRESHOLD 0
-let up = 1
-let down = 1
-meas tran up find iph when high = 0 rise = 1 from = 2.35u to = 2.75u
-meas tran down find iph when high = 0 fall = 1 from = 2.75u to = 3.15u
-if up gt 0.5 or down gt 0.5
-  echo "mc: no trip after calibration within +-1 uA"
-  quit 1
-end
-let after = (up + down) / 2 * 1e6
-
-* CALIBRATION MUST END BEFORE THE SECOND RAMP
-let done_level = v(cal_done) - half
-let done_at = 1
-meas tran done_at when done_level = 0 rise = 1
-if done_at gt 2.3e-6
-  echo "mc: calibration did not end before the second ramp"
-  quit 1
-end
-
-echo "offset_before_ua = $&before"
-echo "offset_after_ua = $&after"
+wrdata mc.dat iph cmp dvdd cal_done
 .endc
 .end

@@ -34,28 +34,12 @@ xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 tran 1n 3u 0 2n uic
-
-* SETTLING AFTER THE RAMP
-* Each line is held to its value at 3 us. The last time it leaves a 10 mV band is
-* its settling time, and the slowest line gives the figure.
-let ramp_end = 1e-6
-let worst = 0
-foreach line out ref xdut.vbn xdut.vbp
-  let error = abs(v($line) - v($line)[length(v($line)) - 1])
-  let left = -1
-  meas tran left when error = 0.01 cross = last
-  if left lt 0
-    echo "startup: no settling edge found on $line"
-    quit 1
-  end
-  let settle = left - ramp_end
-  if settle gt worst
-    let worst = settle
-  end
-  echo "settling of $line: $&settle s after the ramp"
-end
-let settle_ns = worst * 1e9
-echo "settle_ns = $&settle_ns"
+let vbn = v(xdut.vbn)
+let vbp = v(xdut.vbp)
+wrdata startup.dat out ref vbn vbp
 .endc
 .end

@@ -7,9 +7,9 @@ set run_timeout 600   ;# seconds for one ngspice run
 
 # corner -> .lib sections, supply, temperature and the TIA trip point Vm
 set corners {
-    tt   {mos mos_tt res res_typ cap cap_typ vsup 1.2  temp 27  vm 0.50}
-    slow {mos mos_ss res res_wcs cap cap_wcs vsup 1.08 temp -40 vm 0.47}
-    fast {mos mos_ff res res_bcs cap cap_bcs vsup 1.32 temp 105 vm 0.55}
+    tt   {mos mos_tt res res_typ cap cap_typ vsup 1.2  temp 27  vm 0.53}
+    slow {mos mos_ss res res_wcs cap cap_wcs vsup 1.08 temp -40 vm 0.49}
+    fast {mos mos_ff res res_bcs cap cap_bcs vsup 1.32 temp 105 vm 0.58}
 }
 
 # BOUNDS

@@ -1,0 +1,79 @@
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
+set reference 1e6
+
+proc fail {message} {
+    puts stderr "ac_figures: $message"
+    exit 1
+}
+
+# COMMAND LINE
+if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
+    fail "usage: ac_figures.tcl ?FOLDER?"
+}
+if {[llength $argv] == 1} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    fail "no folder given and SIGNOFF_DIR is not set"
+}
+
+# TABLE
+set path [file join $folder ac.dat]
+if {[catch {wrdata::load $path {frequency tz}} table]} {
+    fail $table
+}
+set frequencies [wrdata::column $table frequency]
+set levels {}
+foreach frequency $frequencies tz [wrdata::column $table tz] {
+    if {$frequency <= 0} {
+        fail "$path holds a frequency of $frequency Hz"
+    }
+    if {$tz <= 0} {
+        fail "tz is $tz ohm at $frequency Hz in $path"
+    }
+    lappend levels [expr {20.0 * log10($tz)}]
+}
+if {[lindex $frequencies 0] > $reference || [lindex $frequencies end] < $reference} {
+    fail "the sweep from [lindex $frequencies 0] to [lindex $frequencies end] Hz does not reach 1 MHz"
+}
+
+# LEVEL AT 1 MHZ
+# Levels are interpolated in dB on log frequency.
+set index 0
+while {[lindex $frequencies $index] < $reference} {
+    incr index
+}
+set level [lindex $levels $index]
+if {$index > 0 && [lindex $frequencies $index] > $reference} {
+    set low [lindex $frequencies $index-1]
+    set share [expr {log($reference / $low) / log([lindex $frequencies $index] / $low)}]
+    set level [expr {[lindex $levels $index-1] + $share * ($level - [lindex $levels $index-1])}]
+}
+
+# BANDWIDTH AND PEAKING
+set edge [expr {$level - 3.0}]
+set highest $level
+set bandwidth ""
+set previous_frequency $reference
+set previous_level $level
+foreach frequency [lrange $frequencies $index end] point [lrange $levels $index end] {
+    if {$frequency <= $reference} {
+        continue
+    }
+    set highest [expr {max($highest, $point)}]
+    if {$bandwidth eq "" && $point <= $edge} {
+        set share [expr {($previous_level - $edge) / ($previous_level - $point)}]
+        set bandwidth [expr {$previous_frequency * pow($frequency / $previous_frequency, $share)}]
+    }
+    set previous_frequency $frequency
+    set previous_level $point
+}
+if {$bandwidth eq ""} {
+    fail "tz never falls 3 dB below its 1 MHz value up to [lindex $frequencies end] Hz"
+}
+
+puts [format "tz_dbohm = %.6g" $level]
+puts [format "bw_mhz = %.6g" [expr {$bandwidth / 1e6}]]
+puts [format "peaking_db = %.6g" [expr {$highest - $level}]]

@@ -1,0 +1,142 @@
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
+proc fail {message} {
+    puts stderr "mc_figures: $message"
+    exit 1
+}
+
+# COMMAND LINE
+
+proc number {option text} {
+    if {![wrdata::is_number $text]} {
+        fail "$option holds '$text', which is not a number"
+    }
+    scan $text %g
+}
+
+# Ramp window {start turn end}: up from start to turn, down from turn to end.
+proc window {option text} {
+    set times [split $text ,]
+    if {[llength $times] != 3} {
+        fail "$option needs three times, START,TURN,END"
+    }
+    set times [lmap time $times {number $option $time}]
+    lassign $times start turn end
+    if {!($start < $turn && $turn < $end)} {
+        fail "$option times $text do not rise"
+    }
+    return $times
+}
+
+set options {--before {} --after {} --code-ua {} --done-by {}}
+set folder ""
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments word]
+    if {[dict exists $options $word]} {
+        if {[llength $arguments] == 0} {
+            fail "$word needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $word $value
+    } elseif {[string match -* $word]} {
+        fail "unknown option $word"
+    } elseif {$folder ne ""} {
+        fail "more than one folder given"
+    } else {
+        set folder $word
+    }
+}
+dict for {option value} $options {
+    if {$value eq ""} {
+        fail "usage: mc_figures.tcl --before T0,T1,T2 --after T0,T1,T2 --code-ua UA --done-by T ?FOLDER?"
+    }
+}
+set before [window --before [dict get $options --before]]
+set after [window --after [dict get $options --after]]
+set code_ua [number --code-ua [dict get $options --code-ua]]
+set done_by [number --done-by [dict get $options --done-by]]
+if {$folder eq ""} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        fail "no folder given and SIGNOFF_DIR is not set"
+    }
+    set folder $env(SIGNOFF_DIR)
+}
+
+# TABLE
+set path [file join $folder mc.dat]
+if {[catch {wrdata::load $path {time iph cmp dvdd cal_done}} table]} {
+    fail $table
+}
+foreach name {time iph cmp dvdd cal_done} {
+    set data($name) [wrdata::column $table $name]
+}
+set first [lindex $data(time) 0]
+set last [lindex $data(time) end]
+if {$first > [lindex $before 0] || $last < [lindex $after 2]} {
+    fail "$path runs from $first to $last s, which misses part of the ramp windows"
+}
+
+# CROSSINGS
+
+# Time and photocurrent at the first crossing of a column through the row's
+# dvdd/2 in one direction, between start and end.
+proc crossing {column direction start end} {
+    global data
+    set times $data(time)
+    set values $data($column)
+    set supplies $data(dvdd)
+    set currents $data(iph)
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set time1 [lindex $times $index]
+        if {$time1 < $start} {
+            continue
+        }
+        set time0 [lindex $times $index-1]
+        if {$time0 > $end} {
+            break
+        }
+        set margin0 [expr {[lindex $values $index-1] - 0.5 * [lindex $supplies $index-1]}]
+        set margin1 [expr {[lindex $values $index] - 0.5 * [lindex $supplies $index]}]
+        if {$direction eq "rising" ? ($margin0 < 0 && $margin1 >= 0) : ($margin0 > 0 && $margin1 <= 0)} {
+            set share [expr {$margin0 / ($margin0 - $margin1)}]
+            set time [expr {$time0 + $share * ($time1 - $time0)}]
+            if {$time >= $start && $time <= $end} {
+                set current0 [lindex $currents $index-1]
+                set current [expr {$current0 + $share * ([lindex $currents $index] - $current0)}]
+                return [list $time $current]
+            }
+        }
+    }
+    return {}
+}
+
+# Mean of the trips up and down one window, in uA. Any fixed comparator delay
+# moves the two trips by equal and opposite amounts on ramps of equal slope.
+proc trip_ua {window label} {
+    lassign $window start turn end
+    set up [crossing cmp rising $start $turn]
+    if {[llength $up] == 0} {
+        fail "cmp does not rise between $start and $turn s, on the ramp up $label"
+    }
+    set down [crossing cmp falling $turn $end]
+    if {[llength $down] == 0} {
+        fail "cmp does not fall between $turn and $end s, on the ramp down $label"
+    }
+    expr {0.5 * ([lindex $up 1] + [lindex $down 1]) * 1e6}
+}
+
+# FIGURES
+set offset_before [expr {[trip_ua $before "before calibration"] - $code_ua}]
+set offset_after [trip_ua $after "after calibration"]
+
+set done [crossing cal_done rising $first $last]
+if {[llength $done] == 0} {
+    fail "cal_done never rises through dvdd/2"
+}
+if {[lindex $done 0] >= $done_by} {
+    fail "cal_done rises at [lindex $done 0] s, not before $done_by s"
+}
+
+puts [format "offset_before_ua = %.6g" $offset_before]
+puts [format "offset_after_ua = %.6g" $offset_after]

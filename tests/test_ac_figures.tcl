@@ -1,0 +1,243 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root bench ac_figures.tcl]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lodtrim_ac_test_[pid]]
+file mkdir $work
+set failures 0
+set pi [expr {acos(-1)}]
+
+# HARNESS
+
+proc check {name condition {detail ""}} {
+    global failures
+    if {$condition} {
+        puts "ok $name"
+    } else {
+        puts "not ok $name: $detail"
+        incr failures
+    }
+}
+
+# Returns {status stdout stderr}, the status being the exit code.
+proc run_figures {arguments} {
+    global script work
+    set command [list [info nameofexecutable] $script {*}$arguments]
+    if {[auto_execok timeout] ne ""} {
+        set command [list timeout 60 {*}$command]
+    }
+    set status 0
+    if {[catch {exec {*}$command >[file join $work stdout] 2>[file join $work stderr]} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "not run: $message"}]
+    }
+    set result [list $status]
+    foreach name {stdout stderr} {
+        set channel [open [file join $work $name] r]
+        lappend result [string trim [read $channel]]
+        close $channel
+    }
+    return $result
+}
+
+# Expected is {figure value tolerance ...}, and nothing else may be printed.
+proc check_figures {name arguments expected} {
+    lassign [run_figures $arguments] status out errors
+    if {$status ne "0" || $errors ne ""} {
+        check $name 0 "exit $status: $errors"
+        return
+    }
+    set figures {}
+    foreach line [split $out \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
+            check $name 0 "unparsed line '$line'"
+            return
+        }
+        dict set figures $figure $value
+    }
+    set problems {}
+    set names [lmap {figure value tolerance} $expected {set figure}]
+    if {[lsort [dict keys $figures]] ne [lsort $names]} {
+        lappend problems "printed [dict keys $figures]"
+    }
+    foreach {figure value tolerance} $expected {
+        if {[dict exists $figures $figure] && abs([dict get $figures $figure] - $value) > $tolerance} {
+            lappend problems "$figure = [dict get $figures $figure], expected [format %.6g $value]"
+        }
+    }
+    check $name [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+proc check_failure {name arguments reason} {
+    lassign [run_figures $arguments] status out errors
+    set problems {}
+    if {$status ne "1"} {
+        lappend problems "exit $status"
+    }
+    if {$out ne ""} {
+        lappend problems "printed $out"
+    }
+    if {[llength [split $errors \n]] != 1 || ![string match "ac_figures: *$reason*" $errors]} {
+        lappend problems "stderr '$errors' is not one line about '$reason'"
+    }
+    check $name [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+# SYNTHETIC RESPONSES
+# Magnitudes in ohm, written the way bench/ac.sp writes them.
+
+proc low_pass {resistance pole frequency} {
+    expr {$resistance / hypot(1.0, $frequency / $pole)}
+}
+
+proc second_order {resistance natural quality frequency} {
+    set x [expr {$frequency / $natural}]
+    expr {$resistance / hypot(1.0 - $x * $x, $x / $quality)}
+}
+
+proc corner_law {resistance corner frequency} {
+    expr {$frequency <= $corner ? $resistance : $resistance * $corner / $frequency}
+}
+
+# A notch at 20 MHz, 12 dB deep, on a low pass at 300 MHz.
+proc notch {resistance frequency} {
+    set x [expr {$frequency / 20e6}]
+    set depth [expr {hypot(1.0 - $x * $x, $x / 2.0) / hypot(1.0 - $x * $x, $x / 0.5)}]
+    expr {$depth * [low_pass $resistance 300e6 $frequency]}
+}
+
+# A 1.6 dB bump at 300 kHz on a low pass at 200 MHz.
+proc bump {resistance frequency} {
+    set distance [expr {log10($frequency / 3e5)}]
+    expr {(1.0 + 0.2 * exp(-$distance * $distance / 0.01)) * [low_pass $resistance 200e6 $frequency]}
+}
+
+proc write_ac {folder response {per_decade 100} {start 1e5} {stop 3e9} {header " frequency      tz            "}} {
+    file mkdir $folder
+    set channel [open [file join $folder ac.dat] w]
+    puts $channel $header
+    set count [expr {int(round($per_decade * log10($stop / $start)))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set frequency [expr {$start * pow(10.0, double($index) / $per_decade)}]
+        puts $channel [format " %.7e  %.7e " $frequency [{*}$response $frequency]]
+    }
+    close $channel
+}
+
+# Frequency between low and high where the response crosses level, by bisection.
+proc solve {response level low high} {
+    set below [expr {[{*}$response $low] > $level}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {([{*}$response $middle] > $level) == $below} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {sqrt($low * $high)}
+}
+
+proc db {value} {
+    expr {20.0 * log10($value)}
+}
+
+proc ac_case {name response args} {
+    global work
+    set folder [file join $work $name]
+    write_ac $folder $response {*}$args
+    return $folder
+}
+
+# KNOWN ANSWERS
+
+# Second order, Q = 2 at 150 MHz: the peak is Q / sqrt(1 - 1/(4 Q^2)) = 6.301 dB
+# over DC. The -3.01 dB point solves x^4 - 1.75 x^2 - 1 = 0, x = 1.4845, and
+# the -3.00 dB point lies just below it at x = 1.4839.
+set response {second_order 18e3 150e6 2.0}
+set at_1mhz [{*}$response 1e6]
+set peak [expr {18e3 * 2.0 / sqrt(1.0 - 1.0 / 16.0)}]
+set edge [expr {$at_1mhz * pow(10.0, -3.0 / 20)}]
+set bandwidth [solve $response $edge 150e6 3e9]
+check second_order_answer_by_hand [expr {abs([db $peak] - [db 18e3] - 6.3009) < 1e-3
+    && abs($bandwidth / 150e6 - 1.4839) < 1e-4}] "[db $peak] dB, $bandwidth Hz"
+check_figures second_order [list [ac_case second_order $response]] [list \
+    tz_dbohm [db $at_1mhz] 1e-4 \
+    bw_mhz [expr {$bandwidth / 1e6}] 0.02 \
+    peaking_db [expr {[db $peak] - [db $at_1mhz]}] 0.01]
+
+# First order at 200 MHz: no peaking, and the -3 dB point comes from
+# (1 + (f/fp)^2) = 10^0.3 (1 + (1 MHz/fp)^2).
+set response {low_pass 1e4 200e6}
+set bandwidth [expr {200e6 * sqrt(pow(10.0, 0.3) * (1.0 + pow(1e6 / 200e6, 2)) - 1.0)}]
+check_figures first_order [list [ac_case first_order $response]] [list \
+    tz_dbohm [db [{*}$response 1e6]] 1e-4 \
+    bw_mhz [expr {$bandwidth / 1e6}] 0.05 \
+    peaking_db 0 0]
+
+# A pole at 2 MHz on a grid of 37 points a decade that misses 1 MHz. The
+# level at 1 MHz is already 0.97 dB down, and the -3 dB point is taken from it.
+set response {low_pass 2e4 2e6}
+set bandwidth [expr {2e6 * sqrt(pow(10.0, 0.3) * 1.25 - 1.0)}]
+check_figures off_grid [list [ac_case off_grid $response 37 1.37e5 1e9]] [list \
+    tz_dbohm [expr {[db 2e4] - 10.0 * log10(1.25)}] 2e-3 \
+    bw_mhz [expr {$bandwidth / 1e6}] 0.002 \
+    peaking_db 0 0]
+
+# The notch crosses -3 dB first, near 12 MHz. The roll-off near 300 MHz
+# crosses it again later and must not be taken.
+set response {notch 1e4}
+set edge [expr {[{*}$response 1e6] * pow(10.0, -3.0 / 20)}]
+set bandwidth [solve $response $edge 1e6 18e6]
+check_figures first_crossing [list [ac_case first_crossing $response]] [list \
+    tz_dbohm [db [{*}$response 1e6]] 1e-4 \
+    bw_mhz [expr {$bandwidth / 1e6}] 0.01 \
+    peaking_db 0 0]
+
+# Flat to 10 MHz and falling 20 dB a decade after it, on one point a decade.
+# On log frequency the -3 dB point is 10^7.15 Hz = 14.125 MHz, where straight
+# interpolation on frequency would give 23.5 MHz.
+check_figures coarse_grid [list [ac_case coarse_grid {corner_law 1e4 1e7} 1 1e5 1e9]] {
+    tz_dbohm 80 1e-4
+    bw_mhz 14.1254 1e-3
+    peaking_db 0 0
+}
+
+# A bump below 1 MHz is no peaking.
+set response {bump 1e4}
+set bandwidth [solve $response [expr {[{*}$response 1e6] * pow(10.0, -3.0 / 20)}] 1e6 3e9]
+check_figures bump_below_1mhz [list [ac_case bump_below_1mhz $response]] [list \
+    tz_dbohm [db [{*}$response 1e6]] 1e-4 \
+    bw_mhz [expr {$bandwidth / 1e6}] 0.05 \
+    peaking_db 0 0]
+
+# The folder comes from SIGNOFF_DIR when none is given.
+set env(SIGNOFF_DIR) [ac_case from_environment {low_pass 1e4 200e6}]
+check_figures from_environment {} [list \
+    tz_dbohm [db [low_pass 1e4 200e6 1e6]] 1e-4 \
+    bw_mhz [expr {200e6 * sqrt(pow(10.0, 0.3) * (1.0 + pow(1e6 / 200e6, 2)) - 1.0) / 1e6}] 0.05 \
+    peaking_db 0 0]
+unset env(SIGNOFF_DIR)
+
+# BROKEN INPUTS
+check_failure starts_above_1mhz [list [ac_case starts_above_1mhz {low_pass 1e4 200e6} 100 2e6]] "does not reach 1 MHz"
+check_failure ends_below_1mhz [list [ac_case ends_below_1mhz {low_pass 1e4 200e6} 100 1e4 8e5]] "does not reach 1 MHz"
+check_failure never_falls_3db [list [ac_case never_falls_3db {low_pass 1e4 200e6} 100 1e5 150e6]] "never falls 3 dB"
+check_failure missing_file [list [file join $work nowhere]] "cannot open"
+check_failure missing_column [list [ac_case missing_column {low_pass 1e4 200e6} 100 1e5 3e9 " frequency v(out)"]] "column tz is missing"
+check_failure no_folder {} "SIGNOFF_DIR"
+
+foreach {name text} {garbled_number 1.2.3e+04 not_a_number nan short_row ""} {
+    set folder [ac_case $name {low_pass 1e4 200e6}]
+    set channel [open [file join $folder ac.dat] a]
+    puts $channel " 3.1e9 $text"
+    close $channel
+    check_failure $name [list $folder] [expr {$name eq "short_row" ? "fields" : "not a number"}]
+}
+
+set folder [ac_case zero_tz {low_pass 1e4 200e6}]
+set channel [open [file join $folder ac.dat] a]
+puts $channel " 3.1e9 0.0"
+close $channel
+check_failure zero_tz [list $folder] "tz is 0"
+
+file delete -force $work
+exit [expr {$failures > 0}]
