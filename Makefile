@@ -3,7 +3,7 @@ SIGNOFF := signoff
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CORES ?= $(shell nproc)
 
-.PHONY: all build typ corners mc devices test selftest signoff layout model cal-yield datasheet clean
+.PHONY: all build typ corners mc crossings devices test selftest signoff layout model cal-yield datasheet clean
 
 all: build
 
@@ -23,6 +23,13 @@ corners: build
 
 mc: build
 	$(SIGNOFF) sim -j $(CORES) $(CONFIG) mc --corner tt,slow,fast
+
+# CROSSINGS OF THE SPECIFICATION RANGES, OUTSIDE CI
+crossings: build
+	@for corner in ss_cold_high ff_hot_low ss_bcs ff_wcs; do \
+	  $(SIGNOFF) sim -j $(CORES) --out build/crossings/$$corner bench/crossings.toml \
+	    ac loop noise startup channel --corner $$corner || exit 1; \
+	done
 
 # DEVICE SWEEP, VT AND GM/ID AGAINST L
 devices:

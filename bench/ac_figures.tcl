@@ -8,15 +8,14 @@ proc fail {message} {
 }
 
 # COMMAND LINE
-if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
-    fail "usage: ac_figures.tcl ?FOLDER?"
+# Any mistake here gets the usage line, not the parser's reason.
+set usage "usage: ac_figures.tcl ?FOLDER?"
+if {[catch {wrdata::arguments $argv {} folder $usage} parsed]} {
+    fail $usage
 }
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    fail "no folder given and SIGNOFF_DIR is not set"
+set folder [lindex $parsed 1]
+if {$folder eq "" && [catch {wrdata::signoff_dir folder} folder]} {
+    fail $folder
 }
 
 # TABLE

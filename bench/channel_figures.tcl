@@ -25,39 +25,20 @@ proc fail {message} {
 # COMMAND LINE
 
 proc parse_arguments {arguments} {
-    set stop ""
-    set path ""
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        switch -glob -- $word {
-            --stop {
-                if {[llength $arguments] == 0} {
-                    fail "--stop needs the stop time in seconds"
-                }
-                set arguments [lassign $arguments stop]
-            }
-            -* {
-                fail "unknown option $word"
-            }
-            default {
-                if {$path ne ""} {
-                    fail "more than one data file given"
-                }
-                set path $word
-            }
-        }
+    if {[catch {wrdata::arguments $arguments {--stop "the stop time in seconds"} "data file" \
+            "usage: channel_figures.tcl --stop TSTOP ?FILE?"} parsed]} {
+        fail $parsed
     }
-    if {$stop eq ""} {
-        fail "usage: channel_figures.tcl --stop TSTOP ?FILE?"
-    }
+    lassign $parsed options path
+    set stop [dict get $options --stop]
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $stop] || [scan $stop %g] <= 0} {
         fail "stop time '$stop' is not a positive number of seconds"
     }
     if {$path eq ""} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            fail "no data file given and SIGNOFF_DIR is not set"
+        if {[catch {wrdata::signoff_dir "data file"} folder]} {
+            fail $folder
         }
-        set path [file join $::env(SIGNOFF_DIR) channel.dat]
+        set path [file join $folder channel.dat]
     }
     list [scan $stop %g] $path
 }

@@ -60,7 +60,13 @@ proc value_at {rows column frequency} {
 }
 
 # MAIN
-set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
+if {[catch {wrdata::arguments $argv {} folder "usage: loop_figures.tcl ?FOLDER?"} parsed]} {
+    fail $parsed
+}
+set folder [lindex $parsed 1]
+if {$folder eq ""} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+}
 set awake [read_table [file join $folder loop_awake.dat]]
 set sleep [read_table [file join $folder loop_sleep.dat]]
 

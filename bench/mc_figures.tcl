@@ -28,39 +28,18 @@ proc window {option text} {
     return $times
 }
 
-set options {--before {} --after {} --code-ua {} --done-by {}}
-set folder ""
-set arguments $argv
-while {[llength $arguments] > 0} {
-    set arguments [lassign $arguments word]
-    if {[dict exists $options $word]} {
-        if {[llength $arguments] == 0} {
-            fail "$word needs a value"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $word $value
-    } elseif {[string match -* $word]} {
-        fail "unknown option $word"
-    } elseif {$folder ne ""} {
-        fail "more than one folder given"
-    } else {
-        set folder $word
-    }
+set needs {--before "a value" --after "a value" --code-ua "a value" --done-by "a value"}
+set usage "usage: mc_figures.tcl --before T0,T1,T2 --after T0,T1,T2 --code-ua UA --done-by T ?FOLDER?"
+if {[catch {wrdata::arguments $argv $needs folder $usage} parsed]} {
+    fail $parsed
 }
-dict for {option value} $options {
-    if {$value eq ""} {
-        fail "usage: mc_figures.tcl --before T0,T1,T2 --after T0,T1,T2 --code-ua UA --done-by T ?FOLDER?"
-    }
-}
+lassign $parsed options folder
 set before [window --before [dict get $options --before]]
 set after [window --after [dict get $options --after]]
 set code_ua [number --code-ua [dict get $options --code-ua]]
 set done_by [number --done-by [dict get $options --done-by]]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no folder given and SIGNOFF_DIR is not set"
-    }
-    set folder $env(SIGNOFF_DIR)
+if {$folder eq "" && [catch {wrdata::signoff_dir folder} folder]} {
+    fail $folder
 }
 
 # TABLE

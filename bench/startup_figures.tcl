@@ -11,40 +11,17 @@ proc fail {message} {
 }
 
 # COMMAND LINE
-set ramp ""
-set folder ""
-set arguments $argv
-while {[llength $arguments] > 0} {
-    set arguments [lassign $arguments word]
-    switch -glob -- $word {
-        --ramp {
-            if {[llength $arguments] == 0} {
-                fail "--ramp needs the end of the supply ramp in seconds"
-            }
-            set arguments [lassign $arguments ramp]
-        }
-        -* {
-            fail "unknown option $word"
-        }
-        default {
-            if {$folder ne ""} {
-                fail "more than one folder given"
-            }
-            set folder $word
-        }
-    }
+if {[catch {wrdata::arguments $argv {--ramp "the end of the supply ramp in seconds"} folder \
+        "usage: startup_figures.tcl --ramp SECONDS ?FOLDER?"} parsed]} {
+    fail $parsed
 }
-if {$ramp eq ""} {
-    fail "usage: startup_figures.tcl --ramp SECONDS ?FOLDER?"
-}
+lassign $parsed options folder
+set ramp [dict get $options --ramp]
 if {![wrdata::is_number $ramp] || $ramp < 0} {
     fail "ramp end '$ramp' is not a number of seconds"
 }
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no folder given and SIGNOFF_DIR is not set"
-    }
-    set folder $env(SIGNOFF_DIR)
+if {$folder eq "" && [catch {wrdata::signoff_dir folder} folder]} {
+    fail $folder
 }
 
 # TABLE

@@ -170,6 +170,49 @@ proc wrdata::records {table} {
 
 # ARGUMENTS
 
+# Splits a command line into options that each take a value and at most one
+# positional argument, which noun names in messages. Options maps each option
+# to what its value holds, for the message when the value is missing. Every
+# option must be given a non-empty value, or usage is raised. Returns
+# {values positional}, with positional "" when none was given.
+proc wrdata::arguments {arguments options noun usage} {
+    set values {}
+    foreach option [dict keys $options] {
+        dict set values $option ""
+    }
+    set positional ""
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {[dict exists $options $word]} {
+            if {[llength $arguments] == 0} {
+                error "$word needs [dict get $options $word]"
+            }
+            set arguments [lassign $arguments value]
+            dict set values $word $value
+        } elseif {[string match -* $word]} {
+            error "unknown option $word"
+        } elseif {$positional ne ""} {
+            error "more than one $noun given"
+        } else {
+            set positional $word
+        }
+    }
+    dict for {option value} $values {
+        if {$value eq ""} {
+            error $usage
+        }
+    }
+    list $values $positional
+}
+
+# The folder signoff runs in, for a script given no folder or file of its own.
+proc wrdata::signoff_dir {noun} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "no $noun given and SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
 # A plain decimal number that fits a double, as accepted on command lines.
 proc wrdata::is_number {text} {
     expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]

@@ -1,57 +1,17 @@
+source [file join [file dirname [info script]] testlib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set script [file join $root bench ac_figures.tcl]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lodtrim_ac_test_[pid]]
-file mkdir $work
-set failures 0
+figure_script [file join $root bench ac_figures.tcl] ac_figures
+set work [scratch]
 set pi [expr {acos(-1)}]
 
 # HARNESS
 
-proc check {name condition {detail ""}} {
-    global failures
-    if {$condition} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name: $detail"
-        incr failures
-    }
-}
-
-# Returns {status stdout stderr}, the status being the exit code.
-proc run_figures {arguments} {
-    global script work
-    set command [list [info nameofexecutable] $script {*}$arguments]
-    if {[auto_execok timeout] ne ""} {
-        set command [list timeout 60 {*}$command]
-    }
-    set status 0
-    if {[catch {exec {*}$command >[file join $work stdout] 2>[file join $work stderr]} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "not run: $message"}]
-    }
-    set result [list $status]
-    foreach name {stdout stderr} {
-        set channel [open [file join $work $name] r]
-        lappend result [string trim [read $channel]]
-        close $channel
-    }
-    return $result
-}
-
 # Expected is {figure value tolerance ...}, and nothing else may be printed.
 proc check_figures {name arguments expected} {
-    lassign [run_figures $arguments] status out errors
-    if {$status ne "0" || $errors ne ""} {
-        check $name 0 "exit $status: $errors"
+    lassign [run_figures $arguments] status figures
+    if {$status ne "ok"} {
+        check $name 0 $figures
         return
-    }
-    set figures {}
-    foreach line [split $out \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
-            check $name 0 "unparsed line '$line'"
-            return
-        }
-        dict set figures $figure $value
     }
     set problems {}
     set names [lmap {figure value tolerance} $expected {set figure}]
@@ -59,26 +19,11 @@ proc check_figures {name arguments expected} {
         lappend problems "printed [dict keys $figures]"
     }
     foreach {figure value tolerance} $expected {
-        if {[dict exists $figures $figure] && abs([dict get $figures $figure] - $value) > $tolerance} {
+        if {[dict exists $figures $figure] && ![within [dict get $figures $figure] $value $tolerance]} {
             lappend problems "$figure = [dict get $figures $figure], expected [format %.6g $value]"
         }
     }
-    check $name [expr {[llength $problems] == 0}] [join $problems "; "]
-}
-
-proc check_failure {name arguments reason} {
-    lassign [run_figures $arguments] status out errors
-    set problems {}
-    if {$status ne "1"} {
-        lappend problems "exit $status"
-    }
-    if {$out ne ""} {
-        lappend problems "printed $out"
-    }
-    if {[llength [split $errors \n]] != 1 || ![string match "ac_figures: *$reason*" $errors]} {
-        lappend problems "stderr '$errors' is not one line about '$reason'"
-    }
-    check $name [expr {[llength $problems] == 0}] [join $problems "; "]
+    verdict $name $problems
 }
 
 # SYNTHETIC RESPONSES
@@ -224,6 +169,8 @@ check_failure never_falls_3db [list [ac_case never_falls_3db {low_pass 1e4 200e6
 check_failure missing_file [list [file join $work nowhere]] "cannot open"
 check_failure missing_column [list [ac_case missing_column {low_pass 1e4 200e6} 100 1e5 3e9 " frequency v(out)"]] "column tz is missing"
 check_failure no_folder {} "SIGNOFF_DIR"
+check_failure two_folders [list [file join $work first] [file join $work second]] "usage"
+check_failure unknown_option [list --points 100] "usage"
 
 foreach {name text} {garbled_number 1.2.3e+04 not_a_number nan short_row ""} {
     set folder [ac_case $name {low_pass 1e4 200e6}]
@@ -239,5 +186,4 @@ puts $channel " 3.1e9 0.0"
 close $channel
 check_failure zero_tz [list $folder] "tz is 0"
 
-file delete -force $work
-exit [expr {$failures > 0}]
+finish

@@ -2,6 +2,7 @@
 
 # SETTINGS
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests testlib.tcl]
 set deck_dir [file join $root tests blocks]
 set run_timeout 600   ;# seconds for one ngspice run
 
@@ -46,36 +47,31 @@ set reference_bounds {
 
 # LISTED MISSES
 # case -> what the first cut gives; printed as "miss", never counted as a pass
-set listed_misses [dict create \
-    dac/fast/cin "51 fF at fast since the 15 fF estimate of the output bus was added; the loop bench's whole input capacitance, 0.73 pF, is inside its 1.0 pF budget"]
+listed_miss dac/fast/cin "51 fF at fast since the 15 fF estimate of the output bus was added; the loop bench's whole input capacitance, 0.73 pF, is inside its 1.0 pF budget"
 
 # REPORTING
-set count_passed 0
-set count_failed 0
-set count_missed 0
-
-proc report {case ok reason} {
-    global count_passed count_failed count_missed listed_misses
-    if {$ok} {
-        puts "ok $case"
-        incr count_passed
-    } elseif {[dict exists $listed_misses $case]} {
-        puts "miss $case: $reason ([dict get $listed_misses $case])"
-        incr count_missed
-    } else {
-        puts "not ok $case: $reason"
-        incr count_failed
-    }
-}
-
 proc report_all {outcomes} {
     foreach outcome $outcomes {
         lassign $outcome case ok reason
-        report $case $ok $reason
+        check $case $ok $reason
     }
 }
 
 # PARSING
+
+# The three fields after the keyword, each of the type given.
+proc fields {line words types} {
+    if {[llength $words] != 4} {
+        error "unparsed line: $line"
+    }
+    foreach word [lrange $words 1 end] type $types {
+        if {![string is $type -strict $word]} {
+            error "unparsed line: $line"
+        }
+    }
+    lrange $words 1 end
+}
+
 # Returns a dict with results, levels and cin, or raises an error naming the
 # first line that could not be read.
 proc parse_output {text} {
@@ -100,27 +96,11 @@ proc parse_output {text} {
                 dict set results [lindex $words 1] $value
             }
             level {
-                if {[llength $words] != 4} {
-                    error "unparsed line: $line"
-                }
-                lassign $words - code current supply
-                if {![string is integer -strict $code]
-                    || ![string is double -strict $current]
-                    || ![string is double -strict $supply]} {
-                    error "unparsed line: $line"
-                }
+                lassign [fields $line $words {integer double double}] code current supply
                 dict set levels $code [list $current $supply]
             }
             cin {
-                if {[llength $words] != 4} {
-                    error "unparsed line: $line"
-                }
-                lassign $words - code_value at_10 at_80
-                if {![string is double -strict $code_value]
-                    || ![string is double -strict $at_10]
-                    || ![string is double -strict $at_80]} {
-                    error "unparsed line: $line"
-                }
+                lassign [fields $line $words {double double double}] code_value at_10 at_80
                 dict set cin [expr {int(floor($code_value))}] [list $at_10 $at_80]
             }
         }
@@ -137,10 +117,6 @@ proc figure {parsed name value_var outcomes_var case} {
     }
     set value [dict get $parsed results $name]
     return 1
-}
-
-proc within {value nominal tolerance} {
-    expr {abs($value - $nominal) <= $tolerance}
 }
 
 proc reference_outcomes {parsed prefix names} {
@@ -331,9 +307,41 @@ proc outcome_of {outcomes suffix} {
 
 proc expect {name condition} {
     if {$condition} {
-        report selftest/$name 1 ""
+        check selftest/$name 1 ""
     } else {
-        report selftest/$name 0 "measurement gave the wrong answer on a known input"
+        check selftest/$name 0 "measurement gave the wrong answer on a known input"
+    }
+}
+
+proc all_ok {outcomes} {
+    foreach outcome $outcomes {
+        if {![lindex $outcome 1]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Makes the replacements in map to the text of a good run and expects every
+# outcome named in suffixes to fail. Check is a check_ proc, called with the
+# parsed text, the prefix st and args.
+proc expect_failing {name text map suffixes check args} {
+    set outcomes [$check [parse_output [string map $map $text]] st {*}$args]
+    foreach suffix $suffixes {
+        if {[outcome_of $outcomes $suffix]} {
+            expect $name 0
+            return
+        }
+    }
+    expect $name 1
+}
+
+# The good text of a block must pass every check, and each fault
+# {name map suffixes} made to it must fail the outcomes it names.
+proc expect_good_and_faults {block good faults} {
+    expect ${block}_good_passes [all_ok [check_$block [parse_output $good] st]]
+    foreach {name map suffixes} $faults {
+        expect_failing $name $good $map $suffixes check_$block
     }
 }
 
@@ -364,12 +372,7 @@ proc ideal_currents {} {
 
 proc run_selftests {} {
     set ideal [ideal_currents]
-    set outcomes [check_dac [parse_output [dac_text $ideal]] st 27]
-    set all_ok 1
-    foreach outcome $outcomes {
-        if {![lindex $outcome 1]} {set all_ok 0}
-    }
-    expect dac_ideal_passes $all_ok
+    expect dac_ideal_passes [all_ok [check_dac [parse_output [dac_text $ideal]] st 27]]
     expect dac_ideal_dnl_zero [expr {abs([lindex [worst_dnl $ideal] 0]) < 1e-9}]
 
     set doubled {}
@@ -411,19 +414,19 @@ proc run_selftests {} {
     foreach {label order} {first {60.0 10.0} last {10.0 60.0}} {
         expect largest_$label [expr {[largest $order] == 60.0}]
     }
-    set text [string map {"cin 63.25 35.0 33.0" "cin 63.25 61.0 33.0"} [dac_text $ideal]]
-    expect dac_cin_limit_fails [expr {![outcome_of [check_dac [parse_output $text] st 27] cin]}]
-    set text [string map {"cin 0.25 30.0 29.0" "cin 0.25 -30.0 29.0"} [dac_text $ideal]]
-    expect dac_cin_sign_fails [expr {![outcome_of [check_dac [parse_output $text] st 27] cin]}]
+    set good_dac [dac_text $ideal]
+    foreach {name map suffix} {
+        dac_cin_limit_fails {"cin 63.25 35.0 33.0" "cin 63.25 61.0 33.0"} cin
+        dac_cin_sign_fails {"cin 0.25 30.0 29.0" "cin 0.25 -30.0 29.0"} cin
+        dac_missing_search_fails {"result search_ua = 0.125\n" ""} search
+        dac_double_search_fails {"result search_ua = 0.125" "result search_ua = 0.25"} search
+    } {
+        expect_failing $name $good_dac $map $suffix check_dac 27
+    }
 
-    set text [string map {"result search_ua = 0.125\n" ""} [dac_text $ideal]]
-    expect dac_missing_search_fails [expr {![outcome_of [check_dac [parse_output $text] st 27] search]}]
-    set text [string map {"result search_ua = 0.125" "result search_ua = 0.25"} [dac_text $ideal]]
-    expect dac_double_search_fails [expr {![outcome_of [check_dac [parse_output $text] st 27] search]}]
-
-    set text [string map {"result noise_na = 7.0" "result noise_na = 7.O"} [dac_text $ideal]]
+    set text [string map {"result noise_na = 7.0" "result noise_na = 7.O"} $good_dac]
     expect garbled_number_fails [catch {parse_output $text}]
-    set text [string map {"result noise_na = 7.0" "result noise_na ="} [dac_text $ideal]]
+    set text [string map {"result noise_na = 7.0" "result noise_na ="} $good_dac]
     expect empty_figure_fails [catch {parse_output $text}]
     expect short_level_line_fails [catch {parse_output "level 3 1.0\n"}]
     expect ngspice_error_fails [catch {parse_output "Error: measure trip out of interval\n"}]
@@ -440,25 +443,16 @@ proc run_selftests {} {
         result delay_rise_reference_ns = 2
         result delay_fall_reference_ns = 3
     }
-    set outcomes [check_comparator [parse_output $good_comparator] st]
-    set all_ok 1
-    foreach outcome $outcomes {
-        if {![lindex $outcome 1]} {set all_ok 0}
+    expect_good_and_faults comparator $good_comparator {
+        comparator_double_tail_fails {"tail_ua = 40" "tail_ua = 80"} tail
+        comparator_swapped_edges_fail {
+            "rise_reference_ns = 2" "rise_reference_ns = 3" "fall_reference_ns = 3" "fall_reference_ns = 2"
+        } {delay_rise_reference_ns delay_fall_reference_ns}
+        comparator_trip_sign_fails {"trip_reference_mv = 4" "trip_reference_mv = -4"} trip_reference_mv
+        comparator_polarity_fails {"high_below = 1.0" "high_below = 0.0" "low_above = 0.0" "low_above = 1.0"} polarity
+        comparator_slow_edge_fails {"delay_fall_ns = 2.7" "delay_fall_ns = 12"} delay_fall
+        comparator_missing_trip_fails {"result trip_mv = 1.0\n" ""} trip
     }
-    expect comparator_good_passes $all_ok
-    set text [string map {"tail_ua = 40" "tail_ua = 80"} $good_comparator]
-    expect comparator_double_tail_fails [expr {![outcome_of [check_comparator [parse_output $text] st] tail]}]
-    set text [string map {"rise_reference_ns = 2" "rise_reference_ns = 3" "fall_reference_ns = 3" "fall_reference_ns = 2"} $good_comparator]
-    set outcomes [check_comparator [parse_output $text] st]
-    expect comparator_swapped_edges_fail [expr {![outcome_of $outcomes delay_rise_reference_ns] && ![outcome_of $outcomes delay_fall_reference_ns]}]
-    set text [string map {"trip_reference_mv = 4" "trip_reference_mv = -4"} $good_comparator]
-    expect comparator_trip_sign_fails [expr {![outcome_of [check_comparator [parse_output $text] st] trip_reference_mv]}]
-    set text [string map {"high_below = 1.0" "high_below = 0.0" "low_above = 0.0" "low_above = 1.0"} $good_comparator]
-    expect comparator_polarity_fails [expr {![outcome_of [check_comparator [parse_output $text] st] polarity]}]
-    set text [string map {"delay_fall_ns = 2.7" "delay_fall_ns = 12"} $good_comparator]
-    expect comparator_slow_edge_fails [expr {![outcome_of [check_comparator [parse_output $text] st] delay_fall]}]
-    set text [string map {"result trip_mv = 1.0\n" ""} $good_comparator]
-    expect comparator_missing_trip_fails [expr {![outcome_of [check_comparator [parse_output $text] st] trip]}]
 
     set good_bias {
         result bias_ua = 10
@@ -466,18 +460,11 @@ proc run_selftests {} {
         result vbp_settle_ns = 30
         result settle_reference_ns = 480
     }
-    set outcomes [check_bias [parse_output $good_bias] st]
-    set all_ok 1
-    foreach outcome $outcomes {
-        if {![lindex $outcome 1]} {set all_ok 0}
+    expect_good_and_faults bias $good_bias {
+        bias_double_current_fails {"bias_ua = 10" "bias_ua = 20"} current
+        bias_settle_reference_fails {"settle_reference_ns = 480" "settle_reference_ns = 960"} settle_reference_ns
+        bias_slow_line_fails {"vbp_settle_ns = 30" "vbp_settle_ns = 900"} vbp_settle
     }
-    expect bias_good_passes $all_ok
-    set text [string map {"bias_ua = 10" "bias_ua = 20"} $good_bias]
-    expect bias_double_current_fails [expr {![outcome_of [check_bias [parse_output $text] st] current]}]
-    set text [string map {"settle_reference_ns = 480" "settle_reference_ns = 960"} $good_bias]
-    expect bias_settle_reference_fails [expr {![outcome_of [check_bias [parse_output $text] st] settle_reference_ns]}]
-    set text [string map {"vbp_settle_ns = 30" "vbp_settle_ns = 900"} $good_bias]
-    expect bias_slow_line_fails [expr {![outcome_of [check_bias [parse_output $text] st] vbp_settle]}]
 }
 
 # RUNNING THE DECKS
@@ -542,14 +529,12 @@ run_selftests
 set problems [setup_problems]
 if {[llength $problems]} {
     foreach problem $problems {
-        report setup 0 $problem
+        check setup 0 $problem
     }
 } else {
     # the PDK's .spiceinit loads its OSDI models through PDK
     set env(PDK) ihp-sg13g2
-    set scratch_base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-    set scratch [file join $scratch_base lodtrim_blocks_[pid]]
-    file mkdir $scratch
+    set scratch [scratch]
     set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2/libs.tech/ngspice/.spiceinit]
 
     dict for {corner settings} $corners {
@@ -561,7 +546,7 @@ if {[llength $problems]} {
         foreach {deck block} {dac_transfer dac comparator comparator bias bias} {
             set prefix $block/$corner
             if {[catch {parse_output [run_deck $directory $deck]} parsed]} {
-                report $prefix/run 0 $parsed
+                check $prefix/run 0 $parsed
                 continue
             }
             switch $block {
@@ -571,9 +556,6 @@ if {[llength $problems]} {
             }
         }
     }
-    file delete -force $scratch
 }
 
-puts "misses: $count_missed"
-puts "blocks: $count_passed passed, $count_failed failed"
-exit [expr {$count_failed > 0}]
+finish

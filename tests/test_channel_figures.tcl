@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here testlib.tcl]
+source [file join $here cases channel make_cases.tcl]
 set script [file join [file dirname $here] bench channel_figures.tcl]
 if {[llength $argv] > 0} {
     set script [file normalize [lindex $argv 0]]
 }
-source [file join $here cases channel make_cases.tcl]
+figure_script $script channel_figures 120
 
 set stop 6.1e-6
 set measured_names {cal_time_us awake_mw sleep_mw wake_error_mv}
@@ -20,110 +22,41 @@ set tolerances {
     wake_error_mv {absolute 2e-3}
 }
 
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary test_channel_figures_[pid]]
-file mkdir $scratch
-set passed 0
-set failed 0
+set scratch [scratch]
+set testlib::keep_on_failure 1
 
 # HARNESS
 
-proc report {name problems} {
-    global passed failed
-    if {[llength $problems] == 0} {
-        puts "ok $name"
-        incr passed
-    } else {
-        puts "not ok $name: [join $problems {; }]"
-        incr failed
+# Writes the data set of a case and returns the arguments to run it with.
+# Settings "none" writes nothing.
+proc case_arguments {name settings arguments} {
+    global scratch stop
+    set path [file join $scratch $name.dat]
+    if {$settings ne "none"} {
+        channel_case::write $path {*}$settings
     }
-}
-
-# Runs the script and returns {status stdout stderr}. The status is the exit
-# code, or a word when the script could not run to an exit of its own.
-proc run_script {arguments} {
-    global script scratch
-    set command [list [info nameofexecutable] $script {*}$arguments]
-    if {[auto_execok timeout] ne ""} {
-        set command [list timeout 120 {*}$command]
+    if {[llength $arguments] == 0} {
+        set arguments [list --stop $stop $path]
     }
-    set out_path [file join $scratch stdout.txt]
-    set error_path [file join $scratch stderr.txt]
-    set status 0
-    if {[catch {exec {*}$command >$out_path 2>$error_path} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {
-                set status [lindex $code 2]
-                if {$status == 124} {
-                    set status "timed out"
-                }
-            }
-            CHILDKILLED {
-                set status "killed by [lindex $code 2]"
-            }
-            default {
-                set status "could not run: $message"
-            }
-        }
-    }
-    set result [list $status]
-    foreach path [list $out_path $error_path] {
-        set channel [open $path r]
-        lappend result [read $channel]
-        close $channel
-    }
-    return $result
-}
-
-proc parse_figures {text} {
-    set figures {}
-    foreach line [split [string trimright $text \n] \n] {
-        if {![regexp {^([a-z_]+) = (\S+)$} $line - name value] || ![string is double -strict $value]} {
-            error "unparsed line '$line'"
-        }
-        if {[dict exists $figures $name]} {
-            error "$name printed twice"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-proc within {value expected tolerance} {
-    lassign $tolerance kind size
-    if {$kind eq "relative"} {
-        set size [expr {$size * abs($expected)}]
-    }
-    expr {abs($value - $expected) <= $size}
+    return $arguments
 }
 
 # Checks a run that must print figures. Counts not named are expected to be
 # zero, and errors is their sum. Approximate holds {name value tolerance}
 # for hand-worked values that guard the generator's own answers.
 proc check_figures {name settings counts {approximate {}} {arguments {}}} {
-    global scratch stop measured_names count_names tolerances
-    set path [file join $scratch $name.dat]
-    if {[catch {channel_case::write $path {*}$settings} message]} {
-        report $name [list "generator failed: $message"]
+    global measured_names count_names tolerances
+    if {[catch {case_arguments $name $settings $arguments} arguments]} {
+        check $name 0 "generator failed: $arguments"
         return
     }
-    if {[llength $arguments] == 0} {
-        set arguments [list --stop $stop $path]
-    }
-    lassign [run_script $arguments] status out errors
-    set problems {}
-    if {$status ne "0"} {
-        lappend problems "exit status $status: [string trim $errors]"
-    } elseif {[string trim $errors] ne ""} {
-        lappend problems "stderr not empty: [string trim $errors]"
-    }
-    if {[catch {parse_figures $out} figures]} {
-        lappend problems $figures
-        report $name $problems
+    lassign [run_figures $arguments] status figures
+    if {$status ne "ok"} {
+        check $name 0 $figures
         return
     }
 
+    set problems {}
     set expected [channel_case::expected [channel_case::settings {*}$settings]]
     set total 0
     foreach count $count_names {
@@ -150,39 +83,20 @@ proc check_figures {name settings counts {approximate {}} {arguments {}}} {
         }
     }
     foreach {figure value tolerance} $approximate {
-        if {[dict exists $figures $figure] && ![within [dict get $figures $figure] $value [list absolute $tolerance]]} {
+        if {[dict exists $figures $figure] && ![within [dict get $figures $figure] $value $tolerance]} {
             lappend problems "$figure = [dict get $figures $figure], worked by hand as $value"
         }
     }
-    report $name $problems
+    verdict $name $problems
 }
 
 # Checks a run that must stop with its own one-line reason and no figure.
 proc check_failure {name settings reason {arguments {}}} {
-    global scratch stop
-    set path [file join $scratch $name.dat]
-    if {$settings ne "none" && [catch {channel_case::write $path {*}$settings} message]} {
-        report $name [list "generator failed: $message"]
+    if {[catch {case_arguments $name $settings $arguments} arguments]} {
+        check $name 0 "generator failed: $arguments"
         return
     }
-    if {[llength $arguments] == 0} {
-        set arguments [list --stop $stop $path]
-    }
-    lassign [run_script $arguments] status out errors
-    set problems {}
-    if {$status ne "1"} {
-        lappend problems "exit status $status, expected 1"
-    }
-    if {[string trim $out] ne ""} {
-        lappend problems "printed [string trim $out]"
-    }
-    set lines [split [string trim $errors] \n]
-    if {[llength $lines] != 1 || ![string match "channel_figures: *" [lindex $lines 0]]} {
-        lappend problems "stderr is not one reason line: [string trim $errors]"
-    } elseif {[string first $reason [lindex $lines 0]] < 0} {
-        lappend problems "reason '[lindex $lines 0]' does not mention '$reason'"
-    }
-    report $name $problems
+    testlib::check_failure $name $arguments $reason
 }
 
 # CLEAN RUNS
@@ -272,6 +186,7 @@ check_failure empty_dark_window {pulses_before {1.78e-6 strong 3.0e-6 weak 3.2e-
 check_failure no_weak_pulse_after_wake {pulses_after {5.3e-6 strong 5.7e-6 strong}} "weak pulses after wake"
 check_failure missing_file none "cannot open" [list --stop $stop [file join $scratch absent.dat]]
 check_failure no_stop_time {} "usage" [list [file join $scratch no_stop_time.dat]]
+check_failure stop_with_unit {} "not a positive number" [list --stop 6.1u [file join $scratch stop_with_unit.dat]]
 
 set empty [file join $scratch empty.dat]
 close [open $empty w]
@@ -286,7 +201,7 @@ proc check_playback {} {
     set deck [file join $scratch playback.sp]
     set data [file join $scratch playback.dat]
     if {[auto_execok ngspice] eq ""} {
-        report $name [list "ngspice not found"]
+        check $name 0 "ngspice not found"
         return
     }
     channel_case::write $table
@@ -297,7 +212,7 @@ proc check_playback {} {
     }
     if {[catch {exec {*}$command >[file join $scratch playback.log] 2>@1} message]
             || ![file exists $data]} {
-        report $name [list "ngspice run failed: $message"]
+        check $name 0 "ngspice run failed: $message"
         return
     }
     check_figures $name {} {} {} [list --stop $stop $data]
@@ -315,10 +230,4 @@ unset env(SIGNOFF_DIR)
 check_failure no_signoff_dir none "SIGNOFF_DIR" [list --stop $stop]
 array set env $saved
 
-puts "$passed passed, $failed failed"
-if {$failed == 0} {
-    file delete -force $scratch
-} else {
-    puts "data sets kept in $scratch"
-}
-exit [expr {$failed > 0}]
+finish

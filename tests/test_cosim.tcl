@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests testlib.tcl]
 set deck_source [file join $root tests cosim smoke.sp]
 set supplies {1.2 1.08}
 set run_limit_s 300
@@ -11,31 +12,6 @@ set search_clocks 18
 set deck_offset {.param offset_ua=1.2}
 set expected_b_cal 36    ;# largest b with (b - 31.5) x 0.25 uA below 1.2 + 0.125 uA
 set expected_code 44     ;# b_cal + thr 8
-
-set passed 0
-set failed 0
-set work ""
-
-# RESULTS
-proc report {name ok {reason ""}} {
-    global passed failed
-    if {$ok} {
-        puts "ok $name"
-        incr passed
-    } else {
-        puts "not ok $name: $reason"
-        incr failed
-    }
-}
-
-proc finish {} {
-    global passed failed work
-    if {$work ne ""} {
-        file delete -force $work
-    }
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
 
 # WAVEFORM TABLE
 # Reads wrdata output with one time column and a header line; any gap is an error.
@@ -198,7 +174,7 @@ proc report_run {suffix results} {
         if {$name eq "cal_clocks"} {
             puts "cal_clocks$suffix = $ok"
         } else {
-            report $name$suffix $ok $reason
+            check $name$suffix $ok $reason
         }
     }
 }
@@ -283,12 +259,12 @@ proc failing_names {results} {
     return $names
 }
 
-set work [file join /tmp lodtrim_cosim_[pid]]
-file delete -force $work
-file mkdir $work
+# ngspice lowers the case of the image path, so the folder stays under /tmp
+# whatever TMPDIR holds.
+set work [scratch /tmp]
 
 set results [judge_text [synthetic_text {}]]
-report judge_accepts_known_run [all_pass $results] "failed [failing_names $results]"
+check judge_accepts_known_run [all_pass $results] "failed [failing_names $results]"
 
 set v 1.2
 set variants [list \
@@ -303,24 +279,24 @@ set variants [list \
 ]
 foreach {name check overrides} $variants {
     set names [failing_names [judge_text [synthetic_text $overrides]]]
-    report $name [expr {$check in $names}] "failed checks: [join $names {, }]"
+    check $name [expr {$check in $names}] "failed checks: [join $names {, }]"
 }
 
 set garbled [split [synthetic_text {}] \n]
 lset garbled 40 [regsub {\S+$} [lindex $garbled 40] "nan?"]
 set results [judge_text [join $garbled \n]]
-report judge_rejects_garbled_row [expr {"error" in [failing_names $results]}] "judged [failing_names $results]"
+check judge_rejects_garbled_row [expr {"error" in [failing_names $results]}] "judged [failing_names $results]"
 
 set results [judge_text [regsub -all {v\(awake\)} [synthetic_text {}] v(sleepy)]]
-report judge_rejects_missing_column [expr {"error" in [failing_names $results]}] "judged [failing_names $results]"
+check judge_rejects_missing_column [expr {"error" in [failing_names $results]}] "judged [failing_names $results]"
 
 set results [judge_text ""]
-report judge_rejects_empty_file [expr {"error" in [failing_names $results]}] "judged [failing_names $results]"
+check judge_rejects_empty_file [expr {"error" in [failing_names $results]}] "judged [failing_names $results]"
 
 # TOOLS
 foreach tool {iverilog ngspice timeout} {
     if {[auto_execok $tool] eq ""} {
-        report tools 0 "$tool not found"
+        check tools 0 "$tool not found"
         finish
     }
 }
@@ -328,23 +304,23 @@ foreach tool {iverilog ngspice timeout} {
 # BUILD
 # ngspice lowers the case of the image path, so the run folder must be lower case.
 if {[string tolower $work] ne $work} {
-    report run_folder 0 "$work has upper-case letters"
+    check run_folder 0 "$work has upper-case letters"
     finish
 }
 file mkdir [file join $work build] [file join $work bench]
 set image [file join $work build lodtrim_cal.vvp]
 if {[catch {exec iverilog -g2012 -o $image [file join $root rtl lodtrim_cal_cosim.sv] [file join $root rtl lodtrim_cal.sv] 2>@1} message]} {
-    report build 0 $message
+    check build 0 $message
     finish
 }
 file copy [file join $root bench lodtrim_cal_cosim.spice] [file join $work bench]
-report build 1
+check build 1
 
 set channel [open $deck_source r]
 set deck [read $channel]
 close $channel
 if {[string first $deck_offset $deck] < 0} {
-    report deck 0 "smoke.sp lacks '$deck_offset', which the expected codes assume"
+    check deck 0 "smoke.sp lacks '$deck_offset', which the expected codes assume"
     finish
 }
 
@@ -355,7 +331,7 @@ foreach dvdd $supplies {
     file mkdir $folder
     set text [string map [list {$ROOT} $work] $deck]
     if {[regsub -line {^\.param dvdd=\S+$} $text ".param dvdd=$dvdd" text] != 1} {
-        report run$suffix 0 "smoke.sp has no single '.param dvdd=' line"
+        check run$suffix 0 "smoke.sp has no single '.param dvdd=' line"
         continue
     }
     set channel [open [file join $folder smoke.sp] w]
@@ -367,17 +343,17 @@ foreach dvdd $supplies {
     cd $root
     set complaints [regexp -all -inline -line -nocase {^.*(?:error|warning|unable to open|mismatched).*$} $log]
     if {$status} {
-        report run$suffix 0 "ngspice failed ([dict get $options -errorcode])"
+        check run$suffix 0 "ngspice failed ([dict get $options -errorcode])"
         continue
     }
     if {[llength $complaints] > 0 || [string first smoke_run_complete $log] < 0} {
-        report run$suffix 0 "ngspice log: [join [lsort -unique $complaints] {; }]"
+        check run$suffix 0 "ngspice log: [join [lsort -unique $complaints] {; }]"
         continue
     }
-    report run$suffix 1
+    check run$suffix 1
 
     if {[catch {report_run $suffix [judge_run [read_table [file join $folder smoke.dat]] $dvdd]} message]} {
-        report data$suffix 0 $message
+        check data$suffix 0 $message
     }
 }
 

@@ -1,8 +1,7 @@
+source [file join [file dirname [info script]] testlib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set script [file join $root bench loop_figures.tcl]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lodtrim_loop_test_[pid]]
-file mkdir $work
-set failures 0
+figure_script [file join $root bench loop_figures.tcl] loop_figures
+set work [scratch]
 
 # SYNTHETIC LOOPS
 # T(f) = a0 / product(1 + j f / pole), written the way bench/loop.sp writes it.
@@ -26,39 +25,13 @@ proc write_loop {path a0 poles {cin 0.8e-12} {sign 1}} {
     close $channel
 }
 
-proc run_figures {folder} {
-    global script
-    if {[catch {exec tclsh $script $folder 2>@1} output]} {
-        return [list error $output]
-    }
-    set figures [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return [list ok $figures]
-}
-
-proc check {name condition {detail ""}} {
-    global failures
-    if {$condition} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name: $detail"
-        incr failures
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-
 proc loop_case {name awake sleep} {
     global work
     set folder [file join $work $name]
     file mkdir $folder
     write_loop [file join $folder loop_awake.dat] {*}$awake
     write_loop [file join $folder loop_sleep.dat] {*}$sleep
-    return [run_figures $folder]
+    return [run_figures [list $folder]]
 }
 
 # KNOWN ANSWERS
@@ -67,19 +40,19 @@ proc loop_case {name awake sleep} {
 lassign [loop_case known {10 {10e6}} {16 {20e6 20e6}}] status figures
 check known_runs [expr {$status eq "ok"}] $figures
 if {$status eq "ok"} {
-    check one_pole_margin [near [dict get $figures pm_deg] 95.74 0.3] [dict get $figures pm_deg]
-    check one_pole_crossover [near [dict get $figures crossover_mhz] 99.50 1.0] [dict get $figures crossover_mhz]
-    check one_pole_a0 [near [dict get $figures a0] 10.0 0.05] [dict get $figures a0]
-    check two_pole_margin [near [dict get $figures sleep_pm_deg] 28.96 0.3] [dict get $figures sleep_pm_deg]
-    check two_pole_crossover [near [dict get $figures sleep_crossover_mhz] 77.46 0.8] [dict get $figures sleep_crossover_mhz]
-    check input_capacitance [near [dict get $figures cin_pf] 0.8 0.001] [dict get $figures cin_pf]
+    check one_pole_margin [within [dict get $figures pm_deg] 95.74 0.3] [dict get $figures pm_deg]
+    check one_pole_crossover [within [dict get $figures crossover_mhz] 99.50 1.0] [dict get $figures crossover_mhz]
+    check one_pole_a0 [within [dict get $figures a0] 10.0 0.05] [dict get $figures a0]
+    check two_pole_margin [within [dict get $figures sleep_pm_deg] 28.96 0.3] [dict get $figures sleep_pm_deg]
+    check two_pole_crossover [within [dict get $figures sleep_crossover_mhz] 77.46 0.8] [dict get $figures sleep_crossover_mhz]
+    check input_capacitance [within [dict get $figures cin_pf] 0.8 0.001] [dict get $figures cin_pf]
 }
 
 # Awake and sleep swapped: each figure must follow its own file.
 lassign [loop_case swapped {16 {20e6 20e6}} {10 {10e6}}] status figures
 if {$status eq "ok"} {
-    check swapped_awake [near [dict get $figures pm_deg] 28.96 0.3] [dict get $figures pm_deg]
-    check swapped_sleep [near [dict get $figures sleep_pm_deg] 95.74 0.3] [dict get $figures sleep_pm_deg]
+    check swapped_awake [within [dict get $figures pm_deg] 28.96 0.3] [dict get $figures pm_deg]
+    check swapped_sleep [within [dict get $figures sleep_pm_deg] 95.74 0.3] [dict get $figures sleep_pm_deg]
 } else {
     check swapped_runs 0 $figures
 }
@@ -88,7 +61,7 @@ if {$status eq "ok"} {
 # Crossover at 10 sqrt(100^(2/3) - 1) = 45.32 MHz, margin 180 - 3 atan(4.532) = -52.7 deg.
 lassign [loop_case unstable {100 {10e6 10e6 10e6}} {10 {10e6}}] status figures
 if {$status eq "ok"} {
-    check unstable_margin_negative [near [dict get $figures pm_deg] -52.7 0.5] [dict get $figures pm_deg]
+    check unstable_margin_negative [within [dict get $figures pm_deg] -52.7 0.5] [dict get $figures pm_deg]
 } else {
     check unstable_runs 0 $figures
 }
@@ -100,31 +73,26 @@ check below_unity_fails [expr {$status eq "error"}] "printed $figures"
 lassign [loop_case positive_feedback {10 {10e6} 0.8e-12 -1} {10 {10e6}}] status figures
 check positive_feedback_fails [expr {$status eq "error"}] "printed $figures"
 
-set folder [file join $work missing]
-file mkdir $folder
-write_loop [file join $folder loop_awake.dat] 10 {10e6}
-lassign [run_figures $folder] status figures
-check missing_file_fails [expr {$status eq "error"}] "printed $figures"
+lassign [run_figures [list [file join $work known] [file join $work swapped]]] status figures
+check two_folders_fail [expr {$status eq "error"}] "printed $figures"
 
-set folder [file join $work garbled]
-file mkdir $folder
-write_loop [file join $folder loop_awake.dat] 10 {10e6}
-write_loop [file join $folder loop_sleep.dat] 10 {10e6}
-set channel [open [file join $folder loop_sleep.dat] a]
-puts $channel " 1.0e11 nan 0.1 1e-12"
-close $channel
-lassign [run_figures $folder] status figures
-check garbled_number_fails [expr {$status eq "error"}] "printed $figures"
+# The sleep file missing, or with one bad row at its end.
+foreach {name row} {
+    missing_file {}
+    garbled_number " 1.0e11 nan 0.1 1e-12"
+    short_row " 1.0e11 0.1"
+} {
+    set folder [file join $work $name]
+    file mkdir $folder
+    write_loop [file join $folder loop_awake.dat] 10 {10e6}
+    if {$row ne ""} {
+        write_loop [file join $folder loop_sleep.dat] 10 {10e6}
+        set channel [open [file join $folder loop_sleep.dat] a]
+        puts $channel $row
+        close $channel
+    }
+    lassign [run_figures [list $folder]] status figures
+    check ${name}_fails [expr {$status eq "error"}] "printed $figures"
+}
 
-set folder [file join $work short_row]
-file mkdir $folder
-write_loop [file join $folder loop_awake.dat] 10 {10e6}
-write_loop [file join $folder loop_sleep.dat] 10 {10e6}
-set channel [open [file join $folder loop_sleep.dat] a]
-puts $channel " 1.0e11 0.1"
-close $channel
-lassign [run_figures $folder] status figures
-check short_row_fails [expr {$status eq "error"}] "printed $figures"
-
-file delete -force $work
-exit [expr {$failures > 0}]
+finish

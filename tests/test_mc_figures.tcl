@@ -1,82 +1,27 @@
+source [file join [file dirname [info script]] testlib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set script [file join $root bench mc_figures.tcl]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lodtrim_mc_test_[pid]]
-file mkdir $work
-set failures 0
+figure_script [file join $root bench mc_figures.tcl] mc_figures
+set work [scratch]
 set windows {--before 100e-9,500e-9,900e-9 --after 2.35e-6,2.75e-6,3.15e-6 --code-ua 0.125 --done-by 2.3e-6}
 
 # HARNESS
 
-proc check {name condition {detail ""}} {
-    global failures
-    if {$condition} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name: $detail"
-        incr failures
-    }
-}
-
-# Returns {status stdout stderr}, the status being the exit code.
-proc run_figures {arguments} {
-    global script work
-    set command [list [info nameofexecutable] $script {*}$arguments]
-    if {[auto_execok timeout] ne ""} {
-        set command [list timeout 60 {*}$command]
-    }
-    set status 0
-    if {[catch {exec {*}$command >[file join $work stdout] 2>[file join $work stderr]} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "not run: $message"}]
-    }
-    set result [list $status]
-    foreach name {stdout stderr} {
-        set channel [open [file join $work $name] r]
-        lappend result [string trim [read $channel]]
-        close $channel
-    }
-    return $result
-}
-
 proc check_figures {name arguments before after {tolerance 1e-4}} {
-    lassign [run_figures $arguments] status out errors
-    if {$status ne "0" || $errors ne ""} {
-        check $name 0 "exit $status: $errors"
+    lassign [run_figures $arguments] status figures
+    if {$status ne "ok"} {
+        check $name 0 $figures
         return
-    }
-    set figures {}
-    foreach line [split $out \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
-            check $name 0 "unparsed line '$line'"
-            return
-        }
-        dict set figures $figure $value
     }
     set problems {}
     if {[lsort [dict keys $figures]] ne {offset_after_ua offset_before_ua}} {
         lappend problems "printed [dict keys $figures]"
     }
     foreach {figure value} [list offset_before_ua $before offset_after_ua $after] {
-        if {[dict exists $figures $figure] && abs([dict get $figures $figure] - $value) > $tolerance} {
+        if {[dict exists $figures $figure] && ![within [dict get $figures $figure] $value $tolerance]} {
             lappend problems "$figure = [dict get $figures $figure], expected [format %.6g $value]"
         }
     }
-    check $name [expr {[llength $problems] == 0}] [join $problems "; "]
-}
-
-proc check_failure {name arguments reason} {
-    lassign [run_figures $arguments] status out errors
-    set problems {}
-    if {$status ne "1"} {
-        lappend problems "exit $status"
-    }
-    if {$out ne ""} {
-        lappend problems "printed $out"
-    }
-    if {[llength [split $errors \n]] != 1 || ![string match "mc_figures: *$reason*" $errors]} {
-        lappend problems "stderr '$errors' is not one line about '$reason'"
-    }
-    check $name [expr {[llength $problems] == 0}] [join $problems "; "]
+    verdict $name $problems
 }
 
 # SYNTHETIC RUN
@@ -102,20 +47,6 @@ set defaults {
 set photocurrent {
     0 0 100e-9 -3e-6 500e-9 3e-6 900e-9 -3e-6 950e-9 0
     2.3e-6 0 2.35e-6 -1e-6 2.75e-6 1e-6 3.15e-6 -1e-6 3.2e-6 0
-}
-
-proc corners {points time} {
-    foreach {time1 value1} $points {
-        if {$time1 >= $time} {
-            if {![info exists time0]} {
-                return $value1
-            }
-            return [expr {$value0 + ($value1 - $value0) * ($time - $time0) / ($time1 - $time0)}]
-        }
-        set time0 $time1
-        set value0 $value1
-    }
-    return $value1
 }
 
 # Time at which a straight ramp from (start, from) to (end, to) passes level.
@@ -156,13 +87,7 @@ proc write_mc {folder args} {
     }
 
     # uneven grid with every corner on it
-    set times {}
-    set steps {0.37e-9 0.61e-9 0.23e-9 0.49e-9}
-    set time 0.0
-    for {set index 0} {$time < $stop && $index < 100000} {incr index} {
-        lappend times $time
-        set time [expr {$time + [lindex $steps [expr {$index % 4}]]}]
-    }
+    set times [uneven_grid $stop {0.37e-9 0.61e-9 0.23e-9 0.49e-9}]
     foreach {time value} [concat $photocurrent $comparator $done] {
         lappend times $time
     }
@@ -259,5 +184,4 @@ foreach {name text reason} {
     check_failure $name [list {*}$windows $folder] $reason
 }
 
-file delete -force $work
-exit [expr {$failures > 0}]
+finish

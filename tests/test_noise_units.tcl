@@ -1,28 +1,16 @@
+source [file join [file dirname [info script]] testlib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set failures 0
-
-proc check {name condition detail} {
-    global failures
-    if {$condition} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name: $detail"
-        incr failures
-    }
-}
 
 # RUN THE DECK WITH THE KIT'S MODELS
 if {![info exists env(PDK_ROOT)] || [auto_execok ngspice] eq ""} {
     check tools 0 "ngspice or PDK_ROOT is missing"
-    exit 1
+    finish
 }
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lodtrim_noise_[pid]]
-file mkdir $work
+set work [scratch]
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
 file copy -force [file join $root tests cases noise rppd_noise.sp] $work
 set env(PDK) ihp-sg13g2
 set status [catch {exec sh -c "cd '$work' && ngspice -b rppd_noise.sp" 2>@1} output]
-file delete -force $work
 
 set figures [dict create]
 foreach line [split $output "\n"] {
@@ -34,7 +22,7 @@ check run [expr {$status == 0 && ![regexp -line {^Error} $output]}] $output
 foreach need {resistance_ohm in_rms_na expected_na} {
     check figure_$need [dict exists $figures $need] "not printed"
 }
-if {$failures == 0} {
+if {$testlib::failed == 0} {
     set resistance [dict get $figures resistance_ohm]
     set measured [dict get $figures in_rms_na]
     set expected [dict get $figures expected_na]
@@ -47,4 +35,4 @@ if {$failures == 0} {
         "measured $measured nA against 4kT/R $expected nA"
     check expected_near_8na [expr {abs($expected - 8.1) < 0.3}] "$expected nA"
 }
-exit [expr {$failures > 0}]
+finish

@@ -1,34 +1,10 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests testlib.tcl]
 set sources [list tests/rtl/tb_lodtrim_cal.sv rtl/lodtrim_cal.sv]
 set run_limit_s 120
 set clock_limit 25
-
-set passed 0
-set failed 0
-set work ""
-
-# RESULTS
-proc report {name ok {reason ""}} {
-    global passed failed
-    if {$ok} {
-        puts "ok $name"
-        incr passed
-    } else {
-        puts "not ok $name: $reason"
-        incr failed
-    }
-}
-
-proc finish {} {
-    global passed failed work
-    if {$work ne ""} {
-        file delete -force $work
-    }
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
 
 # BENCH OUTPUT
 # Returns a dict with the bench's own ok and not ok counts and every problem found.
@@ -85,31 +61,29 @@ set samples [list \
 ]
 foreach {name accept text} $samples {
     set verdict [expr {[llength [dict get [judge_bench $text] problems]] == 0}]
-    report $name [expr {$verdict == $accept}] "judged [expr {$verdict ? {pass} : {fail}}]"
+    check $name [expr {$verdict == $accept}] "judged [expr {$verdict ? {pass} : {fail}}]"
 }
 
 # TOOLS
 foreach tool {iverilog vvp timeout} {
     if {[auto_execok $tool] eq ""} {
-        report tools 0 "$tool not found"
+        check tools 0 "$tool not found"
         finish
     }
 }
 
 # BUILD
-set work [file join /tmp lodtrim_rtl_[pid]]
-file delete -force $work
-file mkdir $work
+set work [scratch]
 set image [file join $work tb_lodtrim_cal.vvp]
 set paths {}
 foreach source $sources {
     lappend paths [file join $root $source]
 }
 if {[catch {exec iverilog -g2012 -o $image {*}$paths 2>@1} message]} {
-    report build 0 $message
+    check build 0 $message
     finish
 }
-report build 1
+check build 1
 
 # RUN
 set status [catch {exec timeout $run_limit_s vvp -n $image 2>@1} output options]
@@ -118,15 +92,15 @@ puts $output
 if {$status} {
     set code [lindex [dict get $options -errorcode] end]
     if {$code == 124} {
-        report bench_run 0 "vvp stopped after $run_limit_s s"
+        check bench_run 0 "vvp stopped after $run_limit_s s"
     } else {
-        report bench_run 0 "vvp failed ([dict get $options -errorcode])"
+        check bench_run 0 "vvp failed ([dict get $options -errorcode])"
     }
 }
 
 set verdict [judge_bench $output]
-incr passed [dict get $verdict oks]
-incr failed [dict get $verdict misses]
+incr testlib::passed [dict get $verdict oks]
+incr testlib::failed [dict get $verdict misses]
 set problems [dict get $verdict problems]
-report bench_output [expr {[llength $problems] == 0}] [join $problems "; "]
+check bench_output [expr {[llength $problems] == 0}] [join $problems "; "]
 finish

@@ -1,57 +1,17 @@
+source [file join [file dirname [info script]] testlib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set script [file join $root bench startup_figures.tcl]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lodtrim_startup_test_[pid]]
-file mkdir $work
-set failures 0
+figure_script [file join $root bench startup_figures.tcl] startup_figures
+set work [scratch]
 
 # HARNESS
-
-proc check {name condition {detail ""}} {
-    global failures
-    if {$condition} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name: $detail"
-        incr failures
-    }
-}
-
-# Returns {status stdout stderr}, the status being the exit code.
-proc run_figures {arguments} {
-    global script work
-    set command [list [info nameofexecutable] $script {*}$arguments]
-    if {[auto_execok timeout] ne ""} {
-        set command [list timeout 60 {*}$command]
-    }
-    set status 0
-    if {[catch {exec {*}$command >[file join $work stdout] 2>[file join $work stderr]} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "not run: $message"}]
-    }
-    set result [list $status]
-    foreach name {stdout stderr} {
-        set channel [open [file join $work $name] r]
-        lappend result [string trim [read $channel]]
-        close $channel
-    }
-    return $result
-}
 
 # Expected holds the settling time of each line in ns. The worst of them is
 # worked out here, and every figure must match within tolerance.
 proc check_figures {name arguments expected {tolerance 0.01}} {
-    lassign [run_figures $arguments] status out errors
-    if {$status ne "0" || $errors ne ""} {
-        check $name 0 "exit $status: $errors"
+    lassign [run_figures $arguments] status figures
+    if {$status ne "ok"} {
+        check $name 0 $figures
         return
-    }
-    set figures {}
-    foreach line [split $out \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
-            check $name 0 "unparsed line '$line'"
-            return
-        }
-        dict set figures $figure $value
     }
     set wanted [dict create settle_ns [tcl::mathfunc::max {*}[dict values $expected]]]
     dict for {line value} $expected {
@@ -62,26 +22,11 @@ proc check_figures {name arguments expected {tolerance 0.01}} {
         lappend problems "printed [dict keys $figures]"
     }
     dict for {figure value} $wanted {
-        if {[dict exists $figures $figure] && abs([dict get $figures $figure] - $value) > $tolerance} {
+        if {[dict exists $figures $figure] && ![within [dict get $figures $figure] $value $tolerance]} {
             lappend problems "$figure = [dict get $figures $figure], expected [format %.6g $value]"
         }
     }
-    check $name [expr {[llength $problems] == 0}] [join $problems "; "]
-}
-
-proc check_failure {name arguments reason} {
-    lassign [run_figures $arguments] status out errors
-    set problems {}
-    if {$status ne "1"} {
-        lappend problems "exit $status"
-    }
-    if {$out ne ""} {
-        lappend problems "printed $out"
-    }
-    if {[llength [split $errors \n]] != 1 || ![string match "startup_figures: *$reason*" $errors]} {
-        lappend problems "stderr '$errors' is not one line about '$reason'"
-    }
-    check $name [expr {[llength $problems] == 0}] [join $problems "; "]
+    verdict $name $problems
 }
 
 # SYNTHETIC START-UP
@@ -100,36 +45,34 @@ proc settle_ns {amplitude tau start ramp} {
     expr {max(0.0, $start + $tau * log(abs($amplitude) / 0.01) - $ramp) * 1e9}
 }
 
+# Settling time of each line in ns, for lines that either decay as above or
+# are final before the ramp ends.
+proc expected_settling {lines ramp} {
+    set expected {}
+    foreach {line shape} $lines {
+        switch -- [lindex $shape 0] {
+            settling {
+                lassign $shape - final amplitude tau start
+                dict set expected $line [settle_ns $amplitude $tau $start $ramp]
+            }
+            early {
+                lassign $shape - final at
+                if {$at > $ramp} {
+                    error "$line is final at $at s, after the ramp ends"
+                }
+                dict set expected $line 0
+            }
+            default {
+                error "no settling time known for $shape"
+            }
+        }
+    }
+    return $expected
+}
+
 # Rises straight to final by the time given and stays there.
 proc early {final at time} {
     expr {$time < $at ? $final * $time / $at : $final}
-}
-
-# Straight between corners {time value ...}.
-proc corners {points time} {
-    foreach {time1 value1} $points {
-        if {$time1 >= $time} {
-            if {![info exists time0]} {
-                return $value1
-            }
-            return [expr {$value0 + ($value1 - $value0) * ($time - $time0) / ($time1 - $time0)}]
-        }
-        set time0 $time1
-        set value0 $value1
-    }
-    return $value1
-}
-
-# Uneven steps of 0.7 to 1.3 ns up to the end.
-proc grid {end} {
-    set times {}
-    set steps {0.7e-9 1.3e-9 0.9e-9 1.1e-9}
-    set time 0.0
-    for {set index 0} {$time < $end && $index < 100000} {incr index} {
-        lappend times $time
-        set time [expr {$time + [lindex $steps [expr {$index % 4}]]}]
-    }
-    lappend times $end
 }
 
 # Lines is {name shape ...}, each shape a command that takes the time.
@@ -151,9 +94,11 @@ proc write_startup {folder times lines {header ""}} {
     return $folder
 }
 
+# Uneven steps of 0.7 to 1.3 ns up to the end.
 proc startup_case {name lines {end 3e-6}} {
     global work
-    write_startup [file join $work $name] [grid $end] $lines
+    set times [uneven_grid $end {0.7e-9 1.3e-9 0.9e-9 1.1e-9}]
+    write_startup [file join $work $name] [lappend times $end] $lines
 }
 
 # KNOWN ANSWERS
@@ -164,11 +109,7 @@ set slow_out [list \
     ref {settling 0.55 -0.15 20e-9 1e-6} \
     vbn {early 0.45 0.6e-6} \
     vbp {settling 0.7 0.05 10e-9 1e-6}]
-check_figures out_slowest [list --ramp $ramp [startup_case out_slowest $slow_out]] [list \
-    out [settle_ns 0.2 40e-9 1e-6 $ramp] \
-    ref [settle_ns -0.15 20e-9 1e-6 $ramp] \
-    vbn 0 \
-    vbp [settle_ns 0.05 10e-9 1e-6 $ramp]]
+check_figures out_slowest [list --ramp $ramp [startup_case out_slowest $slow_out]] [expected_settling $slow_out $ramp]
 check settle_answer_by_hand [expr {abs([settle_ns 0.2 40e-9 1e-6 $ramp] - 119.83) < 0.01}] \
     [settle_ns 0.2 40e-9 1e-6 $ramp]
 
@@ -178,18 +119,10 @@ set slow_ref [list \
     ref {settling 0.55 -0.15 40e-9 1e-6} \
     vbn {early 0.45 0.6e-6} \
     vbp {settling 0.7 0.05 10e-9 1.05e-6}]
-check_figures ref_slowest [list --ramp $ramp [startup_case ref_slowest $slow_ref]] [list \
-    out [settle_ns 0.2 20e-9 1e-6 $ramp] \
-    ref [settle_ns -0.15 40e-9 1e-6 $ramp] \
-    vbn 0 \
-    vbp [settle_ns 0.05 10e-9 1.05e-6 $ramp]]
+check_figures ref_slowest [list --ramp $ramp [startup_case ref_slowest $slow_ref]] [expected_settling $slow_ref $ramp]
 
 # The same data with the ramp taken to end 100 ns earlier.
-check_figures ramp_argument [list --ramp 0.9e-6 [file join $work out_slowest]] [list \
-    out [settle_ns 0.2 40e-9 1e-6 0.9e-6] \
-    ref [settle_ns -0.15 20e-9 1e-6 0.9e-6] \
-    vbn 0 \
-    vbp [settle_ns 0.05 10e-9 1e-6 0.9e-6]]
+check_figures ramp_argument [list --ramp 0.9e-6 [file join $work out_slowest]] [expected_settling $slow_out 0.9e-6]
 
 # Every line settled before the ramp ends.
 set settled [list out {early 0.53 0.5e-6} ref {early 0.55 0.6e-6} vbn {early 0.45 0.7e-6} vbp {early 0.7 0.8e-6}]
@@ -208,19 +141,11 @@ check_figures ringing [list --ramp $ramp [write_startup [file join $work ringing
     {out 45 ref 0 vbn 0 vbp 0} 0.01
 
 # Ends exactly 1 us after the ramp.
-check_figures shortest_run [list --ramp $ramp [startup_case shortest_run $slow_out 2e-6]] [list \
-    out [settle_ns 0.2 40e-9 1e-6 $ramp] \
-    ref [settle_ns -0.15 20e-9 1e-6 $ramp] \
-    vbn 0 \
-    vbp [settle_ns 0.05 10e-9 1e-6 $ramp]]
+check_figures shortest_run [list --ramp $ramp [startup_case shortest_run $slow_out 2e-6]] [expected_settling $slow_out $ramp]
 
 # The folder comes from SIGNOFF_DIR when none is given.
 set env(SIGNOFF_DIR) [file join $work out_slowest]
-check_figures from_environment [list --ramp $ramp] [list \
-    out [settle_ns 0.2 40e-9 1e-6 $ramp] \
-    ref [settle_ns -0.15 20e-9 1e-6 $ramp] \
-    vbn 0 \
-    vbp [settle_ns 0.05 10e-9 1e-6 $ramp]]
+check_figures from_environment [list --ramp $ramp] [expected_settling $slow_out $ramp]
 unset env(SIGNOFF_DIR)
 
 # BROKEN INPUTS
@@ -247,5 +172,4 @@ foreach {name text reason} {
     check_failure $name [list --ramp $ramp $folder] $reason
 }
 
-file delete -force $work
-exit [expr {$failures > 0}]
+finish

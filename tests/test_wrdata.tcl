@@ -1,18 +1,7 @@
+source [file join [file dirname [info script]] testlib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench wrdata.tcl]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lodtrim_wrdata_test_[pid]]
-file mkdir $work
-set failures 0
-
-proc check {name condition {detail ""}} {
-    global failures
-    if {$condition} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name: $detail"
-        incr failures
-    }
-}
+set work [scratch]
 
 proc same {values expected} {
     foreach value $values wanted $expected {
@@ -152,5 +141,48 @@ foreach {label text} {nan nan inf inf overflow 1e999 suffix 1u empty "" hexadeci
     check not_number_$label [expr {![wrdata::is_number $text]}]
 }
 
-file delete -force $work
-exit [expr {$failures > 0}]
+# COMMAND LINES
+# Values follow their option whatever the order given, and a value may begin with a dash.
+set needs {--stop "the stop time" --ramp "the ramp end"}
+foreach {label arguments stop ramp positional} {
+    options_first {--stop 7e-6 --ramp 1e-6 run} 7e-6 1e-6 run
+    options_swapped {run --ramp 1e-6 --stop 7e-6} 7e-6 1e-6 run
+    no_positional {--ramp 2e-6 --stop 3e-6} 3e-6 2e-6 {}
+    repeated_option {--stop 1 --ramp 2 --stop 3} 3 2 {}
+    dash_value {--stop -1 --ramp -2 run} -1 -2 run
+} {
+    if {[catch {wrdata::arguments $arguments $needs folder "usage: x"} parsed]} {
+        check arguments_$label 0 $parsed
+        continue
+    }
+    lassign $parsed values found
+    check arguments_$label [expr {[dict get $values --stop] eq $stop && [dict get $values --ramp] eq $ramp
+        && $found eq $positional && [dict size $values] == 2}] $parsed
+}
+set parsed [wrdata::arguments {} {} folder "usage: x"]
+check arguments_none_needed [expr {$parsed eq {{} {}}}] $parsed
+
+foreach {label arguments reason} {
+    value_missing {run --stop 7e-6 --ramp} "--ramp needs the ramp end"
+    unknown_option {--stop 7e-6 --ramp 1e-6 --stops 2 run} "unknown option --stops"
+    single_dash {--stop 7e-6 --ramp 1e-6 -} "unknown option -"
+    two_positionals {--stop 7e-6 run --ramp 1e-6 other} "more than one folder given"
+    option_missing {--stop 7e-6 run} "usage: x"
+    empty_value {--stop 7e-6 --ramp {} run} "usage: x"
+} {
+    if {![catch {wrdata::arguments $arguments $needs folder "usage: x"} message]} {
+        check arguments_$label 0 "accepted as $message"
+    } else {
+        check arguments_$label [expr {$message eq $reason}] $message
+    }
+}
+
+set saved [array get env SIGNOFF_DIR]
+set env(SIGNOFF_DIR) /signoff/run
+check signoff_dir_set [expr {[wrdata::signoff_dir folder] eq "/signoff/run"}] [wrdata::signoff_dir folder]
+unset env(SIGNOFF_DIR)
+set refused [catch {wrdata::signoff_dir "data file"} message]
+check signoff_dir_unset [expr {$refused && $message eq "no data file given and SIGNOFF_DIR is not set"}] $message
+array set env $saved
+
+finish
