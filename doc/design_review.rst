@@ -33,7 +33,7 @@ A second reading of the plan added S1 and S2. No limit was eased.
        chain has its highest gain at slow, where its poles are lowest.
      - blocker
      - Complementary diode loads on every stage, so each gain is a ratio of widths.
-       A0 is 14.7 to 18.5 over the corners and no feedback capacitor is used.
+       A0 is 11.8 to 13.1 over the corners and no feedback capacitor is used.
      - phase_margin, sleep_phase_margin, peaking, transimpedance at every corner
    * - R4
      - A feedback capacitor of 82.5 fF leaves 68 to 72 MHz at slow and crosses on the
@@ -44,7 +44,7 @@ A second reading of the plan added S1 and S2. No limit was eased.
    * - R5
      - The input capacitance omitted A1's Miller term and reaches 1.2 pF.
      - major
-     - Cin recomputed after L was chosen. The loop bench prints it (0.78 pF at typical).
+     - Cin recomputed after L was chosen. The loop bench prints it: 0.73 to 0.75 pF.
      - loop bench, cin_pf
    * - R6
      - CI time of the first bench plan was at least 26 minutes on 8 cores before layout.
@@ -55,7 +55,8 @@ A second reading of the plan added S1 and S2. No limit was eased.
    * - R7
      - Sleep power at fast is at least 2.5 mW, against the 1.3 mW stretch limit.
      - minor
-     - None. Capping A3's current moves its trip point off A1's and breaks the hold.
+     - None. Capping A3's current moves its trip point off A1's and breaks the hold. The
+       case did not arise: the channel run gives 0.87 mW at fast on the schematic.
      - sleep_power stretch row
    * - R8
      - During the make-before-break overlap `out` falls to the trip, so `det` fires at

@@ -47,7 +47,7 @@ set reference_bounds {
 
 # LISTED MISSES
 # case -> what the first cut gives; printed as "miss", never counted as a pass
-listed_miss dac/fast/cin "51 fF at fast since the 15 fF estimate of the output bus was added; the loop bench's whole input capacitance, 0.73 pF, is inside its 1.0 pF budget"
+listed_miss dac/fast/cin "51 fF at fast since the 15 fF estimate of the output bus was added; the loop bench's whole input capacitance, at most 0.75 pF, is inside its 1.0 pF budget"
 
 # REPORTING
 proc report_all {outcomes} {

@@ -26,13 +26,37 @@ the feedback resistor, so the channel wakes without a new search.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lodtrim.toml` (the run that `make test`
-makes), on the schematic netlists with junction areas and estimated wire loads. No row
+Every figure below comes from `signoff run signoff/lodtrim.toml`, as `make test` ran it in
+a fresh clone on 2026-12-21, on the schematic netlists with junction areas and estimated wire loads. No row
 has been held on an extracted layout yet, because the core is not drawn. Slow is ss,
 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 105 C with bcs passives. The worst
 corner is given for each row.
 
-RESULTS_TABLE
+| row | limit | worst figure | corner | bench | view |
+|---|---|---|---|---|---|
+| transimpedance | at least 83 dBOhm | 84.43 dBOhm | fast | ac | schematic |
+| bandwidth | at least 80 MHz | 204 MHz | fast | ac | schematic |
+| peaking | at most 2 dB | 0.32 dB | slow | ac | schematic |
+| noise, 1 to 80 MHz, from .noise | at most 30 nA rms | 12.0 nA rms | fast | noise | schematic |
+| offset after calibration, 20 seeds a corner | within +-0.6 uA | -0.127 uA | tt, seed 6 | mc | schematic |
+| offset_tight (stretch) | within +-0.3 uA | -0.127 uA | tt, seed 6 | mc | schematic |
+| wake, 20 ns after wake-up | at most 15 mV | 0.007 mV | slow | channel | schematic |
+| cal_time | at most 1.5 us | 1.16 us | all | channel | schematic, logic co-simulated |
+| awake power | at most 6 mW | 1.32 mW | tt | channel | schematic |
+| sleep power (stretch) | at most 1.3 mW | 0.87 mW | fast | channel | schematic |
+| function_typ | 0 errors | 0 | tt | channel | schematic, logic co-simulated |
+| function | 0 errors | 0 | every corner | channel | schematic, logic co-simulated |
+| phase margin, awake | at least 45 deg | 64.8 deg | slow | loop | schematic |
+| phase margin, sleep | at least 45 deg | 105.9 deg | slow | loop | schematic |
+| start-up after the supply ramp | at most 1000 ns | 64 ns | slow | startup | schematic |
+| model_peak | at most 10 % | not built | | | pending |
+| rtl_bench, reset_unknowns | 0 | not built as a bench | | | pending |
+| slack_slow, slack_fast, route_violations | at least 0 ns, 0 | not built | | | pending |
+
+The offset before calibration over the same 60 samples lies between -0.62 and +0.06 uA.
+The loop gain is 11.8 to 13.1 with its crossover at 119 to 134 MHz, and the input
+capacitance seen by the photodiode current, the photodiode's own 0.49 pF included, is
+0.73 to 0.75 pF.
 
 Rows that are not met, or whose bench is not built, are listed with their reasons in
 signoff/pending, which CI prints.
@@ -65,7 +89,9 @@ trim. `make devices` runs the device sweep that chose the channel length. `make 
 `make model`, `make cal-yield` and `make datasheet` are not built yet and say so.
 
 CI runs `.ci/run`, which installs Tcl and make from Debian, prints signoff/pending and
-runs `make test`. CI_TIME
+runs `make test`. On 8 cores the whole of `.ci/run` took 281 s in a fresh clone with an empty HOME, of which
+the sign-off run took 252 s (31 CPU-minutes, most of it the 60 mismatch samples and the
+three channel runs).
 
 ## Using the channel
 
@@ -109,7 +135,7 @@ use L = 0.3 um and P/N = 2, so every node of the chain sits at the same trip poi
   2 for A1, A2 and A3. The loop gain is 11.8 to 13.1 over the corners, with no feedback
   capacitor.
 - A1 has 16 um of NMOS input in four units. The replica is one unit of A1 with its load,
-  input tied to output. The input capacitance, photodiode included, is 0.72 to 0.73 pF.
+  input tied to output. The input capacitance, photodiode included, is 0.73 to 0.75 pF.
 - Every stage and the replica have a header and a footer at the same current density.
   Those of A1 and A2 switch, those of A3 and the replica are always on, so the drops
   match and A3 trips where A1 does.
@@ -126,7 +152,31 @@ review of the plan is in doc/design_review.rst.
 
 ## Verification
 
-VERIFICATION
+What was run for the figures above, and what was not:
+- `make test` in a fresh clone: 400 cases of the project's own tests passed, with one
+  listed miss (the DAC block's capacitance at `in` reads 51 fF at fast against its own
+  50 fF budget, because the budget predates the wire estimate of its output bus; the
+  channel's whole input capacitance is inside its budget). Then `signoff run
+  signoff/lodtrim.toml` ended SIGNOFF OPEN, with every row met on the schematic and the
+  six rows that have no bench yet listed in signoff/pending.
+- The planted fault tests/faults/bypass_closed_awake.patch swaps the gates of the bypass
+  switches so that they are closed while awake. signoff plants it in a copy and the
+  transimpedance row fails there, as it must.
+- The measurement scripts (bench/*_figures.tcl) are tested on synthetic data with known
+  answers, on broken input, and in tests/test_noise_units.tcl a 20 kOhm rppd alone is held
+  to 4kT/R, which shows that the kit's poly resistor makes noise and that ngspice's
+  integrated noise is read as an rms value.
+- The calibration logic passes its own Icarus bench (tests/rtl) around a behavioural
+  stand-in for the channel, including the reset test, an unknown `cmp`, threshold bits
+  split across a clock edge and the clamp of the threshold. It is co-simulated with the
+  transistors in the channel and mc benches.
+- `make crossings` ran ac, loop, noise, startup and channel once at ss, -40 C, 1.32 V, at
+  ff, 105 C, 1.08 V, and at each process corner with its passives swapped. Every figure
+  held its row there (worst: transimpedance 84.25 dBOhm and peaking 0.96 dB at ss with
+  bcs passives). The block tests of the DAC, comparator and bias have not been run at the
+  crossings.
+- Not run: no layout, so no DRC, LVS or extracted netlist; no real-number model; no
+  OpenROAD flow of the logic. These stand in signoff/pending.
 
 ## Files
 
