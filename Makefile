@@ -30,6 +30,7 @@ crossings: build
 	  $(SIGNOFF) sim -j $(CORES) --out build/crossings/$$corner bench/crossings.toml \
 	    ac loop noise startup channel --corner $$corner || exit 1; \
 	done
+	tclsh tests/test_blocks.tcl --crossings
 
 # DEVICE SWEEP, VT AND GM/ID AGAINST L
 devices:

@@ -173,8 +173,9 @@ What was run for the figures above, and what was not:
 - `make crossings` ran ac, loop, noise, startup and channel once at ss, -40 C, 1.32 V, at
   ff, 105 C, 1.08 V, and at each process corner with its passives swapped. Every figure
   held its row there (worst: transimpedance 84.25 dBOhm and peaking 0.96 dB at ss with
-  bcs passives). The block tests of the DAC, comparator and bias have not been run at the
-  crossings.
+  bcs passives). The block tests of the DAC, comparator and bias ran there too
+  (`tclsh tests/test_blocks.tcl --crossings`): 134 cases passed, with one listed miss,
+  the DAC's 54 fF at `in` at ff with wcs passives against its own 50 fF budget.
 - Not run: no layout, so no DRC, LVS or extracted netlist; no real-number model; no
   OpenROAD flow of the logic. These stand in signoff/pending.
 
