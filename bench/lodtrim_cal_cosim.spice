@@ -1,8 +1,7 @@
-* The including deck must define .param dvdd and the d_cosim model lodtrim_cal_vvp,
-* which runs build/lodtrim_cal.vvp (top module lodtrim_cal_cosim).
-
 .subckt lodtrim_cal_cosim dvdd clk rst_n cal_en sleep thr4 thr3 thr2 thr1 thr0 cmp
 + trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 search awake det_en cal_done
+* The including deck defines .param dvdd and the d_cosim model lodtrim_cal_vvp, which
+* runs build/lodtrim_cal.vvp (top module lodtrim_cal_cosim).
 
 * INPUTS
 ainputs [clk rst_n cal_en sleep thr4 thr3 thr2 thr1 thr0 cmp]
