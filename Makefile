@@ -42,6 +42,7 @@ devices:
 	  echo "corner $$1"; \
 	  (cd build/devices/$$1 && PDK=ihp-sg13g2 ngspice -b devices.sp > run.log 2>&1) || exit 1; \
 	  grep '^row\|^l \|^trip' build/devices/$$1/run.log || exit 1; \
+	  if grep -q '^Error' build/devices/$$1/run.log; then echo "make devices: a measure failed at $$1"; exit 1; fi; \
 	done
 
 # TESTS

@@ -8,6 +8,7 @@ xcmp avdd avss out ref vbp cmp_a comparator
 xbias avdd avss iref vbn vbp bias
 
 * LOGIC BOUNDARY
+* The smallest kit buffer is enough where one drives a few gates inside one block.
 xbsign sign_a trim_sign dvdd dvss sg13g2_buf_1
 xbmag4 mag4_a trim_mag4 dvdd dvss sg13g2_buf_1
 xbmag3 mag3_a trim_mag3 dvdd dvss sg13g2_buf_1

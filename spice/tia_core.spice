@@ -12,15 +12,15 @@ xmf1 vss1 pwr avss avss sg13_lv_nmos w=21u l=0.13u ng=5 ad=4.62p as=4.62p pd=27.
 xmn2 n2 n1 vss2 avss sg13_lv_nmos w=12u l=0.3u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u ; a2 = 3, sized for the n2 pole at slow
 xmp2 n2 n1 vdd2 avdd sg13_lv_pmos w=24u l=0.3u ng=5 ad=5.28p as=5.28p pd=31u ps=31u ; P/N = 2 as in every stage
 xmn2l n2 n2 vss2 avss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode load, a third of the input
-xmp2l n2 n2 vdd2 avdd sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmp2l n2 n2 vdd2 avdd sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; diode load, P/N = 2
 xmh2 vdd2 pwr_b avdd avdd sg13_lv_pmos w=32u l=0.13u ng=7 ad=6.766p as=6.766p pd=39.53u ps=39.53u ; header and footer at A1 current density
-xmf2 vss2 pwr avss avss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xmf2 vss2 pwr avss avss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; half the header width
 
 * A3, HOLDS THE INPUT IN SLEEP
 xmn3 out n2 vss3 avss sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; a3 = 2, drives Rf and the comparator
 xmp3 out n2 vdd3 avdd sg13_lv_pmos w=12u l=0.3u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u ; P/N = 2
 xmn3l out out vss3 avss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; diode load, half the input
-xmp3l out out vdd3 avdd sg13_lv_pmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+xmp3l out out vdd3 avdd sg13_lv_pmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; diode load, P/N = 2
 xmh3 vdd3 avss avdd avdd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u ; always on, copies A1 drop so Vm3 = Vm1
 xmf3 vss3 avdd avss avss sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u ; always on, as above
 
@@ -28,7 +28,7 @@ xmf3 vss3 avdd avss avss sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.7
 xmnr ref ref vssr avss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one A1 unit, input tied to output
 xmpr ref ref vddr avdd sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; P/N = 2
 xmnrl ref ref vssr avss sg13_lv_nmos w=1.25u l=0.3u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; one unit of the A1 load
-xmprl ref ref vddr avdd sg13_lv_pmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xmprl ref ref vddr avdd sg13_lv_pmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; P/N = 2
 xmhr vddr avss avdd avdd sg13_lv_pmos w=10.5u l=0.13u ng=3 ad=2.52p as=2.52p pd=15.44u ps=15.44u ; always on, A1 current density
 xmfr vssr avdd avss avss sg13_lv_nmos w=5.25u l=0.13u ng=2 ad=0.9975p as=1.785p pd=6.01u ps=11.86u ; always on, A1 current density
 
@@ -40,43 +40,43 @@ xrf fb in avss rppd w=1u l=77u b=0 ; 20 kOhm at 260 ohm/sq, w = 1u for matching
 xms1n in byp n1 avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum switch, little capacitance on in
 xms1p in byp_b n1 avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; PMOS half, both halves conduct at Vm
 xms2n n1 byp n2 avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as S1, n2 carries no current in sleep
-xms2p n1 byp_b n2 avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xms2p n1 byp_b n2 avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; PMOS half of S2
 
 * SWITCH DRIVER
 * pwr turns on at once and off late, byp turns on at once and off late, so the
 * stages are powered before the bypass opens and bypassed before they lose power.
 xni0 aw_b awake avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; input buffer, one kit-buffer load
-xpi0 aw_b awake avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xni1 aw aw_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpi1 aw aw_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpi0 aw_b awake avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; P/N = 2 for a mid-rail trip
+xni1 aw aw_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; second buffer stage, drives the delay line and both gates
+xpi1 aw aw_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; P/N = 2
 
 * delay line
-xnd1 d1 aw avss avss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; long L starved stages, about 1 ns in all
-xpd1 d1 aw avdd avdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnd2 d2 d1 avss avss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpd2 d2 d1 avdd avdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnd3 d3 d2 avss avss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpd3 d3 d2 avdd avdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnd4 aw_d d3 avss avss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpd4 aw_d d3 avdd avdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xnd1 d1 aw avss avss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; long L, the four stages give 1.7 to 2.2 ns of overlap over the corners
+xpd1 d1 aw avdd avdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; P/N = 2, long L as the NMOS
+xnd2 d2 d1 avss avss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as the first stage
+xpd2 d2 d1 avdd avdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as the first stage
+xnd3 d3 d2 avss avss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as the first stage
+xpd3 d3 d2 avdd avdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as the first stage
+xnd4 aw_d d3 avss avss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as the first stage
+xpd4 aw_d d3 avdd avdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as the first stage
 
 * power enable, aw OR aw_d
 xnor1 pwr_b0 aw avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; NOR, no speed needed
-xnor2 pwr_b0 aw_d avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpor1 pwr_b0 aw nor_m avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpor2 nor_m aw_d avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnor2 pwr_b0 aw_d avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as xnor1
+xpor1 pwr_b0 aw nor_m avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series PMOS, four times the NMOS
+xpor2 nor_m aw_d avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xpor1
 xnp1 pwr pwr_b0 avss avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives 37u of footer gates in about 0.2 ns
-xpp1 pwr pwr_b0 avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpp1 pwr pwr_b0 avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; P/N = 2
 xnp2 pwr_b pwr avss avss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives 74u of header gates
-xpp2 pwr_b pwr avdd avdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xpp2 pwr_b pwr avdd avdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; P/N = 2
 
 * bypass enable, NOT (aw AND aw_d)
 xnan1 byp aw nand_m avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; NAND, series NMOS doubled
-xnan2 nand_m aw_d avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpan1 byp aw avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpan2 byp aw_d avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnan2 nand_m aw_d avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xnan1
+xpan1 byp aw avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; parallel PMOS, one unit
+xpan2 byp aw_d avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xpan1
 xnb1 byp_b byp avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; four minimum switch gates
-xpb1 byp_b byp avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpb1 byp_b byp avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; P/N = 2
 
 * WIRE LOAD ESTIMATES
 xcw_in in avss cparasitic c=30f ; photodiode route and A1 gate row

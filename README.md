@@ -139,9 +139,11 @@ use L = 0.3 um and P/N = 2, so every node of the chain sits at the same trip poi
 - Every stage and the replica have a header and a footer at the same current density.
   Those of A1 and A2 switch, those of A3 and the replica are always on, so the drops
   match and A3 trips where A1 does.
-- The switch driver makes pwr as awake OR awake delayed by about 1 ns, and the bypass
-  enable as NOT(awake AND awake delayed), so the stages are powered before the bypasses
-  open and bypassed before they lose power.
+- The switch driver makes pwr as awake OR awake delayed, and the bypass enable as
+  NOT(awake AND awake delayed), so the stages are powered before the bypasses open and
+  bypassed before they lose power. The overlap is 1.7 to 1.9 ns on wake and 2.0 to
+  2.2 ns on sleep at the three corners, from one transient of the core alone with awake
+  toggled (schematic, not a bench of its own).
 - The DAC cells are whole numbers of 0.125 uA units over rppd degeneration, copies of the
   bias block's diodes, so the LSB is iref/40 at every corner.
 - The comparator's PMOS pair (100/0.5 um) runs in weak inversion with its n-wells on the
