@@ -89,8 +89,8 @@ trim. `make devices` runs the device sweep that chose the channel length. `make 
 `make model`, `make cal-yield` and `make datasheet` are not built yet and say so.
 
 CI runs `.ci/run`, which installs Tcl and make from Debian, prints signoff/pending and
-runs `make test`. On 8 cores the whole of `.ci/run` took 316 s in a fresh clone with an empty HOME, of which
-the sign-off run took 286 s (35 CPU-minutes, most of it the 60 mismatch samples and the
+runs `make test`. On 8 cores the whole of `.ci/run` took 280 to 316 s in fresh clones with an empty HOME, of which
+the sign-off run took 256 to 286 s (about 35 CPU-minutes, most of it the 60 mismatch samples and the
 three channel runs). A machine with 2 cores will need about four times as long.
 
 ## Using the channel
