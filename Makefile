@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 MAGIC ?= magic
 PYTHON_EXE ?= python3
 
-.PHONY: all build gds typ corners mc crossings devices test selftest signoff layout model cal-yield datasheet clean
+.PHONY: all build gds typ corners mc crossings devices test selftest signoff layout model flow cal-yield schematic datasheet clean
 
 all: build
 
@@ -78,9 +78,29 @@ layout: build gds
 	$(SIGNOFF) sim -j $(CORES) $(CONFIG) ac noise loop startup pulse channel --corner tt,slow,fast
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/tia_core.gds doc/tia_core_layout.png
 
-# NOT BUILT YET
-model cal-yield datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# MODEL FITTED FROM BLOCK RUNS AND COMPARED WITH THE TRANSISTORS
+# The bench runs two ngspice at a time, so half the cores go to signoff's jobs.
+model: build gds
+	$(SIGNOFF) sim -j $$(( $(CORES) / 2 > 0 ? $(CORES) / 2 : 1 )) --out build/model $(CONFIG) model --corner tt,slow,fast
+
+# CALIBRATION LOGIC THROUGH THE KIT'S OPENROAD FLOW, WORK TREE IN build/flow
+flow:
+	tclsh flow/lodtrim_cal.tcl && tclsh bench/flow_figures.tcl
+
+# LONG CALIBRATION RECORDS ON THE MODEL, OUTSIDE CI
+# Reads the fitted models and the mc samples that make test left in build/signoff/lodtrim.
+cal-yield:
+	tclsh bench/cal_yield.tcl --samples 2000 --jobs $(CORES)
+
+# SCHEMATIC FIGURES FOR THE DATASHEET, OUTSIDE CI
+schematic: build gds
+	$(SIGNOFF) sim -j $(CORES) --schematic --out build/schematic $(CONFIG) \
+	  ac noise loop startup pulse channel --corner tt,slow,fast
+
+# DATASHEET FROM THE LAST SIGN-OFF RUNS
+# Run after make test; the schematic column is filled when make schematic has run.
+datasheet:
+	PYTHON_EXE=$(PYTHON_EXE) tclsh doc/datasheet.tcl $(if $(wildcard build/schematic/spec),--schematic build/schematic)
 
 clean:
 	rm -rf build

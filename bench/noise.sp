@@ -82,5 +82,13 @@ noise v(out) iph dec 50 1e6 80e6
 * ngspice integrates to rms values, here in A for the input-referred total.
 let in_rms = inoise_total * 1e9
 echo "in_rms_na = $&in_rms"
+
+* SPECTRUM FOR THE DATASHEET
+* noise opens the spectrum plot and then the integrated one, which is current here.
+* Plot names count on from the op plots, so the spectrum is reached by position.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
 .endc
 .end

@@ -8,7 +8,6 @@ A second reading of the plan added S1 and S2. No limit was eased.
 
 The landed schematic channel was then read the same way, with its netlists, benches and
 waveforms (R14 to R18), and so was the plan for the drawn core and the model (R19 to R23).
-R22 and R23 belong to the model and the logic's flow and stay open until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -173,10 +172,14 @@ R22 and R23 belong to the model and the logic's flow and stay open until they ar
      - The model is refitted from the same circuit, so a circuit fault moves the model and
        the transistors together.
      - major
-     - Open: the model is not built yet.
-     - pending
+     - The model bench also prints the model's own transimpedance, bandwidth, mean LSB
+       and 5 ns pulse threshold at thr = 8, held by project rows at the specification's
+       limits. The planted fault bias_diode_half_units is aimed at the LSB row.
+     - model rows model_transimpedance, model_bandwidth, model_lsb,
+       model_pulse_threshold_8; planted fault bias_diode_half_units
    * - R23
      - The stock flow's Verilog front end stops on the RTL.
      - minor
-     - Open: the flow is not built yet.
-     - pending
+     - flow/lodtrim_cal.tcl sets the flow's slang front end (SYNTH_HDL_FRONTEND = slang).
+       Yosys's own Verilog reader was run on the RTL and stops at line 27.
+     - flow bench: slack_slow, slack_fast, route_violations

@@ -3,17 +3,18 @@
 module tb_lodtrim_cal;
 
   localparam real PERIOD_NS      = 50.0;
-  localparam real SETTLE_NS      = 45.0;  // stand-in DAC, TIA and comparator, just under a clock
   localparam int  CLOCK_LIMIT    = 25;
   localparam real TIME_LIMIT     = 1250.0;
   localparam int  WAIT_LIMIT     = 100;
+  localparam int  CLOCK_BUDGET   = 100000;
   localparam int  SEARCH_CLOCKS  = 18;
   localparam int  NONE_UNKNOWN   = -1;
   localparam int  ALL_UNKNOWN    = 64;
-  localparam real LIGHT_NS       = 10.0;  // longest cmp pulse from one light pulse
+  localparam real LIGHT_NS       = 10.0;  // a strong return, longer than the 5 ns pulses
+  localparam real LIGHT_UA       = 10.0;
   localparam real SAMPLE_RISE_NS = PERIOD_NS;        // cmp samples after a trial's code edge
   localparam real SAMPLE_FALL_NS = 1.5 * PERIOD_NS;
-  localparam real SWEEP_STEP_NS  = 2.5;
+  localparam real SWEEP_STEP_NS  = 5.0;   // half the pulse, so every sampling edge is hit
 
   // DUT
   logic       clk    = 1'b0;
@@ -46,41 +47,60 @@ module tb_lodtrim_cal;
     .cal_done  (cal_done)
   );
 
-  // CHANNEL STAND-IN
-  real  offset_ua    = 0.0;           // input current that pulls out down
+  // CHANNEL MODEL
+  // The model runs with its typical parameters. The cases set its mismatch offset,
+  // shine light on it, or hide its decision from the logic behind an unknown cmp.
+  real  offset_ua    = 0.0;           // input-referred offset, same sign as light
+  real  light_ua     = 0.0;
   int   unknown_code = NONE_UNKNOWN;  // cmp is X while this code is tried
-  logic light        = 1'b0;          // a light pulse sets cmp whatever the code
-  logic cmp_settled;
-  logic cmp_dark;
+  logic cmp_channel;
+  logic det;
+  real  in_v;
+  real  out_v;
+  real  ref_v;
+
+  lodtrim_model channel (
+    .light_ua    (light_ua),
+    .mismatch_ua (offset_ua),
+    .trim_sign   (trim_sign),
+    .trim_mag    (trim_mag),
+    .search      (search),
+    .awake       (awake),
+    .det_en      (det_en),
+    .in_v        (in_v),
+    .out_v       (out_v),
+    .ref_v       (ref_v),
+    .cmp         (cmp_channel),
+    .det         (det)
+  );
 
   function automatic int code_of(input logic sign, input logic [4:0] magnitude);
     return sign ? 32 + magnitude : 31 - magnitude;
-  endfunction
-
-  function automatic real dac_ua(input int code);
-    return (code - 31.5) * 0.25;
-  endfunction
-
-  // out sits below ref while the DAC sinks less than the offset and the search cell source
-  function automatic bit channel_low(input int code, input bit search_on, input real offset);
-    return dac_ua(code) < offset + (search_on ? 0.125 : 0.0);
   endfunction
 
   function automatic int applied_code();
     return code_of(trim_sign, trim_mag);
   endfunction
 
-  always @* begin
-    if (search && (unknown_code == ALL_UNKNOWN || code_of(trim_sign, trim_mag) == unknown_code))
-      cmp_settled = 1'bx;
-    else
-      cmp_settled = channel_low(code_of(trim_sign, trim_mag), search, offset_ua);
-  end
-
-  assign #(SETTLE_NS) cmp_dark = cmp_settled;
-  assign cmp = cmp_dark | light;
+  assign cmp = (search && (unknown_code == ALL_UNKNOWN || code_of(trim_sign, trim_mag) == unknown_code))
+             ? 1'bx : cmp_channel;
 
   // EXPECTED VALUES
+  // The search must land where the model's own DC law puts it: the largest code at which
+  // the dark channel, with the search cell on, reads cmp = 1.
+  function automatic bit channel_low(input int code, input bit search_on, input real offset);
+    return channel.trip_light_ua(code, search_on, offset) < 0.0;
+  endfunction
+
+  // The offset that puts the search at code b, half a step from each neighbour.
+  function automatic real offset_for(input int b);
+    real low;
+    real high;
+    low  = channel.trip_light_ua(b, 1'b1, 0.0);
+    high = (b < 63) ? channel.trip_light_ua(b + 1, 1'b1, 0.0) : low + 0.25;
+    return 0.5 * (low + high);
+  endfunction
+
   function automatic int expected_b_cal(input real offset, input int unknown);
     int code;
     int trial;
@@ -237,23 +257,21 @@ module tb_lodtrim_cal;
     #1;
   endtask
 
-  task automatic search_case(input real offset, input int b_known);
+  task automatic search_case(input real offset);
     string name;
     string problem;
-    int    b_model;
     real   residual;
 
     name      = $sformatf("search_%+.2fua", offset);
     offset_ua = offset;
     thr       = 5'd8;
     start_and_calibrate();
-    problem   = run_problem(b_known, 8, 1'b1);
-    b_model   = expected_b_cal(offset, NONE_UNKNOWN);
-    residual  = dac_ua(run_b_cal) - offset;
+    problem   = run_problem(expected_b_cal(offset, NONE_UNKNOWN), 8, 1'b1);
+    residual  = channel.trip_light_ua(run_b_cal, 1'b0, offset);
 
-    if (problem == "" && b_model != b_known)
-      problem = $sformatf("stand-in reference gives %0d, table gives %0d", b_model, b_known);
-    if (problem == "" && offset > -7.875 && offset < 7.875 && (residual < -0.125 || residual >= 0.125))
+    if (problem == "" && offset > channel.trip_light_ua(0, 1'b1, 0.0) + 0.25
+                      && offset < channel.trip_light_ua(63, 1'b1, 0.0)
+                      && (residual < -0.125 || residual >= 0.125))
       problem = $sformatf("residual %.3f uA outside [-0.125, 0.125)", residual);
     report(name, problem == "", problem);
     drop_enable();
@@ -263,7 +281,7 @@ module tb_lodtrim_cal;
   // Raises cal_en phase_ns after a rising clock edge and checks the run.
   task automatic enable_phase_run(input real phase_ns, output string problem);
     realtime enable_time;
-    offset_ua = 1.2;
+    offset_ua = offset_for(36);
     thr       = 5'd8;
     @(posedge clk);
     #(phase_ns);
@@ -304,10 +322,10 @@ module tb_lodtrim_cal;
 
   task automatic light_pulse(input real start_ns);
     #(start_ns);
-    light       = 1'b1;
+    light_ua    = LIGHT_UA;
     light_fired = 1'b1;
     #(LIGHT_NS);
-    light = 1'b0;
+    light_ua = 0.0;
   endtask
 
   // Finds the clock edge that applies the code of trial trial_index, then
@@ -501,6 +519,40 @@ module tb_lodtrim_cal;
     end
   endtask
 
+  // DETECTION
+  // Shines a 5 ns pulse 10 ns after a clock edge and watches det for 60 ns.
+  task automatic shine(input real current_ua, output bit seen);
+    seen = 1'b0;
+    @(posedge clk);
+    #10;
+    light_ua = current_ua;
+    fork
+      begin
+        #5;
+        light_ua = 0.0;
+      end
+      repeat (600) begin
+        #0.1;
+        if (det === 1'b1) seen = 1'b1;
+      end
+    join
+  endtask
+
+  // CLOCK BUDGET
+  // The whole sequence takes about 25,000 clocks. A bench that runs past the budget
+  // is stopped and counted as a failure, so a hung case can never pass.
+  int clocks_run = 0;
+
+  always @(posedge clk) begin
+    clocks_run++;
+    if (clocks_run == CLOCK_BUDGET) begin
+      $display("not ok clock_budget: still running after %0d clocks", CLOCK_BUDGET);
+      $display("failures = %0d", failures + 1);
+      $display("unknown_outputs = %0d", unknown_outputs);
+      $finish(0);
+    end
+  end
+
   // SEQUENCE
   initial begin : sequence_block
     int  held_code;
@@ -524,25 +576,25 @@ module tb_lodtrim_cal;
     report("reset_values", at_reset_values(), output_text());
 
     // search over both signs and the range ends, b_cal from the DAC law
-    search_case(-9.0,  0);
-    search_case(-7.7,  1);
-    search_case(-5.4,  10);
-    search_case(-3.3,  18);
-    search_case(-0.6,  29);
-    search_case(-0.1,  31);
-    search_case(0.1,   32);
-    search_case(1.2,   36);
-    search_case(2.6,   42);
-    search_case(3.4,   45);
-    search_case(5.05,  52);
-    search_case(7.7,   62);
-    search_case(9.0,   63);
+    search_case(-9.0);
+    search_case(offset_for(1));
+    search_case(offset_for(10));
+    search_case(offset_for(18));
+    search_case(offset_for(29));
+    search_case(offset_for(31));
+    search_case(offset_for(32));
+    search_case(offset_for(36));
+    search_case(offset_for(42));
+    search_case(offset_for(45));
+    search_case(offset_for(52));
+    search_case(offset_for(62));
+    search_case(9.0);
 
     report("cal_time", cal_clocks_max > 0 && cal_clocks_max <= CLOCK_LIMIT,
            $sformatf("%0d clocks from cal_en to cal_done, limit %0d", cal_clocks_max, CLOCK_LIMIT));
 
     // threshold add and clamp
-    offset_ua = 1.3;
+    offset_ua = offset_for(37);
     thr       = 5'd31;
     repeat (6) @(posedge clk);
     start_and_calibrate();
@@ -569,7 +621,7 @@ module tb_lodtrim_cal;
     thr_split_case("thr_split_8_to_7_at_edge", 37, 5'd8, 5'd0, 5'd7, PERIOD_NS - 1.0, 2.0);
     thr_split_case("thr_split_7_to_8_at_edge", 37, 5'd7, 5'd0, 5'd8, PERIOD_NS - 1.0, 2.0);
 
-    offset_ua = 7.1;
+    offset_ua = offset_for(60);
     thr       = 5'd8;
     repeat (6) @(posedge clk);
     start_and_calibrate();
@@ -583,12 +635,12 @@ module tb_lodtrim_cal;
     drop_enable();
 
     // unknown cmp during the search
-    offset_ua    = 1.2;
+    offset_ua    = offset_for(36);
     unknown_code = 32;
     start_and_calibrate();
     begin
       string problem;
-      problem = run_problem(expected_b_cal(1.2, 32), 8, 1'b1);
+      problem = run_problem(expected_b_cal(offset_ua, 32), 8, 1'b1);
       if (problem == "" && run_b_cal != 31)
         problem = $sformatf("b_cal %0d, expected 31 with the MSB decision unknown", run_b_cal);
       report("cmp_unknown_msb", problem == "", problem);
@@ -599,7 +651,7 @@ module tb_lodtrim_cal;
     start_and_calibrate();
     begin
       string problem;
-      problem = run_problem(expected_b_cal(1.2, ALL_UNKNOWN), 8, 1'b1);
+      problem = run_problem(expected_b_cal(offset_ua, ALL_UNKNOWN), 8, 1'b1);
       if (problem == "" && run_b_cal != 0)
         problem = $sformatf("b_cal %0d, expected 0 with every decision unknown", run_b_cal);
       report("cmp_unknown_all", problem == "", problem);
@@ -608,7 +660,7 @@ module tb_lodtrim_cal;
     drop_enable();
 
     // sleep requested during the search
-    offset_ua = 2.6;
+    offset_ua = offset_for(42);
     @(posedge clk);
     #1;
     cal_en      = 1'b1;
@@ -681,7 +733,7 @@ module tb_lodtrim_cal;
            $sformatf("code %0d after wake, %0d before sleep", applied_code(), held_code));
 
     // a new cal_en edge after cal_done, then cal_en held high
-    offset_ua = -2.3;
+    offset_ua = offset_for(22);
     start_and_calibrate();
     begin
       string problem;
@@ -697,7 +749,7 @@ module tb_lodtrim_cal;
 
     // reset in the middle of a search, released together with cal_en
     drop_enable();
-    offset_ua = 3.4;
+    offset_ua = offset_for(45);
     @(posedge clk);
     #1;
     cal_en = 1'b1;
@@ -732,30 +784,84 @@ module tb_lodtrim_cal;
     // a light pulse on each sample of each trial, with the dark answer 0 there
     // Offsets are chosen so that a bit kept by light would move b_cal by two or
     // more, except at the last trial, where it can only move it by one.
-    light_sample_case(-3.3, 0, 1'b0);
-    light_sample_case(-3.3, 0, 1'b1);
-    light_sample_case(0.1,  1, 1'b0);
-    light_sample_case(0.1,  1, 1'b1);
-    light_sample_case(1.2,  2, 1'b0);
-    light_sample_case(1.2,  2, 1'b1);
-    light_sample_case(2.6,  3, 1'b0);
-    light_sample_case(2.6,  3, 1'b1);
-    light_sample_case(5.05, 4, 1'b0);
-    light_sample_case(5.05, 4, 1'b1);
-    light_sample_case(2.6,  5, 1'b0);
-    light_sample_case(2.6,  5, 1'b1);
+    light_sample_case(offset_for(18), 0, 1'b0);
+    light_sample_case(offset_for(18), 0, 1'b1);
+    light_sample_case(offset_for(32), 1, 1'b0);
+    light_sample_case(offset_for(32), 1, 1'b1);
+    light_sample_case(offset_for(36), 2, 1'b0);
+    light_sample_case(offset_for(36), 2, 1'b1);
+    light_sample_case(offset_for(42), 3, 1'b0);
+    light_sample_case(offset_for(42), 3, 1'b1);
+    light_sample_case(offset_for(52), 4, 1'b0);
+    light_sample_case(offset_for(52), 4, 1'b1);
+    light_sample_case(offset_for(42), 5, 1'b0);
+    light_sample_case(offset_for(42), 5, 1'b1);
 
     // one pulse at every position of the calibration
-    light_sweep_case(-9.0);
-    light_sweep_case(-3.3);
-    light_sweep_case(0.1);
-    light_sweep_case(1.2);
-    light_sweep_case(2.6);
-    light_sweep_case(5.05);
+    light_sweep_case(offset_for(18));
+    light_sweep_case(offset_for(36));
+    light_sweep_case(offset_for(52));
+
+    // cal_en dropped and raised again in the middle of a search
+    offset_ua = offset_for(42);
+    thr       = 5'd8;
+    @(posedge clk);
+    #1;
+    cal_en      = 1'b1;
+    enable_time = $realtime;
+    fork
+      calibrate(enable_time);
+      begin
+        repeat (9) @(posedge clk);
+        #11;
+        cal_en = 1'b0;
+        repeat (3) @(posedge clk);
+        #4;
+        cal_en = 1'b1;
+      end
+    join
+    begin
+      string problem;
+      problem = run_problem(42, 8, 1'b1);
+      held_code = applied_code();
+      watch(30, held_code);
+      if (problem == "" && (watch_searched || watch_done_dropped))
+        problem = "a second search followed the enable edge taken during the search";
+      report("cal_en_again_in_search", problem == "", problem);
+    end
+    drop_enable();
+
+    // light after calibration: 5 uA detected, 1 uA and the dark not, at thr = 8
+    begin
+      string problem;
+      int    dark_hits;
+      bit    strong_seen;
+      bit    weak_seen;
+      offset_ua = offset_for(26);
+      thr       = 5'd8;
+      start_and_calibrate();
+      problem   = run_problem(26, 8, 1'b1);
+      dark_hits = 0;
+      repeat (10) begin
+        @(posedge clk);
+        if (det !== 1'b0) dark_hits++;
+      end
+      shine(5.0, strong_seen);
+      shine(1.0, weak_seen);
+      if (problem == "" && dark_hits != 0)
+        problem = $sformatf("det not low in the dark at %0d of 10 clocks", dark_hits);
+      if (problem == "" && !strong_seen)
+        problem = "a 5 uA, 5 ns pulse was missed";
+      if (problem == "" && weak_seen)
+        problem = "a 1 uA, 5 ns pulse was detected";
+      report("light_after_calibration", problem == "", problem);
+    end
+    drop_enable();
 
     report("no_unknown_outputs", unknown_outputs == 0,
            $sformatf("%0d unknown output samples after reset", unknown_outputs));
 
+    $display("clocks_run = %0d", clocks_run);
     $display("cal_clocks = %0d", cal_clocks_max);
     $display("cal_ns = %.1f", cal_ns_max);
     $display("failures = %0d", failures);

@@ -1,0 +1,1 @@
+* tia_core, extracted

@@ -1,0 +1,147 @@
+source [file join [file dirname [info script]] testlib.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [scratch]
+set cases [file join $root tests cases model]
+set parameters [file join $cases simple_params.txt]
+
+# BUILD
+set image [file join $work probe.vvp]
+if {[catch {exec iverilog -g2012 -o $image [file join $root model lodtrim_model.sv] \
+        [file join $cases probe_tb.sv]} message]} {
+    check model_compiles 0 $message
+    finish
+}
+check model_compiles 1
+
+# Returns {status figures-or-text}: ok with the name = value lines as a dict, or
+# error with the first line of the output.
+proc probe {arguments} {
+    global image
+    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
+        return [list error [lindex [split [string trim $output] \n] 0]]
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    list ok $figures
+}
+
+proc probe_case {name arguments checks} {
+    lassign [probe $arguments] status figures
+    if {$status ne "ok"} {
+        check $name 0 $figures
+        return
+    }
+    set problems {}
+    foreach {figure expected tolerance} $checks {
+        set value [dict get $figures $figure]
+        if {![within $value $expected $tolerance]} {
+            lappend problems "$figure = $value, not $expected"
+        }
+    }
+    verdict $name $problems
+}
+
+proc probe_fails {name arguments reason} {
+    lassign [probe $arguments] status text
+    check $name [expr {$status eq "error" && [string first $reason $text] >= 0}] "$status: $text"
+}
+
+# DC LEVELS
+# Rf = 10 kOhm and A0 = 9, so Z0 = 9 kOhm about the 0.5 V trip point. Code 40 draws
+# 3 uA from in: out = 0.5 + 9k x 3 uA = 0.527 V and in = out - 30 mV.
+set base [list +model_params=$parameters]
+probe_case dark_code_40 [list {*}$base +code=40] {out_v 0.527 1e-5 in_v 0.497 1e-5 ref_v 0.45 1e-9}
+
+# 5 uA of light leaves 2 uA into in, which pulls out down to 0.482 V.
+probe_case light_pulls_out_down [list {*}$base +code=40 +light_ua=5] {out_v 0.482 1e-5}
+
+# The search cell sources its default 0.125 uA into in: out = 0.5 + 9k x 2.875 uA.
+probe_case search_sources [list {*}$base +code=40 +search=1] {out_v 0.525875 1e-5}
+
+# Codes 63 and 0 draw 11 uA and source 10 uA.
+probe_case code_63 [list {*}$base +code=63] {out_v 0.599 1e-5}
+probe_case code_0 [list {*}$base +code=0] {out_v 0.41 1e-5}
+
+# Asleep, A3 alone with gain 1.8 about 0.49 V: out = 0.49 + 1.8 / 2.8 x 30 mV.
+probe_case sleep_level [list {*}$base +code=40 +awake=0] {out_v 0.5092857 1e-5}
+
+# COMPARATOR
+# cmp is high while out is below ref + 2 mV = 0.452 V. 8 uA of light puts out at
+# 0.455 V and 8.5 uA at 0.4505 V.
+probe_case cmp_low_above [list {*}$base +code=40 +light_ua=8] {cmp 0 0 det 0 0}
+probe_case cmp_high_below [list {*}$base +code=40 +light_ua=8.5] {cmp 1 0 det 1 0}
+probe_case det_masked [list {*}$base +code=40 +light_ua=8.5 +det_en=0] {cmp 1 0 det 0 0}
+
+# FIGURES
+# 20 log10(9 kOhm) = 79.085 dBOhm. With Cin negligible, Z falls with the closed-loop
+# pole at 10 MHz x (1 + 9) = 100 MHz. LSB = (11 + 10) uA / 63.
+probe_case figures [list {*}$base +wait_ns=1] {tz_dbohm 79.0849 0.001 bw_mhz 100.0 0.5 lsb_ua 0.333333 1e-5}
+
+# Defaults with no file, the typical design values.
+probe_case defaults [list +wait_ns=1] {lsb_ua 0.25 1e-9}
+
+# PULSE AFTER A LONG DARK WAIT
+# With the simple parameters the closed loop is one pole at 100 MHz, so out follows
+# the 5 uA trapezoid through tau = 1.592 ns, scaled by Z0 = 9 kOhm. The model has
+# settled into its long steps when the pulse comes, and must still follow it.
+set pulse_image [file join $work pulse.vvp]
+set pulse_path [file join $work pulse.dat]
+if {[catch {exec iverilog -g2012 -o $pulse_image [file join $root model lodtrim_model.sv] \
+        [file join $root model pulse_tb.sv]} message]
+        || [catch {exec vvp -n $pulse_image +model_params=$parameters +model_step_ps=1 +code=40 \
+        +out=$pulse_path 2>@1} message]} {
+    check pulse_known_peak 0 $message
+} else {
+    set tau [expr {1.0 / (2.0 * acos(-1) * 100e6)}]
+    set level 0.0
+    set expected 0.0
+    for {set step 0} {$step < 80000} {incr step} {
+        set time [expr {$step * 0.1e-12}]
+        set drive [expr {$time < 2.5e-9 ? ($time - 2e-9) / 0.5e-9 : $time < 7.5e-9 ? 1.0 : (8e-9 - $time) / 0.5e-9}]
+        set drive [expr {max(0.0, $drive)}]
+        set level [expr {$level + ($drive - $level) * 0.1e-12 / $tau}]
+        set expected [expr {max($expected, $level)}]
+    }
+    set expected [expr {$expected * 9e3 * 5e-6}]
+    set channel [open $pulse_path r]
+    gets $channel
+    set baseline ""
+    set lowest ""
+    while {[gets $channel line] >= 0} {
+        lassign $line time out
+        if {$baseline eq ""} { set baseline $out }
+        if {$lowest eq "" || $out < $lowest} { set lowest $out }
+    }
+    close $channel
+    set peak [expr {$baseline - $lowest}]
+    check pulse_known_peak [within $peak $expected {relative 0.01}] "$peak V, not $expected V"
+}
+
+# PARAMETER FILE
+proc parameter_file {name text} {
+    global work
+    set path [file join $work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+probe_fails missing_file_fails [list +model_params=[file join $work none.txt]] "cannot open parameter file"
+probe_fails unknown_name_fails [list +model_params=[parameter_file unknown.txt "loop_gain 9\nloop_gain_db 19\n"]] \
+    "unknown parameter loop_gain_db"
+probe_fails code_64_fails [list +model_params=[parameter_file code64.txt "dac_current_ua_64 1\n"]] \
+    "unknown parameter dac_current_ua_64"
+probe_fails unparsed_value_fails [list +model_params=[parameter_file value.txt "loop_gain nine\n"]] \
+    "line 1 of"
+probe_fails extra_field_fails [list +model_params=[parameter_file extra.txt "\nloop_gain 9 dB\n"]] \
+    "line 2 of"
+probe_fails half_ps_step_fails [list +model_step_ps=0.5] "whole number of ps"
+probe_fails negative_gain_fails [list +model_params=[parameter_file negative.txt "loop_gain -9\n"]] \
+    "not positive"
+
+finish

@@ -200,3 +200,75 @@ read 51.0 fF at `in` at ff, -40 C, 1.32 V with bcs passives, against the block's
 budget. It is the same figure as at the fast corner, already a listed miss, and the
 channel's whole input capacitance there is 0.765 pF against 1.0 pF. The case stays in as a
 listed miss with its bound unchanged, and no circuit was changed.
+
+## Model held code 32 whatever the logic drove
+
+Icarus 13 returns 1 for `$isunknown` of a concatenation of ports every time, so the first
+model kept the reset code and the search ended at b = 0. The model tests the XOR reduction
+against `1'bx` instead.
+
+## Parameter file passed the compiler and failed at run time
+
+A `case` on a string compiles in Icarus 13 and stops vvp with "%cmp/u operand width
+mismatch". The parameter lookup is an if/else chain.
+
+## DAC codes swept in closed loop took three minutes
+
+A DC sweep over all 64 codes with the extracted core ran gmin stepping at every code. The
+DAC is swept alone, held at the trip point, and the closed loop gets five operating points
+a state.
+
+## DAC sign in the fit
+
+`i(vheld)` is positive where the DAC sources into `in`, the opposite of the model's
+"drawn out of in". The fit negates it, and a test holds codes 0 and 63 to known levels.
+
+## Sub-picosecond model steps
+
+A 0.5 ps step was rounded to the 1 ps time precision while the decays used 0.5 ps, which
+put the pulse peak 4 % low. Steps are whole picoseconds, and a test checks it.
+
+## Model stepped over an input change with the new input
+
+The model's adaptive step ends a wait when an input moves and then stepped the whole wait
+with the new input, so a light pulse started up to 1 ns early, and after an idle wait of
+microseconds the output jumped by 100 mV. Inputs are now latched after each step, so a
+step sees the inputs that held over it, and any change returns the model to its base step.
+Once settled for 1 ns the model waits for an input instead of stepping, and elapsed times
+are whole picoseconds so that a base step reuses its decays.
+
+## The logic bench's expected codes assumed an ideal channel
+
+Run around the model, the bench expected the codes of an ideal DAC law with no offset, and
+the model's systematic offset of about 0.1 uA moved three searches and every phase case by
+one code. Expected codes now come from the model's own DC law (`trip_light_ua`), and each
+case's offset sits half a step from the neighbours of its intended code.
+
+## Wake fit read an unsettled tail
+
+The wake time constant was first fitted to a final level taken while the output still
+moved. The tail must now be flat to 2 % of the excursion.
+
+## Clock root buffer over its fanout limit
+
+With CTS_BUF_DISTANCE at 100 um the flow's root clock buffer drove 16 leaf buffers against
+the Liberty limit of 8, which the flow does not stop on. At 60 um the tree has a level
+between root and leaves (fanout 8, 25 buffers, depth 3). A project row now holds the
+flow's slew, capacitance and fanout violations at 0.
+
+## A route with violations ends the flow cleanly
+
+A detailed route stopped after one iteration finished with exit 0 and 42 violations, and
+a clean route writes an empty DRC report. The flow bench reads the count from the router's
+last DRT-0199 line and checks it against the violations the report lists.
+
+## OpenROAD crash on a fanout count
+
+`sta::max_fanout_violation_count` stops with signal 11 in a fresh session. The flow
+script calls `report_check_types` first.
+
+## Noise spectrum plot
+
+`setplot noise1` failed, because ngspice numbers its plots on from the operating points.
+The noise deck writes the spectrum after `setplot previous`, since the noise analysis opens
+its spectrum plot just before the integrated one.
