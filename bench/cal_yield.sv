@@ -4,9 +4,6 @@
 module tb_cal_yield;
 
   localparam real PERIOD_NS   = 50.0;
-  localparam real SETTLE_NS   = 300.0;  // light step to a settled cmp, many model time constants
-  localparam real TRIP_SPAN   = 16.0;   // uA either side of zero for the trip search
-  localparam int  TRIP_HALVINGS = 15;   // 32 uA / 2^15 = 1 nA
   localparam int  WAIT_LIMIT  = 100;    // clocks from cal_en to cal_done
 
   // DUT
@@ -61,25 +58,11 @@ module tb_cal_yield;
   );
 
   // TRIP CURRENT
-  // The smallest steady photocurrent that sets cmp at the code applied now, found by
-  // halving. The offset before and after calibration are read this way, as the mc
-  // bench reads them on the transistors from the mean of two ramps.
-  task automatic trip_ua(output real trip);
-    real low;
-    real high;
-    real middle;
-    low  = -TRIP_SPAN;
-    high = TRIP_SPAN;
-    for (int halving = 0; halving < TRIP_HALVINGS; halving++) begin
-      middle   = 0.5 * (low + high);
-      light_ua = middle;
-      #(SETTLE_NS);
-      if (cmp === 1'b1) high = middle;
-      else              low  = middle;
-    end
-    light_ua = 0.0;
-    trip = 0.5 * (low + high);
-  endtask
+  // The steady photocurrent that sets cmp at the code applied now, from the model's own
+  // DC law. The mc bench reads the same trip on the transistors from two slow ramps.
+  function automatic real trip_ua();
+    return channel.trip_light_ua(applied_code(), 1'b0, mismatch_ua);
+  endfunction
 
   function automatic int applied_code();
     return trim_sign ? 32 + trim_mag : 31 - trim_mag;
@@ -117,8 +100,7 @@ module tb_cal_yield;
     #10;
     rst_n = 1'b1;
     repeat (4) @(posedge clk);
-    trip_ua(systematic_ua);
-    systematic_ua = systematic_ua - code_ua;
+    systematic_ua = trip_ua() - code_ua;
 
     for (int sample = 0; sample < samples; sample++) begin
       // Offsets before calibration follow the spread that mc measures. The model is
@@ -147,8 +129,8 @@ module tb_cal_yield;
         continue;
       end
 
-      b_cal = applied_code();
-      trip_ua(after_ua);
+      b_cal    = applied_code();
+      after_ua = trip_ua();
       $fdisplay(file, "%0d,%.6f,%.6f,%0d,%.6f,%0d", sample, target_ua, mismatch_ua, b_cal, after_ua, clocks);
     end
 

@@ -135,7 +135,8 @@ proc datasheet::read_values {path} {
 # A post script may print other lines beside its "name = number" figures (the
 # logic bench lists its failed cases), but in post.log every "name = " line must
 # hold one number. A bench without a post script prints its figures among
-# ngspice's own lines in run.log, where only figure lines are taken.
+# ngspice's own lines in run.log, where only figure lines are taken. A command
+# bench's command.log is read as strictly as post.log.
 
 proc datasheet::read_figures {path {strict 1}} {
     set figures {}
@@ -162,14 +163,19 @@ proc datasheet::read_figures {path {strict 1}} {
     return $figures
 }
 
+# A command bench (model, rtl, flow) prints its figures to command.log.
 proc datasheet::bench_figures {folder} {
     set post [file join $folder post.log]
+    set command [file join $folder command.log]
     set log [file join $folder run.log]
     if {[file exists $post]} {
         return [read_figures $post]
     }
+    if {[file exists $command]} {
+        return [read_figures $command]
+    }
     if {![file exists $log]} {
-        error "$folder holds neither post.log nor run.log"
+        error "$folder holds neither post.log, command.log nor run.log"
     }
     read_figures $log 0
 }
@@ -1146,7 +1152,9 @@ proc datasheet::plot_layout {context png} {
 
 # Folders maps each corner to its run folder. The names given come first and
 # must be there, and any other figure of the bench follows.
-proc datasheet::figure_table {folders names view} {
+# Figures named in skip (the model's fitted parameters, which its bench also prints)
+# are left to their own table.
+proc datasheet::figure_table {folders names view {skip {}}} {
     set corners [dict keys $folders]
     set figures [dict create]
     foreach corner $corners {
@@ -1160,7 +1168,7 @@ proc datasheet::figure_table {folders names view} {
     set required $names
     dict for {corner found} $figures {
         foreach name [dict keys $found] {
-            if {$name ni $names} {
+            if {$name ni $names && $name ni $skip} {
                 lappend names $name
             }
         }
@@ -1634,7 +1642,15 @@ proc datasheet::main {arguments} {
     set sections [dict create results $table]
 
     # model, logic and flow
-    lassign [figure_table [corner_folders $channel model $corners] $model_figures model] lines model_found
+    set fitted {}
+    foreach corner $corners {
+        if {![catch {read_parameters [run_folder $channel model $corner params.txt]} found]} {
+            foreach name [dict keys $found] {
+                if {$name ni $fitted} { lappend fitted $name }
+            }
+        }
+    }
+    lassign [figure_table [corner_folders $channel model $corners] $model_figures model $fitted] lines model_found
     dict set sections model $lines
     dict set sections comparison [model_comparison $channel $corners $model_found]
     dict set sections parameters [parameter_table $channel $corners]

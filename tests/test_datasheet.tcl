@@ -91,8 +91,14 @@ lassign [attempt {datasheet::bench_figures [file join $work noise_bench]}] ok fi
 check run_log_figure [expr {$ok && $figures eq {in_rms_na 10.6131}}] $figures
 write_file [file join $work quiet_bench run.log] "Circuit: * run at tt\nNote: done\n"
 fails_with run_log_without_figure_fails {datasheet::bench_figures [file join $work quiet_bench]} "no figure"
+# A command bench prints its figures, and other lines, to command.log.
+write_file [file join $work flow_bench command.log] "lodtrim_cal flow: finished in 205 s\nslack_slow_ns = 0.3089\nroute_violations = 0\n"
+lassign [attempt {datasheet::bench_figures [file join $work flow_bench]}] ok figures
+check command_log_figures [expr {$ok && $figures eq {slack_slow_ns 0.3089 route_violations 0}}] $figures
+write_file [file join $work garbled_command command.log] "failures = 0\nunknown_outputs = x3\n"
+fails_with command_log_garbled_fails {datasheet::bench_figures [file join $work garbled_command]} "not a number"
 file mkdir [file join $work empty_bench]
-fails_with bench_without_logs_fails {datasheet::bench_figures [file join $work empty_bench]} "neither post.log nor run.log"
+fails_with bench_without_logs_fails {datasheet::bench_figures [file join $work empty_bench]} "neither post.log, command.log nor run.log"
 
 # MODEL PARAMETERS
 write_file [file join $work params_good.txt] "rf_ohm 20000\na0 11.4\n\nlsb_ua 0.25\n"
