@@ -430,6 +430,21 @@ module tb_lodtrim_cal;
     report(name, first_problem == "", first_problem);
   endtask
 
+  // THRESHOLD CLAMP
+  // Calibrates at code b with thr set, and checks the code after the add.
+  task automatic clamp_case(input int b, input logic [4:0] thr_value, input int code_expected);
+    string problem;
+    offset_ua = offset_for(b);
+    thr       = thr_value;
+    repeat (6) @(posedge clk);
+    start_and_calibrate();
+    problem = run_problem(b, thr_value, 1'b1);
+    if (problem == "" && applied_code() != code_expected)
+      problem = $sformatf("code %0d, expected %0d", applied_code(), code_expected);
+    report($sformatf("thr_clamp_%0d_plus_%0d", b, thr_value), problem == "", problem);
+    drop_enable();
+  endtask
+
   // THRESHOLD CHANGE
   // Moves thr from one value to another through an intermediate value held for gap_ns.
   task automatic thr_split_case(input string name, input int b_cal, input logic [4:0] from_value,
@@ -594,18 +609,7 @@ module tb_lodtrim_cal;
            $sformatf("%0d clocks from cal_en to cal_done, limit %0d", cal_clocks_max, CLOCK_LIMIT));
 
     // threshold add and clamp
-    offset_ua = offset_for(37);
-    thr       = 5'd31;
-    repeat (6) @(posedge clk);
-    start_and_calibrate();
-    begin
-      string problem;
-      problem = run_problem(37, 31, 1'b1);
-      if (problem == "" && applied_code() != 61)
-        problem = $sformatf("code %0d, expected 61", applied_code());
-      report("thr_clamp_37_plus_31", problem == "", problem);
-    end
-    drop_enable();
+    clamp_case(37, 5'd31, 61);
 
     thr_live_case(37, 5'd8);
     thr_live_case(37, 5'd24);
@@ -621,18 +625,7 @@ module tb_lodtrim_cal;
     thr_split_case("thr_split_8_to_7_at_edge", 37, 5'd8, 5'd0, 5'd7, PERIOD_NS - 1.0, 2.0);
     thr_split_case("thr_split_7_to_8_at_edge", 37, 5'd7, 5'd0, 5'd8, PERIOD_NS - 1.0, 2.0);
 
-    offset_ua = offset_for(60);
-    thr       = 5'd8;
-    repeat (6) @(posedge clk);
-    start_and_calibrate();
-    begin
-      string problem;
-      problem = run_problem(60, 8, 1'b1);
-      if (problem == "" && applied_code() != 63)
-        problem = $sformatf("code %0d, expected 63", applied_code());
-      report("thr_clamp_60_plus_8", problem == "", problem);
-    end
-    drop_enable();
+    clamp_case(60, 5'd8, 63);
 
     // unknown cmp during the search
     offset_ua    = offset_for(36);

@@ -76,6 +76,15 @@ probe_case cmp_low_above [list {*}$base +code=40 +light_ua=8] {cmp 0 0 det 0 0}
 probe_case cmp_high_below [list {*}$base +code=40 +light_ua=8.5] {cmp 1 0 det 1 0}
 probe_case det_masked [list {*}$base +code=40 +light_ua=8.5 +det_en=0] {cmp 1 0 det 0 0}
 
+# DC TRIP
+# cmp switches where out = 0.452 V, 5.333 uA into in, so 8.333 uA of light at code 40.
+# The search cell's 0.125 uA and a 1 uA mismatch each take their share off, and the
+# transient agrees on the side of the trip that the mismatch puts 7.5 uA.
+probe_case trip_code_40 [list {*}$base +code=40 +wait_ns=1] {trip_ua 8.333333 1e-5}
+probe_case trip_search [list {*}$base +code=40 +search=1 +wait_ns=1] {trip_ua 8.208333 1e-5}
+probe_case trip_mismatch [list {*}$base +code=40 +mismatch_ua=1 +light_ua=7.5] {trip_ua 7.333333 1e-5 cmp 1 0}
+probe_case trip_mismatch_below [list {*}$base +code=40 +mismatch_ua=1 +light_ua=7.2] {cmp 0 0}
+
 # FIGURES
 # 20 log10(9 kOhm) = 79.085 dBOhm. With Cin negligible, Z falls with the closed-loop
 # pole at 10 MHz x (1 + 9) = 100 MHz. LSB = (11 + 10) uA / 63.

@@ -4,6 +4,7 @@
 module probe_tb;
 
   real        light_ua = 0.0;
+  real        mismatch_ua = 0.0;
   int         code_value = 32;
   int         search_value = 0;
   int         awake_value = 1;
@@ -14,13 +15,14 @@ module probe_tb;
   logic       cmp, det;
 
   lodtrim_model dut (
-    .light_ua(light_ua), .mismatch_ua(0.0),
+    .light_ua(light_ua), .mismatch_ua(mismatch_ua),
     .trim_sign(code[5]), .trim_mag(code[5] ? code[4:0] : ~code[4:0]),
     .search(search_value != 0), .awake(awake_value != 0), .det_en(det_en_value != 0),
     .in_v(in_v), .out_v(out_v), .ref_v(ref_v), .cmp(cmp), .det(det));
 
   initial begin
     void'($value$plusargs("light_ua=%f", light_ua));
+    void'($value$plusargs("mismatch_ua=%f", mismatch_ua));
     void'($value$plusargs("code=%d", code_value));
     void'($value$plusargs("search=%d", search_value));
     void'($value$plusargs("awake=%d", awake_value));
@@ -36,6 +38,7 @@ module probe_tb;
     $display("tz_dbohm = %.5f", dut.transimpedance_dbohm());
     $display("bw_mhz = %.4f", dut.bandwidth_hz() / 1.0e6);
     $display("lsb_ua = %.6f", dut.mean_lsb_ua());
+    $display("trip_ua = %.6f", dut.trip_light_ua(code_value, search_value != 0, mismatch_ua));
     $finish;
   end
 
