@@ -242,12 +242,17 @@ module tb_lodtrim_cal;
     return "";
   endfunction
 
-  task automatic start_and_calibrate();
-    realtime enable_time;
+  // Raises cal_en 1 ns after a rising clock edge.
+  task automatic raise_enable(output realtime enable_time);
     @(posedge clk);
     #1;
     cal_en      = 1'b1;
     enable_time = $realtime;
+  endtask
+
+  task automatic start_and_calibrate();
+    realtime enable_time;
+    raise_enable(enable_time);
     calibrate(enable_time);
   endtask
 
@@ -369,10 +374,7 @@ module tb_lodtrim_cal;
     b_clean   = expected_b_cal(offset, NONE_UNKNOWN);
     light_fired = 1'b0;
 
-    @(posedge clk);
-    #1;
-    cal_en      = 1'b1;
-    enable_time = $realtime;
+    raise_enable(enable_time);
     fork
       calibrate(enable_time);
       light_on_sample(trial_index, falling ? SAMPLE_FALL_NS : SAMPLE_RISE_NS);
@@ -408,10 +410,7 @@ module tb_lodtrim_cal;
 
     for (real start_ns = 0.0; start_ns < CLOCK_LIMIT * PERIOD_NS; start_ns += SWEEP_STEP_NS) begin
       light_fired = 1'b0;
-      @(posedge clk);
-      #1;
-      cal_en      = 1'b1;
-      enable_time = $realtime;
+      raise_enable(enable_time);
       fork
         calibrate(enable_time);
         light_pulse(start_ns);
@@ -654,10 +653,7 @@ module tb_lodtrim_cal;
 
     // sleep requested during the search
     offset_ua = offset_for(42);
-    @(posedge clk);
-    #1;
-    cal_en      = 1'b1;
-    enable_time = $realtime;
+    raise_enable(enable_time);
     fork
       calibrate(enable_time);
       begin
@@ -798,10 +794,7 @@ module tb_lodtrim_cal;
     // cal_en dropped and raised again in the middle of a search
     offset_ua = offset_for(42);
     thr       = 5'd8;
-    @(posedge clk);
-    #1;
-    cal_en      = 1'b1;
-    enable_time = $realtime;
+    raise_enable(enable_time);
     fork
       calibrate(enable_time);
       begin

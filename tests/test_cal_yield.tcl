@@ -1,7 +1,9 @@
 source [file join [file dirname [info script]] testlib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench cal_yield.tcl]
-set cases [file join $root tests cases cal_yield]
+set cases [file join [scratch] cases]
+file copy [file join $root tests cases cal_yield] $cases
+unpack [file join $cases run_texts.txt] $cases
 
 # STATISTICS
 check mean_known [within [mean {1.0 2.0 6.0}] 3.0 1e-12] "mean [mean {1.0 2.0 6.0}], expected 3"
@@ -47,5 +49,20 @@ set headless [file join $work headless.csv]
 set channel [open $headless w]
 puts $channel "0,0,0,31,0.1,25"
 close $channel
+# MADE-UP RUN TEXTS
+set texts [file join $work texts.txt]
+set channel [open $texts w]
+puts $channel "# comment\n== a/b/post.log\nx = 1\n\n== c.log\ny = 2"
+close $channel
+unpack $texts [file join $work unpacked]
+set channel [open [file join $work unpacked a b post.log] r]
+set first [read $channel]
+close $channel
+check unpack_writes_sections [expr {$first eq "x = 1\n\n" && [file isfile [file join $work unpacked c.log]]}] "a/b/post.log holds '$first'"
+set channel [open $texts w]
+puts $channel "x = 1\n== a.log\ny = 2"
+close $channel
+check unpack_fails_on_stray_line [catch {unpack $texts [file join $work stray]}] "a line before the first section accepted"
+
 check records_fail_without_header [catch {summarise $headless 0.6 0.3}] "file with no header accepted"
 finish

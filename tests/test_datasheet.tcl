@@ -3,7 +3,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root doc datasheet.tcl]
 figure_script [file join $root doc datasheet.tcl] datasheet.tcl 120
 set work [scratch]
-set cases [file join $root tests cases datasheet]
+set cases [file join [scratch] cases]
+file copy [file join $root tests cases datasheet] $cases
+unpack [file join $cases run_texts.txt] $cases
 
 proc write_file {path text} {
     file mkdir [file dirname $path]

@@ -5,14 +5,53 @@ set cases [file join $root tests cases flow]
 set work [scratch]
 
 # HARNESS
-# The stored reports come from one run of flow/lodtrim_cal.tcl. A case starts
-# from them and replaces whole files or single lines.
-proc stored {name} {
-    global cases
-    set channel [open [file join $cases $name] r]
-    set text [read $channel]
-    close $channel
+# Reports in the form that flow/lodtrim_cal.tcl writes and the router's log, cut to the
+# lines that the figures script reads with a few of their neighbours. The figures are
+# those of one run of the flow. A case starts from them and replaces whole files or
+# single lines.
+proc timing_report {corner liberty setup hold} {
+    return "corner $corner
+liberty $liberty
+instances 353
+area_um2 5835.1
+worst slack max $setup
+worst slack min $hold
+Startpoint: rst_n (input port clocked by clk)
+Path Type: max
+                                        $setup   slack (MET)
+
+max_slew_violations 0
+max_capacitance_violations 0
+max_fanout_violations 0
+"
+}
+
+# A route log whose router iterations end with the counts given.
+proc route_log {counts} {
+    set text "\[INFO DRT-0194\] Start detail routing.\n"
+    foreach count $counts {
+        append text "    Completing 100% with $count violations.\n"
+        append text "\[INFO DRT-0199\]   Number of violations = $count.\n"
+        append text "Viol/Layer      Metal1 Metal2\n"
+    }
+    append text "\n\[INFO DRT-0198\] Complete detail routing.\nTotal wire length = 7477 um.\n"
     return $text
+}
+
+proc drc_report {count} {
+    string repeat "violation type: Short\n\tsrcs: net:VSS net:net69\n\tbbox = (107.4, 101.9) - (107.6, 102.2) on Layer Metal2\n" $count
+}
+
+proc stored {name} {
+    switch -- $name {
+        timing_slow.rpt   { timing_report slow sg13g2_stdcell_slow_1p08V_125C.lib 14.7623 0.3089 }
+        timing_fast.rpt   { timing_report fast sg13g2_stdcell_fast_1p32V_m40C.lib 14.7973 0.0991 }
+        route_0.log       { route_log {138 34 30 0} }
+        route_0_drc.rpt   { drc_report 0 }
+        route_42.log      { route_log {144 42} }
+        route_42_drc.rpt  { drc_report 42 }
+        default           { error "no stored text $name" }
+    }
 }
 
 proc write_text {path text} {

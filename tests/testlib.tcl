@@ -9,7 +9,7 @@ namespace eval testlib {
     variable program ""           ;# name it signs its messages with
     variable limit 60             ;# seconds for one run of it
     namespace export check verdict listed_miss scratch finish within corners uneven_grid
-    namespace export figure_script run_script run_figures check_failure
+    namespace export figure_script run_script run_figures check_failure unpack
 }
 
 # RESULTS
@@ -218,4 +218,37 @@ proc testlib::check_failure {name arguments reason} {
     verdict $name $problems
 }
 
+# MADE-UP RUN FOLDERS
+# Writes each "== path" section of a text file under target; lines before the first
+# section that start with # are comments. Logs are kept in one file like this, never
+# as files of their own.
+proc testlib::unpack {texts target} {
+    set channel [open $texts r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set sections {}
+    set path ""
+    foreach line $lines {
+        if {[regexp {^== (\S+)$} $line -> name]} {
+            set path $name
+            dict set sections $path {}
+        } elseif {$path ne ""} {
+            dict lappend sections $path $line
+        } elseif {$line ne "" && ![string match #* $line]} {
+            error "$texts: '$line' stands before the first '== path' line"
+        }
+    }
+    if {[dict size $sections] == 0} {
+        error "$texts holds no '== path' section"
+    }
+    dict for {path content} $sections {
+        set file [file join $target $path]
+        file mkdir [file dirname $file]
+        set channel [open $file w]
+        puts $channel [join $content \n]
+        close $channel
+    }
+}
+
 namespace import testlib::*
+

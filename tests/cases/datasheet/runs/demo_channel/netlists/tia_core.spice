@@ -1,1 +1,0 @@
-* tia_core, extracted

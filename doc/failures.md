@@ -272,3 +272,26 @@ script calls `report_check_types` first.
 `setplot noise1` failed, because ngspice numbers its plots on from the operating points.
 The noise deck writes the spectrum after `setplot previous`, since the noise analysis opens
 its spectrum plot just before the integrated one.
+
+## The logic bench ran for minutes around the model
+
+Moved from its behavioural stand-in to the model, the logic bench ran over ten minutes,
+because every one of its 3000 calibrations stepped the model at 20 ps. It now runs the
+model at a 100 ps base step, which gives the same codes and detections as 20 ps, and the
+light sweep takes 5 ns steps at three offsets in place of 2.5 ns at six. It takes about
+50 s, against 20 s in the plan.
+
+## Calibration records took seconds a sample
+
+make cal-yield first found each residual by halving a steady light current on the model,
+300 ns a step. Near its trip the comparator never settles, so the model stepped at its
+base step throughout and a sample took 3.7 s. The residual is now read from the model's
+own DC law (`trip_light_ua`), which a test holds against the model's transient, and a
+sample takes 0.2 s.
+
+## Datasheet found no figures of the command benches
+
+The datasheet generator read figures from post.log or run.log, but a command bench
+(model, rtl, flow) prints to command.log, so the first datasheet of a real run listed
+those rows as missing and stopped. It reads command.log as strictly as post.log, and its
+made-up run now has the folders a real run has.
