@@ -150,10 +150,11 @@ channel's benches on the schematics into build/schematic, and `make datasheet` t
 the datasheet's schematic column.
 
 CI runs `.ci/run`, which installs Tcl, tcllib, make and gnuplot from Debian, prints
-signoff/pending and runs `make test`. On 8 cores the whole of `.ci/run` took 888 s in a
-fresh clone with an empty HOME, of which the benches of signoff/lodtrim.toml took 603 s
-and its four planted faults 128 s. The rtl bench takes about 50 s alone, against a plan
-of 20 s, because each of its 800 or so calibrations steps the model. One mc sample takes
+signoff/pending and runs `make test`. On 8 cores the whole of `.ci/run` took 1064 s in a
+fresh clone with an empty HOME, of which the benches of signoff/lodtrim.toml took 726 s
+and its four planted faults 151 s. The run before, on the same design, took 888 s in all.
+The rtl bench takes about 50 s alone, against a plan of 20 s, because each of its 800 or
+so calibrations steps the model. One mc sample takes
 51 s alone at tt on the extracted core, against a budget of 30 s. The deck was shortened
 from 126 s (the clock runs only around the search, the ramps are shorter, reltol is
 1e-3), and the rest is the device evaluation of about 11,000 Newton iterations at 4 ms
@@ -321,7 +322,7 @@ takes about 3.5 minutes on two cores.
 ## Verification
 
 What was run for the figures above, and what was not:
-- `make test` in a fresh clone: 754 cases of the project's own tests passed, with one
+- `make test` in a fresh clone: 756 cases of the project's own tests passed, with one
   listed miss (the DAC block's capacitance at `in` reads 51 fF at fast against its own
   50 fF budget, which predates the wire estimate of its output bus; the channel's whole
   input capacitance is inside its budget). Then `signoff run signoff/tia_core.toml`
