@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 MAGIC ?= magic
 PYTHON_EXE ?= python3
 
-.PHONY: all build gds typ corners mc crossings devices test selftest signoff layout model flow cal-yield schematic datasheet clean
+.PHONY: all build gds typ corners mc crossings devices test selftest signoff layout rails model flow cal-yield schematic datasheet clean
 
 all: build
 
@@ -30,21 +30,20 @@ build/layout/tia_core.gds: layout/tia_core.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/layout/tia_core_raw.gds $@
 
 # CHANNEL RUNS
-typ: build
+# Every bench simulates the extraction of the drawn core, so each run needs its GDS.
+typ: build gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-corners: build
+corners: build gds
 	$(SIGNOFF) sim -j $(CORES) $(CONFIG) channel --corner slow,fast
 
-mc: build
+mc: build gds
 	$(SIGNOFF) sim -j $(CORES) $(CONFIG) mc --corner tt,slow,fast
 
 # CROSSINGS OF THE SPECIFICATION RANGES, OUTSIDE CI
 crossings: build gds
-	@for corner in ss_cold_high ff_hot_low ss_bcs ff_wcs ff_cold_high; do \
-	  $(SIGNOFF) sim -j $(CORES) --out build/crossings/$$corner bench/crossings.toml \
-	    ac loop noise startup pulse channel --corner $$corner || exit 1; \
-	done
+	$(SIGNOFF) sim -j $(CORES) --out build/crossings bench/crossings.toml \
+	  ac loop noise startup pulse overload psrr channel --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,ff_cold_high
 	tclsh tests/test_blocks.tcl --crossings
 
 # DEVICE SWEEP, VT AND GM/ID AGAINST L
@@ -78,6 +77,15 @@ layout: build gds
 	$(SIGNOFF) sim -j $(CORES) $(CONFIG) ac noise loop startup pulse channel --corner tt,slow,fast
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/tia_core.gds doc/tia_core_layout.png
 
+# RAIL CURRENTS OF THE DRAWN CORE, OUTSIDE CI
+# The channel run at fast, from a copy of its deck that saves the current of every
+# header, footer and driver of the extraction, names taken from the same GDS.
+rails: build gds
+	$(SIGNOFF) extract --out build/rails/extract --to build/rails/extract $(CONFIG) tia_core
+	tclsh layout/rail_currents.tcl --probes build/rails/extract/tia_core.spice bench/channel.sp build/rails/channel.sp
+	$(SIGNOFF) sim -D channel_deck=build/rails/channel.sp --out build/rails/run $(CONFIG) channel --corner fast
+	tclsh layout/rail_currents.tcl --run build/rails/run --drawn build/layout/tia_core_rails.txt --out doc/rail_currents.md
+
 # MODEL FITTED FROM BLOCK RUNS AND COMPARED WITH THE TRANSISTORS
 # The bench runs two ngspice at a time, so half the cores go to signoff's jobs.
 model: build gds
@@ -92,15 +100,15 @@ flow:
 cal-yield:
 	tclsh bench/cal_yield.tcl --samples 2000 --jobs $(CORES)
 
-# SCHEMATIC FIGURES FOR THE DATASHEET, OUTSIDE CI
+# SCHEMATIC FIGURES, OUTSIDE CI
 schematic: build gds
 	$(SIGNOFF) sim -j $(CORES) --schematic --out build/schematic $(CONFIG) \
 	  ac noise loop startup pulse channel --corner tt,slow,fast
 
 # DATASHEET FROM THE LAST SIGN-OFF RUNS
-# Run after make test; the schematic column is filled when make schematic has run.
+# Run after make test, which leaves the sign-off reports in build/signoff.
 datasheet:
-	PYTHON_EXE=$(PYTHON_EXE) tclsh doc/datasheet.tcl $(if $(wildcard build/schematic/spec),--schematic build/schematic)
+	PYTHON_EXE=$(PYTHON_EXE) tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build

@@ -25,6 +25,10 @@ xpd in pd photodiode
 xcw_in in 0 cparasitic c=20f
 xcw_out out 0 cparasitic c=10f
 
+* Largest load that out and ref take from outside the channel, 0.5 pF in the third run
+cload_out out 0 1a
+cload_ref ref 0 1a
+
 * Series injection between A3 and the resistor. The resistor side is 20 kOhm or more
 * and A3 drives a few hundred ohms, so T = -v(out)/v(fb) to within a few percent.
 vinj fb out dc 0 ac 1
@@ -36,6 +40,7 @@ set wr_vecnames
 option numdgt=7
 
 op
+set awake_level = "$&v(awake)"
 ac dec 50 1e4 1e10
 let t_re = real(-v(out)/v(fb))
 let t_im = imag(-v(out)/v(fb))
@@ -49,5 +54,15 @@ let t_re = real(-v(out)/v(fb))
 let t_im = imag(-v(out)/v(fb))
 let input_cap = imag(-i(vinj)/v(in))/(2*pi*real(frequency))
 wrdata loop_sleep.dat t_re t_im input_cap
+
+alter vawake dc=$awake_level
+alter cload_out = 0.5p
+alter cload_ref = 0.5p
+op
+ac dec 50 1e4 1e10
+let t_re = real(-v(out)/v(fb))
+let t_im = imag(-v(out)/v(fb))
+let input_cap = imag(-i(vinj)/v(in))/(2*pi*real(frequency))
+wrdata loop_loaded.dat t_re t_im input_cap
 .endc
 .end

@@ -69,9 +69,11 @@ if {$folder eq ""} {
 }
 set awake [read_table [file join $folder loop_awake.dat]]
 set sleep [read_table [file join $folder loop_sleep.dat]]
+set loaded [read_table [file join $folder loop_loaded.dat]]
 
 lassign [loop_figures $awake] a0 crossover margin
 lassign [loop_figures $sleep] sleep_a0 sleep_crossover sleep_margin
+lassign [loop_figures $loaded] loaded_a0 loaded_crossover loaded_margin
 set cin [value_at $awake input_cap 1e7]
 
 puts [format "pm_deg = %.2f" $margin]
@@ -81,3 +83,5 @@ puts [format "cin_pf = %.4f" [expr {$cin * 1e12}]]
 puts [format "sleep_pm_deg = %.2f" $sleep_margin]
 puts [format "sleep_a0 = %.3f" $sleep_a0]
 puts [format "sleep_crossover_mhz = %.2f" [expr {$sleep_crossover / 1e6}]]
+puts [format "loaded_pm_deg = %.2f" $loaded_margin]
+puts [format "loaded_crossover_mhz = %.2f" [expr {$loaded_crossover / 1e6}]]

@@ -8,6 +8,10 @@ A second reading of the plan added S1 and S2. No limit was eased.
 
 The landed schematic channel was then read the same way, with its netlists, benches and
 waveforms (R14 to R18), and so was the plan for the drawn core and the model (R19 to R23).
+The landed drawn core, model and flow were read as a review with the kit's antenna deck,
+a measurement of the rail widths and via cuts, and short transients on the extracted core
+(R24 to R27). The plan for the gain ranges, the input clamp and supply rejection was read
+by hand calculation (R28 to R30).
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +187,61 @@ waveforms (R14 to R18), and so was the plan for the drawn core and the model (R1
      - flow/lodtrim_cal.tcl sets the flow's slang front end (SYNTH_HDL_FRONTEND = slang).
        Yosys's own Verilog reader was run on the RTL and stops at line 27.
      - flow bench: slack_slow, slack_fast, route_violations
+   * - R24
+     - The virtual rails of A1 and A2 were 0.3 um Metal3 tracks on a 0.3 um Metal4 spine
+       with one Via3 cut a track, so at fast A1's 0.88 mA crossed one cut (2.2 times the
+       kit's 0.4 mA a cut at 105 C) and a line rated 0.6 mA.
+     - major
+     - Every rail and strap of the core is sized for its peak current at fast with the
+       kit's current-density rules, with wide tracks, wide spines and via arrays.
+       doc/rail_currents.md compares each rail's peak and average current in the channel
+       run at fast with its drawn width and cut count.
+     - ``make rails`` (doc/rail_currents.md); DRC and LVS of signoff/tia_core.toml
+   * - R25
+     - A 1 mA, 5 ns return drove `in` to 1.87 V at slow, over the kit's 1.65 V gate limit,
+       and left through the DAC's PMOS switch junctions into wells tied to the cell drains,
+       which in a dumped cell sat 0.3 V below `in` in the dark at fast.
+     - major
+     - An input clamp (a wide PMOS from `in` to avss, n-well on avdd, gate one diode drop
+       below avdd) holds `in` below avdd up to 2 mA. The DAC's switches to `in` sit in
+       n-wells tied to `in`, and the dump switches in wells on the cell drain, so no well
+       on `in` is ever below it.
+     - overload rows overload_in_peak, overload_errors, overload_det_stretch,
+       overload_recovery
+   * - R26
+     - `out` and `ref` were listed for probing with no load limit, and 0.5 pF on `out`
+       left 46.1 deg of phase margin at slow.
+     - minor
+     - The ports table states at most 0.5 pF on each. The loop bench's third run carries
+       0.5 pF on both, and a project row holds its margin at 45 deg at every corner.
+     - loaded_phase_margin row
+   * - R27
+     - `make typ`, the README's first command, failed in a fresh clone, because no rule
+       drew the core's GDS before the benches that simulate its extraction.
+     - major
+     - typ, corners and mc depend on the GDS, and .ci/run runs `make typ` in its clean
+       clone before `make test`.
+     - .ci/run
+   * - R28
+     - In the low gain range the offsets at `out` are referred to input through 2.3 kOhm
+       instead of 18.2 kOhm, beyond the reach of the 0.25 uA DAC.
+     - major
+     - Open: the low range is not built yet. Its plan scales the range by 8 in current,
+       with a coarse DAC of 2 uA LSB and rows at 8 times the specification's limits.
+     - not yet run
+   * - R29
+     - The first clamp rows asked for 5.3 decades of current within 0.49 V at fast, more
+       than the subthreshold slope allows, with the leakage point inside the low range's
+       swing.
+     - blocker
+     - The rows were derived from one device's curves at slow and fast
+       (bench/clamp_curves.sp): `in` at or below avdd at 2 mA, leakage at in = Vm at most
+       0.1 uA at fast, at most 100 fF at `in`, onset above Vm + 0.25 V.
+     - overload_in_peak row; bench/clamp_curves.sp
+   * - R30
+     - A capacitor from avdd to `ref` leaves 1.6 to 3.5 V/V of supply error at 100 MHz.
+     - major
+     - A cap_cmim from avdd to `in` of about k / (1 - k) of the grounded input
+       capacitance supplies the photodiode's charge as avdd moves. The bandwidth, noise
+       and phase margin rows were rerun with it.
+     - psrr rows psrr_1mhz, psrr_10mhz, psrr_30mhz, psrr_100mhz

@@ -6,10 +6,28 @@ load tia_core
 # UNITS AND RULES
 # Coordinates are integers in nm on the 5 nm grid, so sums stay exact.
 set track 300          ;# signal track on Metal3
-set wide 2400          ;# supply track on Metal3: 4.8 mA at the kit's 2 mA/um, against 4.3 mA peak at fast
+set wide 3600          ;# outer supply track on Metal3: 7.2 mA at the kit's 2 mA/um, against 6.8 mA peak at fast
 set spine 300          ;# vertical connection on Metal4
 set gap 400            ;# diffusion to diffusion inside a row
 set ring 600           ;# tap ring width
+
+# SUPPLY WIDTHS
+# Metal3 track and Metal4 spine of each supply net, for its peak current at fast
+# at the kit's 2 mA/um (0.6 mA up to 0.3 um) and 0.4 mA a via cut. A via array
+# fills every crossing of a spine and a track. The outer avdd and avss tracks
+# are the wide ones above, and the values here are for the inner ones. The
+# stage outputs carry their stage's current from the PMOS rows to the NMOS
+# rows, and at 0.72 um take four via3 cuts with the least capacitance.
+array set rail_width {
+    vdd1 2600  vss1 1600
+    vdd2 2000  vss2 1400
+    vdd3 800   vss3 800
+    vddr 800   vssr 800
+    avdd 1200  avss 1200
+    n1 720     n2 720
+    out 720    ref 720
+}
+set sleep_pull 400     ;# virtual rail at its sleep pull-down or pull-up
 
 proc um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
@@ -25,6 +43,14 @@ proc rect {layer x1 y1 x2 y2} {
 proc via {layer x y {width 200} {height 200}} {
     rect $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] \
         [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+}
+
+# Cuts that Magic puts in a via box: 0.19 um squares 5 nm inside the box, 0.22 um
+# apart, or 0.29 um apart where the box is over 1.42 um both ways.
+proc cuts {width height} {
+    set space [expr {min($width, $height) > 1420 ? 290 : 220}]
+    set pitch [expr {190 + $space}]
+    return [expr {(($width - 10 + $space) / $pitch) * (($height - 10 + $space) / $pitch)}]
 }
 
 # DEVICES
@@ -79,6 +105,7 @@ proc packed_right {placed} {
 # diffusion's bottom edge, for PMOS its top edge, so every row keeps its
 # source and drain strips level on the side of its own channel.
 proc place {item xc base} {
+    global bare
     lassign $item name type w l nf
     set width [diffusion_width $item]
     if {$type eq "n"} {
@@ -91,6 +118,9 @@ proc place {item xc base} {
         set contacts {topc 0 botc 1}
     }
     box [um $left] [um $bottom] [um $left] [um $bottom]
+    if {$name in $bare} {
+        lappend contacts viasrc 0 viadrn 0
+    }
     magic::gencell sg13g2::sg13_lv_${type}mos $name w [um $w] l [um $l] nf $nf \
         {*}$contacts viagate 0
     select cell $name
@@ -102,18 +132,28 @@ proc place {item xc base} {
 }
 
 # STUBS
-# Each row leaves a list of stubs {net x y} per channel: the end of a Metal2
-# stub at a diffusion strip or a gate riser, to be carried to the net's track.
+# Each row leaves a list of stubs {net x y stub width rail} per channel: the
+# end of a Metal2 stub at a diffusion strip or a gate riser, to be carried to
+# the net's track, the stub's own width, the channel width whose current it
+# carries and the virtual rail that current comes from.
 set stubs [dict create]
 
-proc add_stub {channel net x y} {
+proc add_stub {channel net x y {stub 200} {width 0} {rail ""}} {
     global stubs
-    dict lappend stubs $channel [list $net $x $y]
+    dict lappend stubs $channel [list $net $x $y $stub $width $rail]
+}
+
+# A virtual rail in a row of the other polarity meets only its sleep pull
+# (xmk1, xmk1p and the like).
+proc sleep_pull {channel net} {
+    expr {[string match vss* $net] && [string match p* $channel]
+        || [string match vdd* $net] && [string match n* $channel]}
 }
 
 # Draws the devices of a row and their local wiring. dir is -1 for NMOS
 # (source and drain strips go down, gates up) and +1 for PMOS.
 proc draw_row {name placed base} {
+    global bare
     set first [lindex $placed 0 0]
     set type [lindex $first 1]
     set dir [expr {$type eq "n" ? -1 : 1}]
@@ -130,6 +170,14 @@ proc draw_row {name placed base} {
         set centre [expr {($near + $far) / 2}]
 
         # strips: Metal1 past the diffusion, via1, then the Metal2 stub
+        set rail ""
+        foreach net [list $even $odd] {
+            if {[regexp {^v(dd|ss)[0-9r]$} $net]} {
+                set rail $net
+            }
+        }
+        # Where the pitch allows, the stub is 0.45 um wide, 0.9 mA at the kit's 2 mA/um.
+        set stub [expr {$pitch >= 680 ? 450 : 200}]
         for {set index 0} {$index <= $nf} {incr index} {
             set x [expr {$strip0 + $index * $pitch}]
             set net [expr {$index % 2 ? $odd : $even}]
@@ -137,8 +185,10 @@ proc draw_row {name placed base} {
             rect metal1 [expr {$x - 150}] $centre [expr {$x + 150}] $end
             via via1 $x [expr {$near + $dir * 300}]
             rect metal2 [expr {$x - 150}] [expr {$near + $dir * 150}] [expr {$x + 150}] $end
-            rect metal2 [expr {$x - 100}] $centre [expr {$x + 100}] $end
-            add_stub ${name}sd $net $x $end
+            if {$device ni $bare} {
+                rect metal2 [expr {$x - $stub / 2}] $centre [expr {$x + $stub / 2}] $end
+            }
+            add_stub ${name}sd $net $x $end $stub [expr {(($index > 0) + ($index < $nf)) * $w}] $rail
         }
 
         # gates: Metal1 bar over the gate contacts, riser, via1, Metal2 stub
@@ -161,21 +211,35 @@ proc draw_row {name placed base} {
 # away from it. Nets in one slot share its height and must not overlap in x.
 # Stubs come down (or up) on Metal2 and drop a via2 on their own track, so no
 # wire ever crosses another on its own layer.
-proc slot_height {nets wide_nets} {
-    global track wide
-    foreach net $nets {
-        if {$net in $wide_nets} {
-            return $wide
-        }
+proc track_width {net widths} {
+    global track
+    if {[dict exists $widths $net]} {
+        return [dict get $widths $net]
     }
     return $track
 }
 
-proc channel_height {slots wide_nets} {
+proc spine_half {net} {
+    global spine rail_width
+    if {[info exists rail_width($net)]} {
+        return [expr {$rail_width($net) / 2}]
+    }
+    return [expr {$spine / 2}]
+}
+
+proc slot_height {nets widths} {
+    set height 0
+    foreach net $nets {
+        set height [expr {max($height, [track_width $net $widths])}]
+    }
+    return $height
+}
+
+proc channel_height {slots widths} {
     set height 0
     set previous 0
     foreach nets $slots {
-        set slot [slot_height $nets $wide_nets]
+        set slot [slot_height $nets $widths]
         if {$previous > 0} {
             incr height [expr {max($previous, $slot) > 300 ? 450 : 300}]
         }
@@ -186,17 +250,17 @@ proc channel_height {slots wide_nets} {
 }
 
 # Returns {net centre height} for every net of the channel.
-proc track_centres {near dir slots wide_nets} {
+proc track_centres {near dir slots widths} {
     set result {}
     set offset 0
     set previous 0
     foreach nets $slots {
-        set slot [slot_height $nets $wide_nets]
+        set slot [slot_height $nets $widths]
         if {$previous > 0} {
             incr offset [expr {max($previous, $slot) > 300 ? 450 : 300}]
         }
         foreach net $nets {
-            lappend result $net [list [expr {$near + $dir * ($offset + $slot / 2)}] $slot]
+            lappend result $net [list [expr {$near + $dir * ($offset + $slot / 2)}] [track_width $net $widths]]
         }
         incr offset $slot
         set previous $slot
@@ -206,10 +270,12 @@ proc track_centres {near dir slots wide_nets} {
 
 # Draws one channel. ends gives the spines a net's track must reach, and
 # tracks collects {centre height} of every track for the spines. A slot whose
-# net has no stub here is left empty.
-proc draw_channel {name near dir slots wide_nets} {
-    global stubs tracks ends
-    set centres [track_centres $near $dir $slots $wide_nets]
+# net has no stub here is left empty. drawn collects the widths and cuts of
+# the supplies for doc/rail_currents.md. own gives spines of the channel's
+# own for some nets, whose tracks go to local instead.
+proc draw_channel {name near dir slots widths {own {}}} {
+    global stubs tracks ends drawn wide rail_width via2_cuts local
+    set centres [track_centres $near $dir $slots $widths]
     set by_net [dict create]
     foreach stub [dict get $stubs $name] {
         lassign $stub net x y
@@ -226,19 +292,41 @@ proc draw_channel {name near dir slots wide_nets} {
             }
             lassign [dict get $centres $net] centre height
             set xs {}
+            set carried 0
             foreach stub [dict get $by_net $net] {
-                lassign $stub - x y
+                lassign $stub - x y stub width
                 lappend xs $x
-                rect metal2 [expr {$x - 100}] $y [expr {$x + 100}] [expr {$centre + $dir * $height / 2}]
+                incr carried $width
+                rect metal2 [expr {$x - $stub / 2}] $y [expr {$x + $stub / 2}] [expr {$centre + $dir * $height / 2}]
                 via via2 $x $centre 200 [expr {$height - 100}]
-            }
-            if {[dict exists $ends $net]} {
-                lappend xs {*}[dict get $ends $net]
+                dict set via2_cuts "$name $x" [cuts 200 [expr {$height - 100}]]
             }
             set left [expr {[tcl::mathfunc::min {*}$xs] - 250}]
             set right [expr {[tcl::mathfunc::max {*}$xs] + 250}]
+            set reach {}
+            if {[dict exists $own $net]} {
+                set reach [dict get $own $net]
+            } elseif {[dict exists $ends $net]} {
+                set reach [dict get $ends $net]
+            }
+            foreach x $reach {
+                set left [expr {min($left, $x - [spine_half $net] - 100)}]
+                set right [expr {max($right, $x + [spine_half $net] + 100)}]
+            }
+
+            # tracks that carry supply current
+            set carries ""
+            if {$carried > 0 && [info exists rail_width($net)] && [dict size $own] == 0} {
+                set key [expr {$height == $wide ? "outer" : [sleep_pull $name $net] ? "pull" : "track"}]
+                set carries $key
+                dict lappend drawn "$net $key" $height
+            }
             rect metal3 $left [expr {$centre - $height / 2}] $right [expr {$centre + $height / 2}]
-            dict lappend tracks $net [list $centre $height]
+            if {[dict exists $own $net]} {
+                dict lappend local $net [list $centre $height $left $right]
+            } else {
+                dict lappend tracks $net [list $centre $height $carries]
+            }
             foreach span $spans {
                 lassign $span other a b
                 if {$left < $b + 300 && $a < $right + 300} {
@@ -267,7 +355,7 @@ set stage(n3) {
     {xmk2 n 1000 130 1 pwr_b vdd2 avss}
 }
 set stage(n2) {
-    {xmn2l n 4000 300 1 n2 n2 vss2}
+    {xmn2l n 3500 300 1 n2 n2 vss2}
     {xmn3l n 3000 300 1 out out vss3}
 }
 set stage(n1) {
@@ -283,7 +371,7 @@ set stage(p1) {
     {xms2p p 1000 130 1 byp_b n1 n2}
 }
 set stage(p2) {
-    {xmp2l p 4000 300 2 n2 vdd2 n2}
+    {xmp2l p 3500 300 2 n2 vdd2 n2}
     {xmp3l p 3000 300 2 out vdd3 out}
 }
 set stage(p3) {
@@ -315,18 +403,46 @@ set driver(2) {
     {xnb1 n 500 130 1 byp byp_b avss}      {xpb1 p 1000 130 1 byp byp_b avdd}
 }
 
+# INPUT CLAMP
+# The recovery NMOS sits with the bypass switches, whose nets it shares. The
+# clamp, its bias and both MIM capacitors fill a column left of the core
+# inside the same rings: the clamp PMOS level with A1's PMOS row and its bias
+# NMOS level with A1's NMOS row, the gate capacitor over the NMOS half and
+# the cancellation capacitor over the clamp.
+lappend stage(n1) {xmcr n 3000 130 2 n2 out in}
+set clamp_row {
+    {xmcd p 2000 130 1 clg clg avdd}
+    {xmcl p 5000 130 20 clg avss in}
+}
+set bias_row {
+    {xmcs n 1000 2500 1 avdd clg avss}
+}
+set column_span 27600  ;# column width: the gate capacitor's 26.2 um plate and the ring
+set clamp_track 1200   ;# in and avss at the clamp: 2.4 mA against its 2 mA peak
+
+# The clamp's in and avss strips alternate, so they are drawn without the
+# Metal2 strap over the diffusion to spare the coupling on in. Each strip
+# carries at most 0.2 mA on its Metal1 at the clamp's 2 mA.
+set bare {xmcl}
+
+# column spines under the capacitors, the clamp at the right end by the in spine
+set column_x(clg) [expr {-$column_span + 1400}]
+set column_x(avdd) [expr {-$column_span + 2400}]
+set column_x(avss) [expr {-$column_span + 4000}]
+array set column_width [list clg 500 avdd 1000 avss $clamp_track]
+
 # FLOORPLAN IN X
-# Left of the rows: tap ring, then the in and supply spines.
+# Left of the rows: the clamp column, then the in and supply spines.
 set spine_x(in) 2400
 set spine_x(avss) {3500}
-set spine_x(avdd) {4700}
+set spine_x(avdd) {5000}
 
 set cc_width 0
 foreach row {n3 n2 n1 p1 p2 p3} {
     set placed [pack $cc($row) 0]
     set cc_width [expr {max($cc_width, [packed_right $placed])}]
 }
-set cc_centre [expr {5800 + $cc_width / 2}]
+set cc_centre [expr {6500 + $cc_width / 2}]
 set cc_centre [expr {$cc_centre - $cc_centre % 10}]
 set stage_left [expr {$cc_centre + $cc_width / 2 + 1400}]
 set stage_right 0
@@ -358,22 +474,22 @@ foreach {half nrow prow} {1 n1 p1 2 n2 p2} {
     set half_right($half) $x
 }
 lappend spine_x(avss) [expr {$driver_right + 800}]
-lappend spine_x(avdd) [expr {$driver_right + 2000}]
-set ring_right [expr {$driver_right + 3200}]
+lappend spine_x(avdd) [expr {$driver_right + 2300}]
+set ring_right [expr {$driver_right + 3500}]
 
 # spines over the common-centroid rows and the later stages
-set spine_x(vss1) [expr {$cc_centre - 2400}]
-set spine_x(vdd1) [expr {$cc_centre - 1800}]
+set spine_x(vss1) [expr {$cc_centre - 4400}]
+set spine_x(vdd1) [expr {$cc_centre - 2000}]
 set spine_x(ref) $cc_centre
-set spine_x(vssr) [expr {$cc_centre + 1800}]
-set spine_x(vddr) [expr {$cc_centre + 2400}]
-set spine_x(n1) [expr {$stage_left - 700}]
-set spine_x(n2) [expr {$stage_left + 600}]
-set spine_x(out) [expr {$stage_left + 1800}]
-set spine_x(vss2) [expr {$stage_left + 3000}]
-set spine_x(vdd2) [expr {$stage_left + 3600}]
-set spine_x(vss3) [expr {$stage_left + 4800}]
-set spine_x(vdd3) [expr {$stage_left + 5400}]
+set spine_x(vssr) [expr {$cc_centre + 2000}]
+set spine_x(vddr) [expr {$cc_centre + 3300}]
+set spine_x(n1) [expr {$stage_left - 1100}]
+set spine_x(n2) [expr {$stage_left + 800}]
+set spine_x(out) [expr {$stage_left + 2100}]
+set spine_x(vss2) [expr {$stage_left + 3500}]
+set spine_x(vdd2) [expr {$stage_left + 5500}]
+set spine_x(vss3) [expr {$stage_left + 7200}]
+set spine_x(vdd3) [expr {$stage_left + 8300}]
 
 # driver spines: the first half's over its columns, the second half's between them
 foreach {net device} {
@@ -406,13 +522,29 @@ set slots(p2g) {{n1 n2 aw} {ref out off_t aw_d} {off_b byp} {off} {avdd} {avss}}
 set slots(p2sd) {{n1 n2 off_b pwr byp byp_b} {vdd1 vdd2 off_t pwr_b} {ref out off} {vddr vdd3} {avdd}}
 set slots(p3g) {{pwr_b} {avss} {pwr} {avdd}}
 set slots(p3sd) {{vdd1 vdd2} {vddr vdd3} {vss1} {vss2} {avdd}}
-set wide_nets(n3sd) {avss}
-set wide_nets(p3sd) {avdd}
+
+# Track widths per channel. Gate channels carry no supply current.
 foreach name [array names slots] {
-    if {![info exists wide_nets($name)]} {
-        set wide_nets($name) {}
+    set widths($name) {}
+    if {![string match *sd $name]} {
+        continue
+    }
+    foreach net [concat {*}$slots($name)] {
+        if {[info exists rail_width($net)]} {
+            dict set widths($name) $net [expr {[sleep_pull $name $net] ? $sleep_pull : $rail_width($net)}]
+        }
     }
 }
+dict set widths(n3sd) avss $wide
+dict set widths(p3sd) avdd $wide
+
+# clamp column
+set slots(csd) {{clg in} {avss} {avdd}}
+set slots(cg) {{clg}}
+set slots(cnsd) {{clg} {avss}}
+set slots(cng) {{avdd}}
+set widths(csd) [dict create in $clamp_track avss $clamp_track]
+set widths(cnsd) {}
 
 # FLOORPLAN IN Y
 # NMOS rows sit below the middle with their channels, PMOS rows above it in
@@ -426,13 +558,21 @@ proc widest {row} {
     return $widest
 }
 
+set tap_bars {}
 set y 0
 foreach row {n3 n2 n1} {
-    set sd_height [channel_height $slots(${row}sd) $wide_nets(${row}sd)]
+    set sd_height [channel_height $slots(${row}sd) $widths(${row}sd)]
     set near($row) [expr {$y + $sd_height}]
     set base($row) [expr {$near($row) + 550}]
     set gate_near($row) [expr {$base($row) + [widest $row] + 950}]
     set y [expr {$gate_near($row) + [channel_height $slots(${row}g) {}] + 400}]
+
+    # With the wide supply tracks each half is over 40 um tall, so a tap bar
+    # across its middle keeps every device within the 20 um of rules LU.a and LU.b.
+    if {$row eq "n2"} {
+        lappend tap_bars psd psc $y
+        set y [expr {$y + $ring + 400}]
+    }
 }
 set n_ring_top [expr {$y + $ring}]
 
@@ -446,14 +586,20 @@ foreach row {p1 p2 p3} {
     set gate_near($row) [expr {$y + [channel_height $slots(${row}g) {}]}]
     set base($row) [expr {$gate_near($row) + 950 + [widest $row]}]
     set near($row) [expr {$base($row) + 550}]
-    set y [expr {$near($row) + [channel_height $slots(${row}sd) $wide_nets(${row}sd)] + 400}]
+    set y [expr {$near($row) + [channel_height $slots(${row}sd) $widths(${row}sd)] + 400}]
+    if {$row eq "p1"} {
+        lappend tap_bars nsd nsc $y
+        set y [expr {$y + $ring + 400}]
+    }
 }
 set top [expr {$y - 400}]
-puts "tia_core: [um [expr {$ring_right + 400}]] x [um [expr {$top + 400}]] um"
+puts "tia_core: [um [expr {$ring_right + $column_span + 400}]] x [um [expr {$top + 400}]] um"
 
 # DEVICES AND TRACKS
 set tracks [dict create]
 set ends [dict create]
+set drawn [dict create]
+set via2_cuts [dict create]
 foreach net [array names spine_x] {
     dict set ends $net $spine_x($net)
 }
@@ -461,12 +607,53 @@ foreach row {n3 n2 n1 p1 p2 p3} {
     draw_row $row $row_items($row) $base($row)
 }
 foreach row {n3 n2 n1} {
-    draw_channel ${row}sd $near($row) -1 $slots(${row}sd) $wide_nets(${row}sd)
+    draw_channel ${row}sd $near($row) -1 $slots(${row}sd) $widths(${row}sd)
     draw_channel ${row}g $gate_near($row) 1 $slots(${row}g) {}
 }
 foreach row {p1 p2 p3} {
-    draw_channel ${row}sd $near($row) 1 $slots(${row}sd) $wide_nets(${row}sd)
+    draw_channel ${row}sd $near($row) 1 $slots(${row}sd) $widths(${row}sd)
     draw_channel ${row}g $gate_near($row) -1 $slots(${row}g) {}
+}
+
+# clamp column, its tracks on the column spines but in on the in spine
+set local [dict create]
+set own [dict create]
+foreach net {clg avdd avss} {
+    dict set own $net $column_x($net)
+}
+set clamp_width [packed_right [pack $clamp_row 0]]
+draw_row c [pack $clamp_row [expr {-$clamp_width - 1500}]] $base(p1)
+draw_channel csd [expr {$base(p1) + 550}] 1 $slots(csd) $widths(csd) $own
+draw_channel cg [expr {$base(p1) - 5000 - 950}] -1 $slots(cg) {} $own
+set clamp_in [lindex [dict get $tracks in] end 0]
+draw_row cn [pack $bias_row [expr {-$column_span + 5000}]] $base(n1)
+draw_channel cnsd [expr {$base(n1) - 550}] -1 $slots(cnsd) $widths(cnsd) $own
+draw_channel cng [expr {$base(n1) + 1000 + 950}] 1 $slots(cng) {} $own
+
+# STRIP SHARES
+# The header or footer carries a virtual rail's whole current, and so do the
+# stage devices on it together, split by width as all sit at the same trip
+# point when quiet. A strip carries its share of that on both of its sides.
+set rail_total [dict create]
+dict for {name list} $stubs {
+    set role [expr {[string index $name 1] eq "3" ? "switch" : "stage"}]
+    foreach stub $list {
+        lassign $stub net x y stub width rail
+        if {$net eq $rail && ![sleep_pull $name $rail]} {
+            dict incr rail_total "$rail $role" $width
+        }
+    }
+}
+set strips [dict create]
+dict for {name list} $stubs {
+    set role [expr {[string index $name 1] eq "3" ? "switch" : "stage"}]
+    foreach stub $list {
+        lassign $stub net x y stub width rail
+        if {$rail ne "" && ![sleep_pull $name $rail]} {
+            set share [format %.4f [expr {double($width) / [dict get $rail_total "$rail $role"]}]]
+            dict set strips [list $rail $share [um $stub] [dict get $via2_cuts "$name $x"]] 1
+        }
+    }
 }
 
 # RF
@@ -504,25 +691,38 @@ rect metal2 0 [expr {$head_y(xrf_fb) - 150}] $head [expr {$head_y(xrf_fb) + 150}
 # SPINES
 # Metal4 joins a net's tracks in every channel; the supplies are wider.
 foreach net [array names spine_x] {
-    set half [expr {$net in {avss avdd} ? 400 : $spine / 2}]
+    set half [spine_half $net]
     foreach x $spine_x($net) {
         set low ""
         set high ""
         foreach entry [dict get $tracks $net] {
-            lassign $entry centre height
+            lassign $entry centre height carries
             via via3 $x $centre [expr {2 * $half - 100}] [expr {$height - 100}]
+            if {$carries ne ""} {
+                set key [expr {$carries eq "pull" ? "pull_via3" : "via3"}]
+                dict lappend drawn "$net $key" [cuts [expr {2 * $half - 100}] [expr {$height - 100}]]
+            }
             set reach_low [expr {$centre - $height / 2}]
             set reach_high [expr {$centre + $height / 2}]
             set low [expr {$low eq "" ? $reach_low : min($low, $reach_low)}]
             set high [expr {$high eq "" ? $reach_high : max($high, $reach_high)}]
         }
         rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        dict lappend drawn "$net spine" [expr {2 * $half}]
     }
 }
-set xs [lsort -integer [concat {*}[lmap net [array names spine_x] {set spine_x($net)}]]]
-for {set index 1} {$index < [llength $xs]} {incr index} {
-    if {[lindex $xs $index] - [lindex $xs $index-1] < 600} {
-        error "spines at [lindex $xs $index-1] and [lindex $xs $index] are too close"
+set edges {}
+foreach net [array names spine_x] {
+    foreach x $spine_x($net) {
+        lappend edges [list [expr {$x - [spine_half $net]}] [expr {$x + [spine_half $net]}] $net]
+    }
+}
+set edges [lsort -integer -index 0 $edges]
+for {set index 1} {$index < [llength $edges]} {incr index} {
+    lassign [lindex $edges $index-1] - previous_right previous_net
+    lassign [lindex $edges $index] left - net
+    if {$left - $previous_right < 300} {
+        error "spines of $previous_net and $net are too close"
     }
 }
 
@@ -545,6 +745,8 @@ proc tap_ring {diffusion contact x1 y1 x2 y2} {
 }
 
 proc strap {x1 x2 y} {
+    global wide
+    rect metal3 $x1 [expr {$y - $wide / 2}] $x2 [expr {$y + $wide / 2}]
     rect metal2 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}]
     via via1 [expr {($x1 + $x2) / 2}] $y [expr {$x2 - $x1 - 100}] 200
     via via2 [expr {($x1 + $x2) / 2}] $y [expr {$x2 - $x1 - 100}] 200
@@ -558,11 +760,91 @@ set avdd_y [lindex [dict get $tracks avdd] 0 0]
 foreach entry [dict get $tracks avdd] {
     set avdd_y [expr {max($avdd_y, [lindex $entry 0])}]
 }
-tap_ring psd psc 0 [expr {$avss_y - $ring / 2}] $ring_right $n_ring_top
-strap 300 [expr {$ring_right - 300}] $avss_y
-rect nwell -400 $nwell_bottom [expr {$ring_right + 400}] [expr {$avdd_y + $ring / 2 + 400}]
-tap_ring nsd nsc 0 [expr {$nwell_bottom + 400}] $ring_right [expr {$avdd_y + $ring / 2}]
-strap 300 [expr {$ring_right - 300}] $avdd_y
+set x0 [expr {-$column_span}]
+tap_ring psd psc $x0 [expr {$avss_y - $ring / 2}] $ring_right $n_ring_top
+strap [expr {$x0 + 300}] [expr {$ring_right - 300}] $avss_y
+rect nwell [expr {$x0 - 400}] $nwell_bottom [expr {$ring_right + 400}] [expr {$avdd_y + $ring / 2 + 400}]
+tap_ring nsd nsc $x0 [expr {$nwell_bottom + 400}] $ring_right [expr {$avdd_y + $ring / 2}]
+foreach {diffusion contact y} $tap_bars {
+    rect $diffusion $x0 $y $ring_right [expr {$y + $ring}]
+    rect metal1 [expr {$x0 + 50}] [expr {$y + 50}] [expr {$ring_right - 50}] [expr {$y + $ring - 50}]
+    rect $contact [expr {$x0 + 150}] [expr {$y + 150}] [expr {$ring_right - 150}] [expr {$y + $ring - 150}]
+}
+strap [expr {$x0 + 300}] [expr {$ring_right - 300}] $avdd_y
+
+# MIM CAPACITORS
+# Each is placed by its lower left corner. The Metal5 bottom plate drops
+# through via4 onto a column spine from a tab beyond the MIM, and the
+# TopMetal1 top plate leaves the cell's plate as a strip to a Metal5 island
+# with a TopVia1 clear of every MIM.
+proc mim {name w x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::cap_cmim $name w [um $w] l [um $w]
+    select cell $name
+    lassign [box values] x1 y1
+    if {abs($x1 * 1000 - $x) > 1 || abs($y1 * 1000 - $y) > 1} {
+        error "$name landed at $x1 $y1, not at [um $x] [um $y]"
+    }
+    select clear
+    return [expr {$w + 1200}]
+}
+
+proc island {x y} {
+    rect metal5 [expr {$x - 500}] [expr {$y - 500}] [expr {$x + 500}] [expr {$y + 500}]
+    via via5 $x $y 620 620
+    via via4 $x $y 700 700
+}
+
+# gate capacitor, avdd on top and clg below, over the NMOS half
+set gate_y [expr {$avss_y + $wide / 2 + 2000}]
+set plate [mim xccl 25000 [expr {$x0 + 800}] $gate_y]
+set gate_top [expr {$gate_y + $plate}]
+set x $column_x(clg)
+rect metal5 [expr {$x - 400}] [expr {$gate_top - 600}] [expr {$x + 400}] [expr {$gate_top + 1000}]
+via via4 $x [expr {$gate_top + 500}] 400 400
+set x $column_x(avdd)
+rect metal6 [expr {$x - 900}] [expr {$gate_y - 2200}] [expr {$x + 900}] [expr {$gate_y + 1000}]
+island $x [expr {$gate_y - 1300}]
+set column_ends(clg) [list [expr {$gate_top + 500}]]
+set column_ends(avdd) [list [expr {$gate_y - 1300}]]
+
+# cancellation capacitor, in on top and avdd below, over the clamp
+set cancel_w 14000
+set cancel_x [expr {-600 - $cancel_w - 1200}]
+set cancel_y [expr {$clamp_in - ($cancel_w + 1200) / 2}]
+set plate [mim xccan $cancel_w $cancel_x $cancel_y]
+rect metal5 [expr {$column_x(avdd) - 500}] [expr {$clamp_in - 500}] [expr {$cancel_x + 600}] [expr {$clamp_in + 500}]
+via via4 $column_x(avdd) $clamp_in 700 700
+lappend column_ends(avdd) $clamp_in
+set in_island 1200
+rect metal6 [expr {$cancel_x + $plate - 2000}] [expr {$clamp_in - 900}] [expr {$in_island + 900}] [expr {$clamp_in + 900}]
+island $in_island $clamp_in
+rect metal4 [expr {$in_island - 500}] [expr {$clamp_in - 500}] [expr {$in_island + 500}] [expr {$clamp_in + 500}]
+via via3 $in_island $clamp_in 700 700
+
+# COLUMN SPINES
+# Each joins its net's column tracks, and avss and avdd their outer tracks.
+set column_ends(avss) [list $avss_y]
+lappend column_ends(avdd) $avdd_y
+foreach net {clg avdd avss} {
+    set x $column_x($net)
+    set half [expr {$column_width($net) / 2}]
+    set ys $column_ends($net)
+    foreach entry [dict get $local $net] {
+        lassign $entry centre height left right
+        if {$left > $x - $half || $right < $x + $half} {
+            error "column track of $net misses its spine"
+        }
+        via via3 $x $centre [expr {2 * $half - 100}] [expr {$height - 100}]
+        lappend ys [expr {$centre - $height / 2}] [expr {$centre + $height / 2}]
+    }
+    if {$net in {avss avdd}} {
+        set y [expr {$net eq "avss" ? $avss_y : $avdd_y}]
+        via via3 $x $y [expr {2 * $half - 100}] [expr {$wide - 100}]
+        lappend ys [expr {$y - $wide / 2}] [expr {$y + $wide / 2}]
+    }
+    rect metal4 [expr {$x - $half}] [tcl::mathfunc::min {*}$ys] [expr {$x + $half}] [tcl::mathfunc::max {*}$ys]
+}
 
 # PORTS
 proc pin {name layer x1 y1 x2 y2} {
@@ -575,15 +857,38 @@ proc pin {name layer x1 y1 x2 y2} {
 pin avss metal3 300 [expr {$avss_y - 600}] 1300 [expr {$avss_y + 600}]
 pin avdd metal3 300 [expr {$avdd_y - 600}] 1300 [expr {$avdd_y + 600}]
 pin fb metal2 0 [expr {$head_y(xrf_fb) - 150}] 400 [expr {$head_y(xrf_fb) + 150}]
-foreach net {in out ref awake} {
+pin in metal3 -1000 [expr {$clamp_in - 500}] 0 [expr {$clamp_in + 500}]
+foreach net {out ref awake} {
     set x [lindex $spine_x($net) 0]
-    set y [expr {$net eq "in" ? $head_y(xrf_in) : [lindex [dict get $tracks $net] 0 0]}]
+    set y [lindex [dict get $tracks $net] 0 0]
     pin $net metal4 [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$y + 150}]
 }
 
 # OUTPUT
 # make gds runs this from the project root, and layout/extblock.py completes
-# the raw GDS.
+# the raw GDS. tia_core_rails.txt gives, for each supply, its narrowest track
+# and spine in um and the fewest cuts of a via3 array, then each kind of strip
+# on a virtual rail: its share of the rail's current, its Metal2 stub in um and
+# the via2 cuts on its track. Last come the clamp's in and avss tracks, its
+# avss spine and the via3 arrays on that spine's path to the outer track.
 file mkdir build/layout
+set channel [open build/layout/tia_core_rails.txt w]
+foreach net [lsort [array names rail_width]] {
+    foreach {key pick} {track min outer max spine min via3 min pull min pull_via3 min} {
+        if {[dict exists $drawn "$net $key"]} {
+            set value [tcl::mathfunc::$pick {*}[dict get $drawn "$net $key"]]
+            puts $channel [list $net $key [expr {$key in {track outer pull spine} ? [um $value] : $value}]]
+        }
+    }
+}
+foreach strip [lsort [dict keys $strips]] {
+    puts $channel [list [lindex $strip 0] strip {*}[lrange $strip 1 end]]
+}
+set half [expr {$column_width(avss) / 2}]
+puts $channel [list clamp track [um $clamp_track]]
+puts $channel [list clamp spine [um $column_width(avss)]]
+puts $channel [list clamp via3 [expr {min([cuts [expr {2 * $half - 100}] [expr {$clamp_track - 100}]], \
+    [cuts [expr {2 * $half - 100}] [expr {$wide - 100}]])}]]
+close $channel
 gds write build/layout/tia_core_raw.gds
 quit -noprompt

@@ -15,8 +15,8 @@ xmk1p vss1 pwr avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 * A2
 xmn2 n2 n1 vss2 avss sg13_lv_nmos w=12u l=0.3u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u ; a2 = 3, sized for the n2 pole at slow
 xmp2 n2 n1 vdd2 avdd sg13_lv_pmos w=24u l=0.3u ng=5 ad=5.28p as=5.28p pd=31u ps=31u ; P/N = 2 as in every stage
-xmn2l n2 n2 vss2 avss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode load, a third of the input
-xmp2l n2 n2 vdd2 avdd sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; diode load, P/N = 2
+xmn2l n2 n2 vss2 avss sg13_lv_nmos w=3.5u l=0.3u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u ; diode load, a2 = 3.4 holds 140 MHz at fast with the 1 pF input
+xmp2l n2 n2 vdd2 avdd sg13_lv_pmos w=7u l=0.3u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u ; diode load, P/N = 2
 xmh2 vdd2 pwr_b avdd avdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; header and footer at A1 current density
 xmf2 vss2 pwr avss avss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; half the header width
 xmk2 vdd2 pwr_b avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties vdd2 in sleep, as xmk1
@@ -41,6 +41,26 @@ xmfr vssr avdd avss avss sg13_lv_nmos w=5.25u l=0.13u ng=2 ad=0.9975p as=1.785p 
 * FEEDBACK RESISTOR
 * fb is tied to out in the channel. It is a pin of its own so the loop bench can inject in series.
 xrf fb in avss rppd w=1u l=77u b=0 ; 20 kOhm at 260 ohm/sq, w = 1u for matching
+
+* INPUT CLAMP
+* A strong return saturates A3 and drives in up. The clamp PMOS takes the current from
+* in to avss before in passes avdd. Its n-well is on avdd, so no junction on in is
+* forward-biased while in <= avdd. Its onset (the in voltage at which it draws 1 uA)
+* sits 0.28 V above Vm at every corner, above the low range's swing at in.
+* The gate is one diode Vgs below avdd, so at in = avdd the clamp copies the diode
+* current about 60 times. A gate at a fixed shift below Vm does not hold the onset: for
+* Vm + 0.3 V it must sit 0.13 V below Vm at slow and 0.19 V above it at fast.
+xmcl in clg avss avdd sg13_lv_pmos w=100u l=0.13u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 2.4 mA at in = avdd at slow, 56 fF on in, in on the 10 inner diffusions
+xmcd clg clg avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the clamp's L so both track, 2u holds the onset's Vt mismatch near 8 mV
+xmcs clg avdd avss avss sg13_lv_nmos w=1u l=2.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 42 to 54 uA over the corners, mobility offsets the rise of Vgs - Vt
+xccl avdd clg cap_cmim w=25u l=25u ; 0.94 pF, the swing of in lifts clg by under 30 mV through Cgs
+
+* overload recovery
+* After a strong return in sits at the clamp level on about 1 pF, and Rf alone takes
+* 10 ns to drain it. xmcr conducts from in to out once A2 and A3 saturate (n2 high, out
+* low) and drains it in about 2 ns. Its Vgs is n2 - out, near zero in the dark, so it
+* leaks under 1 nA there and about 1 % of a 6 uA input at fast.
+xmcr in n2 out avss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; 6u brings in back to Vm + 60 mV 2.3 ns after the light at slow, in on the middle diffusion
 
 * SLEEP BYPASS
 xms1n in byp n1 avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum switch, little capacitance on in
@@ -91,5 +111,14 @@ xpan1 byp aw avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xpan2 byp aw_d avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xpan1
 xnb1 byp_b byp avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; four minimum switch gates
 xpb1 byp_b byp avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; P/N = 2
+
+* SUPPLY CANCELLATION
+* in follows the trip point, about 0.43 of any avdd move, so the photodiode's charge
+* would flow through Rf. This capacitor supplies most of it from avdd. PLUS is the MIM
+* top plate (TopMetal1 through Vmim) on in, and MINUS the Metal5 bottom plate on avdd,
+* because the bottom plate carries the larger parasitic to the substrate.
+* It adds 0.3 pF to the input capacitance. With A2 at a gain of 3, 0.32 pF here took the
+* 5 ns pulse threshold at thr = 24 to 0.7 uA above thr x 0.25 uA, so A2 runs at 3.4.
+xccan in avdd cap_cmim w=14u l=14u ; 0.30 pF, k / (1 - k) of the grounded charge at in with its extracted wiring, 0.17 V/V at 30 MHz at fast
 
 .ends tia_core

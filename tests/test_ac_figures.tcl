@@ -4,28 +4,6 @@ figure_script [file join $root bench ac_figures.tcl] ac_figures
 set work [scratch]
 set pi [expr {acos(-1)}]
 
-# HARNESS
-
-# Expected is {figure value tolerance ...}, and nothing else may be printed.
-proc check_figures {name arguments expected} {
-    lassign [run_figures $arguments] status figures
-    if {$status ne "ok"} {
-        check $name 0 $figures
-        return
-    }
-    set problems {}
-    set names [lmap {figure value tolerance} $expected {set figure}]
-    if {[lsort [dict keys $figures]] ne [lsort $names]} {
-        lappend problems "printed [dict keys $figures]"
-    }
-    foreach {figure value tolerance} $expected {
-        if {[dict exists $figures $figure] && ![within [dict get $figures $figure] $value $tolerance]} {
-            lappend problems "$figure = [dict get $figures $figure], expected [format %.6g $value]"
-        }
-    }
-    verdict $name $problems
-}
-
 # SYNTHETIC RESPONSES
 # Magnitudes in ohm, written the way bench/ac.sp writes them.
 
@@ -56,15 +34,7 @@ proc bump {resistance frequency} {
 }
 
 proc write_ac {folder response {per_decade 100} {start 1e5} {stop 3e9} {header " frequency      tz            "}} {
-    file mkdir $folder
-    set channel [open [file join $folder ac.dat] w]
-    puts $channel $header
-    set count [expr {int(round($per_decade * log10($stop / $start)))}]
-    for {set index 0} {$index <= $count} {incr index} {
-        set frequency [expr {$start * pow(10.0, double($index) / $per_decade)}]
-        puts $channel [format " %.7e  %.7e " $frequency [{*}$response $frequency]]
-    }
-    close $channel
+    write_sweep [file join $folder ac.dat] $header $response $per_decade $start $stop
 }
 
 # Frequency between low and high where the response crosses level, by bisection.
@@ -104,7 +74,7 @@ set edge [expr {$at_1mhz * pow(10.0, -3.0 / 20)}]
 set bandwidth [solve $response $edge 150e6 3e9]
 check second_order_answer_by_hand [expr {abs([db $peak] - [db 18e3] - 6.3009) < 1e-3
     && abs($bandwidth / 150e6 - 1.4839) < 1e-4}] "[db $peak] dB, $bandwidth Hz"
-check_figures second_order [list [ac_case second_order $response]] [list \
+expect_figures second_order [list [ac_case second_order $response]] [list \
     tz_dbohm [db $at_1mhz] 1e-4 \
     bw_mhz [expr {$bandwidth / 1e6}] 0.02 \
     peaking_db [expr {[db $peak] - [db $at_1mhz]}] 0.01]
@@ -113,7 +83,7 @@ check_figures second_order [list [ac_case second_order $response]] [list \
 # (1 + (f/fp)^2) = 10^0.3 (1 + (1 MHz/fp)^2).
 set response {low_pass 1e4 200e6}
 set bandwidth [expr {200e6 * sqrt(pow(10.0, 0.3) * (1.0 + pow(1e6 / 200e6, 2)) - 1.0)}]
-check_figures first_order [list [ac_case first_order $response]] [list \
+expect_figures first_order [list [ac_case first_order $response]] [list \
     tz_dbohm [db [{*}$response 1e6]] 1e-4 \
     bw_mhz [expr {$bandwidth / 1e6}] 0.05 \
     peaking_db 0 0]
@@ -122,7 +92,7 @@ check_figures first_order [list [ac_case first_order $response]] [list \
 # level at 1 MHz is already 0.97 dB down, and the -3 dB point is taken from it.
 set response {low_pass 2e4 2e6}
 set bandwidth [expr {2e6 * sqrt(pow(10.0, 0.3) * 1.25 - 1.0)}]
-check_figures off_grid [list [ac_case off_grid $response 37 1.37e5 1e9]] [list \
+expect_figures off_grid [list [ac_case off_grid $response 37 1.37e5 1e9]] [list \
     tz_dbohm [expr {[db 2e4] - 10.0 * log10(1.25)}] 2e-3 \
     bw_mhz [expr {$bandwidth / 1e6}] 0.002 \
     peaking_db 0 0]
@@ -132,7 +102,7 @@ check_figures off_grid [list [ac_case off_grid $response 37 1.37e5 1e9]] [list \
 set response {notch 1e4}
 set edge [expr {[{*}$response 1e6] * pow(10.0, -3.0 / 20)}]
 set bandwidth [solve $response $edge 1e6 18e6]
-check_figures first_crossing [list [ac_case first_crossing $response]] [list \
+expect_figures first_crossing [list [ac_case first_crossing $response]] [list \
     tz_dbohm [db [{*}$response 1e6]] 1e-4 \
     bw_mhz [expr {$bandwidth / 1e6}] 0.01 \
     peaking_db 0 0]
@@ -140,7 +110,7 @@ check_figures first_crossing [list [ac_case first_crossing $response]] [list \
 # Flat to 10 MHz and falling 20 dB a decade after it, on one point a decade.
 # On log frequency the -3 dB point is 10^7.15 Hz = 14.125 MHz, where straight
 # interpolation on frequency would give 23.5 MHz.
-check_figures coarse_grid [list [ac_case coarse_grid {corner_law 1e4 1e7} 1 1e5 1e9]] {
+expect_figures coarse_grid [list [ac_case coarse_grid {corner_law 1e4 1e7} 1 1e5 1e9]] {
     tz_dbohm 80 1e-4
     bw_mhz 14.1254 1e-3
     peaking_db 0 0
@@ -149,14 +119,14 @@ check_figures coarse_grid [list [ac_case coarse_grid {corner_law 1e4 1e7} 1 1e5 
 # A bump below 1 MHz is no peaking.
 set response {bump 1e4}
 set bandwidth [solve $response [expr {[{*}$response 1e6] * pow(10.0, -3.0 / 20)}] 1e6 3e9]
-check_figures bump_below_1mhz [list [ac_case bump_below_1mhz $response]] [list \
+expect_figures bump_below_1mhz [list [ac_case bump_below_1mhz $response]] [list \
     tz_dbohm [db [{*}$response 1e6]] 1e-4 \
     bw_mhz [expr {$bandwidth / 1e6}] 0.05 \
     peaking_db 0 0]
 
 # The folder comes from SIGNOFF_DIR when none is given.
 set env(SIGNOFF_DIR) [ac_case from_environment {low_pass 1e4 200e6}]
-check_figures from_environment {} [list \
+expect_figures from_environment {} [list \
     tz_dbohm [db [low_pass 1e4 200e6 1e6]] 1e-4 \
     bw_mhz [expr {200e6 * sqrt(pow(10.0, 0.3) * (1.0 + pow(1e6 / 200e6, 2)) - 1.0) / 1e6}] 0.05 \
     peaking_db 0 0]

@@ -65,9 +65,12 @@ set reference_bounds {
 
 # LISTED MISSES
 # case -> what the first cut gives; printed as "miss", never counted as a pass
-listed_miss dac/fast/cin "51 fF at fast since the 15 fF estimate of the output bus was added; the loop bench's whole input capacitance, at most 0.77 pF at the corners and crossings on the extracted core, is inside its 1.0 pF budget"
-listed_miss dac/ff_wcs/cin "54 fF at ff with wcs passives since the 15 fF estimate of the output bus was added; the loop bench's whole input capacitance, at most 0.77 pF at the crossings on the extracted core, is inside its 1.0 pF budget"
-listed_miss dac/ff_cold_high/cin "51 fF at ff, -40 C, 1.32 V with bcs passives, as at fast; the loop bench's whole input capacitance there is 0.76 pF on the extracted core, inside its 1.0 pF budget"
+listed_miss dac/fast/cin "57 fF at fast: 51 fF since the 15 fF estimate of the output bus was added, and more since the switches to in sit in n-wells on in (6 fF estimate for the wells); the DAC stays a small part of the input capacitance"
+listed_miss dac/tt/cin "56 fF at tt since the switches to in sit in n-wells on in (6 fF estimate for the wells), which keeps every junction on in reverse-biased; the DAC stays a small part of the input capacitance"
+listed_miss dac/ff_wcs/cin "61 fF at ff with wcs passives: 54 fF since the 15 fF estimate of the output bus was added, and more since the switches to in sit in n-wells on in (6 fF estimate for the wells)"
+listed_miss dac/ff_cold_high/cin "57 fF at ff, -40 C, 1.32 V with bcs passives, as at fast, with the switch wells on in"
+listed_miss dac/ss_cold_high/cin "56 fF at ss, -40 C, 1.32 V since the switches to in sit in n-wells on in (6 fF estimate for the wells)"
+listed_miss dac/ff_hot_low/cin "55 fF at ff, 105 C, 1.08 V since the switches to in sit in n-wells on in (6 fF estimate for the wells)"
 
 # REPORTING
 proc report_all {outcomes} {

@@ -33,34 +33,6 @@ proc fails_with {name script phrase} {
         [expr {$ok ? "returned '$result'" : "error '$result' does not name '$phrase'"}]
 }
 
-# VALUES.CSV
-write_file [file join $work values_good.csv] "row,where,value,unit,netlist
-noise,tt,10.6131,nA rms,schematic
-offset,tt sample 4,-0.125643,uA,layout
-\"quoted, row\",fast,1e-3,,schematic
-"
-lassign [attempt {datasheet::read_values [file join $work values_good.csv]}] ok records
-check values_read $ok $records
-if {$ok} {
-    check values_count [expr {[llength $records] == 3}] "[llength $records] records"
-    check values_number [expr {[dict get [lindex $records 1] value] == -0.125643}] [lindex $records 1]
-    check values_where [expr {[dict get [lindex $records 1] where] eq "tt sample 4"}] [lindex $records 1]
-    check values_unit_with_space [expr {[dict get [lindex $records 0] unit] eq "nA rms"}] [lindex $records 0]
-    check values_quoted_comma [expr {[dict get [lindex $records 2] row] eq "quoted, row"}] [lindex $records 2]
-}
-
-foreach {name text phrase} {
-    values_bad_header "row,where,value,unit\nnoise,tt,1,nA,schematic\n" "header"
-    values_short_line "row,where,value,unit,netlist\nnoise,tt,1,nA\n" "five fields"
-    values_not_number "row,where,value,unit,netlist\nnoise,tt,abc,nA,schematic\n" "not a number"
-    values_beyond_double "row,where,value,unit,netlist\nnoise,tt,1e999,nA,schematic\n" "not a number"
-    values_no_corner "row,where,value,unit,netlist\nnoise,,1,nA,schematic\n" "no corner"
-} {
-    write_file [file join $work $name.csv] $text
-    fails_with ${name}_fails {datasheet::read_values [file join $work $name.csv]} $phrase
-}
-fails_with values_missing_fails {datasheet::read_values [file join $work absent.csv]} "cannot open"
-
 # FIGURE LOGS
 write_file [file join $work post_good.log] "tz_dbohm = 85.2162\nbw_mhz = 187.142\npeaking_db = 0\nexcess_ua = -2.5e-2\n"
 lassign [attempt {datasheet::read_figures [file join $work post_good.log]}] ok figures
@@ -120,108 +92,76 @@ check pending_read [expr {$ok && [dict get $pending lodtrim:spec:model_peak] eq 
 write_file [file join $work pending_bad] "lodtrim:spec:model_peak\n"
 fails_with pending_without_reason_fails {datasheet::read_pending [file join $work pending_bad]} "no reason"
 
-# CONFIGURATIONS
-lassign [attempt {datasheet::load_config [file join $cases signoff] demo_channel}] ok config
-check config_read $ok $config
+# RESULTS FROM THE REPORT
+foreach {name text value unit limit where count low high outside} {
+    one_corner "85.2162 dBOhm (at least 80) at tt" 85.2162 dBOhm "at least 80" tt "" "" "" 0
+    spread "84.3632 dBOhm (at least 83) at fast; 3 values from 84.363 to 86.002" 84.3632 dBOhm "at least 83" fast 3 84.363 86.002 0
+    window "-0.45 uA (at least -0.6, at most 0.6) at slow; 3 values from -0.45 to 0.15" -0.45 uA "at least -0.6, at most 0.6" slow 3 -0.45 0.15 0
+    outside "0.376991 dB (at most 0.1) at slow; 3 values from 0 to 0.37699, 1 outside" 0.376991 dB "at most 0.1" slow 3 0 0.37699 1
+    no_unit "0 (at most 0) at tt" 0 "" "at most 0" tt "" "" "" 0
+    sample "0.3 uA (at least -0.6, at most 0.6) at slow sample 1; 60 values from -0.2 to 0.3" 0.3 uA "at least -0.6, at most 0.6" "slow sample 1" 60 -0.2 0.3 0
+    two_word_unit "12.06 nA rms (at most 30) at fast" 12.06 "nA rms" "at most 30" fast "" "" "" 0
+} {
+    lassign [attempt [list datasheet::parse_result $text]] ok result
+    set expected [dict create value $value unit $unit limit $limit where $where count $count low $low high $high outside $outside]
+    set problems {}
+    if {!$ok} {
+        lappend problems $result
+    } else {
+        dict for {key wanted} $expected {
+            if {[dict get $result $key] ne $wanted} {
+                lappend problems "$key is '[dict get $result $key]', not '$wanted'"
+            }
+        }
+    }
+    verdict result_$name $problems
+}
+foreach {name text} {
+    no_limit "85.2 dBOhm at tt"
+    no_corner "85.2 dBOhm (at least 83)"
+    not_number "abc dBOhm (at least 83) at tt"
+    garbled_spread "84 dBOhm (at least 83) at fast; 3 values from x to 86"
+    empty ""
+} {
+    fails_with result_${name}_fails [list datasheet::parse_result $text] "'"
+}
+
+proc report {figures items {notes {}}} {
+    dict create figures $figures checks [dict create spec [dict create items $items notes $notes]]
+}
+proc item {name status text args} {
+    dict create name $name status $status text $text {*}$args
+}
+set items [list [item bandwidth pass "170 MHz (at least 80) at fast; 3 values from 170 to 200"] \
+    [item transimpedance fail "82 dBOhm (at least 83) at fast; 3 values from 82 to 86, 1 outside" pending "stand-in"] \
+    [item corners pass "tt, slow, fast"]]
+set notes [list "bias: simulated from the SPICE netlist" \
+    "stretch row sleep_power, missed on the layout: 0.9 mW (at most 0.5) at fast; 3 values from 0.17 to 0.9, 2 outside"]
+set figures [dict create spec.transimpedance 82 spec.sleep_power 0.9 spec.bandwidth 170 demo.area_um2 4000]
+lassign [attempt [list datasheet::report_rows [report $figures $items $notes] demo]] ok rows
+check report_rows_read $ok $rows
 if {$ok} {
-    check config_corners [expr {[datasheet::corner_names $config] eq {tt slow fast}}] [datasheet::corner_names $config]
-    set specs [dict get $config specs]
-    check config_row_count [expr {[llength $specs] == 14}] "[llength $specs] rows"
-    set by_name [dict create]
-    foreach spec $specs {
-        dict set by_name [dict get $spec name] $spec
-    }
-    check config_included_first [expr {[dict get [lindex $specs 0] name] eq "transimpedance"}] [dict get [lindex $specs 0] name]
-    check config_specification_row [expr {[dict get $by_name transimpedance origin] eq "specification"}] [dict get $by_name transimpedance]
-    check config_project_row [expr {[dict get $by_name pulse_threshold_8 origin] eq "project"}] [dict get $by_name pulse_threshold_8]
-    check config_window [expr {[dict get $by_name offset min] == -0.6 && [dict get $by_name offset max] == 0.6}] [dict get $by_name offset]
-    check config_samples [expr {[dict get $by_name offset samples] == 2 && [dict get $by_name noise samples] == 0}] ""
-    check config_corner_list [expr {[dict get $by_name awake_power corners] eq {tt}}] [dict get $by_name awake_power corners]
-    check config_stretch [expr {[dict get $by_name sleep_power stretch] && ![dict get $by_name noise stretch]}] ""
+    set names [lmap row $rows {dict get $row name}]
+    check report_rows_follow_figures [expr {$names eq {transimpedance sleep_power bandwidth}}] $names
+    check report_rows_pending [expr {[dict get [lindex $rows 0] status] eq "fail, pending"}] [lindex $rows 0]
+    check report_rows_spread [expr {[dict get [lindex $rows 0] spread] eq "82 to 86, 3 values, 1 outside"}] [dict get [lindex $rows 0] spread]
+    check report_rows_stretch [expr {[dict get [lindex $rows 1] stretch] && [dict get [lindex $rows 1] status] eq "missed"}] [lindex $rows 1]
+    check report_rows_plain [expr {![dict get [lindex $rows 2] stretch] && [dict get [lindex $rows 2] value] == 170}] [lindex $rows 2]
 }
-check toml_escaped_string [expr {[datasheet::toml_value {"a \"b\" c"}] eq {a "b" c}}] [datasheet::toml_value {"a \"b\" c"}]
-check toml_array [expr {[datasheet::toml_value {["tt", "slow, cold"]}] eq {tt {slow, cold}}}] [datasheet::toml_value {["tt", "slow, cold"]}]
-check toml_number [expr {[datasheet::toml_value 1_000.5] == 1000.5}] [datasheet::toml_value 1_000.5]
-check toml_comment [expr {[datasheet::strip_comment {about = "a # b" # note}] eq {about = "a # b" }}] [datasheet::strip_comment {about = "a # b" # note}]
-foreach {name text phrase} {
-    toml_garbled "\[\[spec\]\]\nname: offset\n" "line 2"
-    toml_bad_value "\[\[spec\]\]\nname = offset\n" "line 2"
-    toml_twice "\[\[spec\]\]\nname = \"a\"\nname = \"b\"\n" "twice"
-    toml_no_limit "\[\[corner\]\]\nname = \"tt\"\n\[\[spec\]\]\nname = \"a\"\nfigure = \"ac.x\"\n" "neither min nor max"
-    toml_missing_include "include = \"signoff/absent.toml\"\n" "cannot open"
-} {
-    write_file [file join $work toml $name.toml] $text
-    fails_with ${name}_fails {datasheet::load_config [file join $work toml] $name} $phrase
-}
-
-# WORST VALUE
-# Each pair is tried in both orders, and the answer must not change.
-foreach {name records min max value wheres} {
-    max_row {{tt 1} {slow 3} {fast 2}} "" 6 3 slow
-    min_row {{tt 86} {slow 84.4} {fast 85}} 83 "" 84.4 slow
-    window_low {{tt -0.5} {fast 0.3}} -0.6 0.6 -0.5 tt
-    window_high {{tt 0.5} {fast -0.3}} -0.6 0.6 0.5 tt
-    uneven_window_low {{slow 1.3} {fast 3.8}} 1.2 4 1.3 slow
-    uneven_window_high {{slow 3.95} {fast 1.3}} 1.2 4 3.95 slow
-    beyond_max {{tt 5} {fast 7}} "" 6 7 fast
-    beyond_min {{tt 82} {fast 84}} 83 "" 82 tt
-    equal_margins {{tt 0.2} {fast -0.2}} -0.6 0.6 -0.2 fast
-} {
-    foreach order {forward reverse} {
-        set list [expr {$order eq "forward" ? $records : [lreverse $records]}]
-        lassign [attempt {datasheet::worst $list $min $max}] ok result
-        check worst_${name}_$order [expr {$ok && [lindex $result 0] == $value && [lindex $result 1] eq $wheres}] $result
-    }
-}
-lassign [attempt {datasheet::worst {{tt 1.16} {slow 1.16} {fast 1.1}} "" 1.5}] ok result
-check worst_tie_names_both [expr {$ok && [lindex $result 1] eq {tt slow}}] $result
-fails_with worst_empty_fails {datasheet::worst {} "" 1} "no value"
-fails_with worst_no_limit_fails {datasheet::worst {{tt 1}} "" ""} "neither min nor max"
-
-# CELLS OF A ROW
-set corners {tt slow fast}
-proc record {row where value {unit uA}} {
-    dict create row $row where $where value $value unit $unit netlist schematic
-}
-set offset_spec [dict create name offset min -0.6 max 0.6 samples 2 unit uA]
-set offset_records [list [record offset "tt sample 1" -0.2] [record offset "tt sample 2" 0.1] \
-    [record offset "slow sample 1" 0.3] [record offset "slow sample 2" -0.1] \
-    [record offset "fast sample 2" 0.25] [record offset "fast sample 1" 0.05] [record noise tt 5]]
-set result [datasheet::row_cells $offset_spec $offset_records $corners $corners values.csv]
-check cells_sample_tt [expr {[dict get $result cells tt] eq "-0.2 (sample 1)"}] [dict get $result cells tt]
-check cells_sample_fast [expr {[dict get $result cells fast] eq "0.25 (sample 2)"}] [dict get $result cells fast]
-check cells_sample_worst [expr {[dict get $result worst] eq "0.3, slow sample 1"}] [dict get $result worst]
-check cells_sample_clean [expr {[dict get $result problems] eq "" && [dict get $result short] eq ""}] $result
-
-set result [datasheet::row_cells $offset_spec [lrange $offset_records 0 4] $corners $corners values.csv]
-check cells_short_sample [expr {[llength [dict get $result short]] == 1 && [string match "*1 of 2 samples*" [dict get $result cells fast]]}] $result
-
-set noise_spec [dict create name noise min "" max 30 samples 0 unit {nA rms}]
-set result [datasheet::row_cells $noise_spec [list [record noise tt 10 {nA rms}] [record noise fast 12 {nA rms}]] $corners $corners values.csv]
-check cells_missing_corner [expr {[dict get $result cells slow] eq "missing" && [dict get $result absent] eq "slow"}] $result
-check cells_worst_of_present [expr {[dict get $result worst] eq "12, fast"}] [dict get $result worst]
-
-set result [datasheet::row_cells $noise_spec [list [record noise tt 10 {nA rms}] [record noise slow 9 mV] [record noise fast 12 {nA rms}]] $corners $corners values.csv]
-check cells_wrong_unit [expr {[string match "*mV*" [dict get $result problems]] && [dict get $result cells slow] eq "missing"}] $result
-
-set result [datasheet::row_cells $noise_spec [list [record noise tt 10 {nA rms}] [record noise hot 9 {nA rms}]] $corners $corners values.csv]
-check cells_unknown_corner [string match "*hot*" [dict get $result problems]] $result
-
-set result [datasheet::row_cells $noise_spec [list [record noise tt 10 {nA rms}] [record noise tt 11 {nA rms}]] {tt} $corners values.csv]
-check cells_twice_at_corner [string match "*2 values at tt*" [dict get $result problems]] $result
-check cells_not_held [expr {[dict get $result cells slow] eq "-"}] [dict get $result cells slow]
-
-set power_spec [dict create name cal_time min "" max 1.5 samples 0 unit us]
-set result [datasheet::row_cells $power_spec [list [record cal_time tt 1.16 us] [record cal_time slow 1.16 us] [record cal_time fast 1.16 us]] $corners $corners values.csv]
-check cells_all_corners [expr {[dict get $result worst] eq "1.16, all corners"}] [dict get $result worst]
+fails_with report_value_differs_fails [list datasheet::report_rows [report [dict replace $figures spec.bandwidth 171] $items $notes] demo] "as 171"
+fails_with report_row_without_result_fails [list datasheet::report_rows [report [dict replace $figures spec.peaking 0] $items $notes] demo] "no result for row peaking"
+fails_with report_result_without_figure_fails [list datasheet::report_rows [report [dict remove $figures spec.bandwidth] $items $notes] demo] "no figure: bandwidth"
+fails_with report_no_spec_fails [list datasheet::report_rows [dict create figures $figures checks {}] demo] "no spec check"
+fails_with report_garbled_text_fails [list datasheet::report_rows [report $figures [lreplace $items 0 0 [item bandwidth pass "170 MHz at fast"]] $notes] demo] "row bandwidth"
+fails_with report_no_row_fails [list datasheet::report_rows [report {demo.area_um2 4000} {} {}] demo] "no row"
+check limit_numbers_window [expr {[datasheet::limit_numbers {name a limit "at least -0.6, at most 0.6"}] eq {-0.6 0.6}}] [datasheet::limit_numbers {name a limit "at least -0.6, at most 0.6"}]
+check limit_numbers_one [expr {[datasheet::limit_numbers {name a limit "at least 83"}] eq {83}}] [datasheet::limit_numbers {name a limit "at least 83"}]
+fails_with limit_numbers_none_fails {datasheet::limit_numbers {name a limit "none"}} "no limit"
 
 # FORMATS
 foreach {value text} {84.3626 84.36 0 0 0.00966947 0.009669 -0.125643 -0.1256 173.399 173.4 20000 20000 123456 123500} {
     check number_$text [expr {[datasheet::number $value] eq $text}] [datasheet::number $value]
 }
-check limit_window [expr {[datasheet::limit_text {min -0.6 max 0.6 unit uA}] eq "-0.6 to 0.6 uA"}] [datasheet::limit_text {min -0.6 max 0.6 unit uA}]
-check limit_min [expr {[datasheet::limit_text {min 83 max "" unit dBOhm}] eq "at least 83 dBOhm"}] [datasheet::limit_text {min 83 max "" unit dBOhm}]
-check limit_max_no_unit [expr {[datasheet::limit_text {min "" max 0 unit ""}] eq "at most 0"}] [datasheet::limit_text {min "" max 0 unit ""}]
 
 # README MARKERS
 set start $datasheet::readme_start
@@ -246,9 +186,11 @@ fails_with views_empty_fails {datasheet::netlist_views [file join $work bare]} "
 
 # PLOT DATA
 # The columns handed to gnuplot, read back from the generator's scratch folder.
-set channel_run [datasheet::load_run [file join $cases runs demo_channel] [file join $cases signoff]]
-set core_run [datasheet::load_run [file join $cases runs demo_core] [file join $cases signoff]]
-set context [dict create runs [list $channel_run $core_run] channel $channel_run corners {tt slow fast} schematics {} gds ""]
+set channel_run [datasheet::load_run [file join $cases runs demo_channel]]
+set core_run [datasheet::load_run [file join $cases runs demo_core]]
+check corners_from_folders [expr {[datasheet::run_corners $channel_run] eq {tt slow fast}}] [datasheet::run_corners $channel_run]
+set context [dict create runs [list $channel_run $core_run] channel $channel_run corners {tt slow fast} \
+    rows [datasheet::result_rows [list $channel_run $core_run] {}] gds ""]
 check plot_runs_read [expr {[llength $datasheet::problems] == 0}] $datasheet::problems
 
 proc plot_rows {plot file} {
@@ -304,6 +246,10 @@ check plot_pulse_band [expr {$ok && [llength $rows] == 2 && [within [lindex $row
     && [within [lindex $rows 0 2] 1.4 1e-9] && [within [lindex $rows 1 3] 4.6 1e-9]}] $rows
 lassign [plot_rows pulse slow.dat] ok rows
 check plot_pulse_points [expr {$ok && [lindex $rows 0] eq {8 1.55} && [lindex $rows 1] eq {16 3.95}}] $rows
+# The overload case has its 2 mA return at 100 ns, so the window starts at -5 ns.
+lassign [plot_rows overload slow.dat] ok rows
+check plot_overload_window [expr {$ok && [within [lindex $rows 0 0] -5.0 1e-6] && [within [lindex [lindex $rows end] 0] 60.0 1e-6]}] [lrange $rows 0 1]
+check plot_overload_milliamps [expr {$ok && [within [lindex $rows 5 1] 2.0 1e-6] && [within [lindex $rows 5 3] 1.0 1e-6]}] [lindex $rows 5]
 lassign [plot_rows model fast_model.dat] ok rows
 check plot_model_nanoseconds [expr {$ok && [within [lindex $rows 1 0] 2.0 1e-9] && [within [lindex $rows 1 1] 0.4645 1e-9]}] $rows
 
@@ -347,7 +293,7 @@ proc copy_case {name} {
 proc generate {folder args} {
     global gds
     set options [list --channel [file join $folder runs demo_channel] --core [file join $folder runs demo_core] \
-        --configs [file join $folder signoff] --out [file join $folder doc] --readme [file join $folder README.md] --gds $gds]
+        --pending [file join $folder signoff pending] --out [file join $folder doc] --readme [file join $folder README.md] --gds $gds]
     lassign [run_script [concat $options $args]] status out errors
     set datasheet ""
     if {[file exists [file join $folder doc datasheet.md]]} {
@@ -361,24 +307,25 @@ proc has_line {text line} {
 }
 
 set folder [copy_case complete]
-lassign [generate $folder --schematic [file join $folder runs demo_schematic]] status out errors datasheet readme
+lassign [generate $folder] status out errors datasheet readme
 check complete_exits_0 [expr {$status eq "0"}] "status $status: $errors"
 check complete_quiet_stderr [expr {$errors eq ""}] $errors
-check complete_generated_line [string match "<!-- Generated by doc/datasheet.tcl from *demo_channel*demo_core*demo_schematic*" $datasheet] [lindex [split $datasheet \n] 0]
+check complete_generated_line [string match "<!-- Generated by doc/datasheet.tcl from *demo_channel*demo_core*" $datasheet] [lindex [split $datasheet \n] 0]
 foreach {name line} {
-    gain "| transimpedance | at least 83 dBOhm | 85 | 86 | 84 | 84, fast | extracted | 84.1, fast | demo_channel |"
-    offset "| offset | -0.6 to 0.6 uA | -0.2 (sample 1) | 0.3 (sample 1) | 0.25 (sample 2) | 0.3, slow sample 1 | extracted | not run | demo_channel |"
-    stretch "| sleep_power (stretch) | at most 1.3 mW | 0.45 | 0.17 | 0.9 | 0.9, fast | extracted | not run | demo_channel |"
-    typical_only "| awake_power | at most 6 mW, tt only | 1.4 | - | - | 1.4, tt | extracted | not run | demo_channel |"
-    project_low_side "| pulse_threshold_8 (project) | -0.6 to 0.6 uA | 0.15 | -0.45 | 0.1 | -0.45, slow | extracted | not run | demo_channel |"
-    pending_mark "| slack_slow (pending) | at least 0 ns, tt only | 0.5 | - | - | 0.5, tt | routed logic | not run | demo_channel |"
-    model_row "| model_peak | at most 10 % | 3 | 7 | 5 | 7, slow | model | not run | demo_channel |"
-    core_row "| core_bandwidth | at least 80 MHz | 198 | 211 | 179 | 179, fast | extracted | not run | demo_core |"
+    gain "| transimpedance | at least 83 | 84 dBOhm | fast | 84 to 86, 3 values | pass | extracted | demo_channel |"
+    offset "| offset | at least -0.6, at most 0.6 | 0.3 uA | slow sample 1 | -0.2 to 0.3, 6 values | pass | extracted | demo_channel |"
+    stretch "| sleep_power (stretch) | at most 0.5 | 0.9 mW | fast | 0.17 to 0.9, 3 values, 2 outside | missed | extracted | demo_channel |"
+    typical_only "| awake_power | at most 6 | 1.4 mW | tt | - | pass | extracted | demo_channel |"
+    pending_mark "| slack_slow (pending) | at least 0 | -0.5 ns | tt | - | fail, pending | routed logic | demo_channel |"
+    model_row "| model_peak | at most 10 | 7 % | slow | 3 to 7, 3 values | pass | model | demo_channel |"
+    core_row "| core_bandwidth | at least 80 | 179 MHz | fast | 179 to 211, 3 values | pass | extracted | demo_core |"
     model_table "| peak_error_pct | model | 3 | 7 | 5 |"
     model_parameter "| rf_ohm | 20000 | 21000 | 19000 |"
     model_beside_transistors "| ac.tz_dbohm, transistors (extracted) | 85 | 86 | 84 |"
     flow_table "| slack_fast_ns | routed logic | 3.25 |"
     rtl_table "| unknown_outputs | model | 0 |"
+    overload_table "| recovery_ns | extracted | 9.5 | 12.25 | 8 |"
+    psrr_table "| psrr_100mhz | extracted | 0.4 | 0.4 | 0.4 |"
     pending_reason "- slack_slow: the flow is a stand-in here"
     fault_row "| gate_fault | demo_core | pass, caught by lvs:tia_core |"
     area_row "| area | 4346 um2 |"
@@ -386,11 +333,11 @@ foreach {name line} {
     check complete_$name [has_line $datasheet $line] "no line '$line'"
 }
 check complete_parameter_series [string match "*\n| dac_current_ua_N, N = 0 to 5 | -7.875 to -6.625 | *" $datasheet] "no row for the DAC levels"
-check complete_timing_from_run [string match "*1.16 / 1.16 / 1.16 us at tt / slow / fast*" $datasheet] "cal_time not in the timing table"
+check complete_timing_from_run [string match "*at most 1.16 us at tt in the channel run*" $datasheet] "cal_time not in the timing table"
 check complete_nothing_missing [expr {[string first missing $datasheet] < 0 && [string first "## Missing" $datasheet] < 0}] "datasheet says missing"
-check complete_readme_table [has_line $readme "| offset | -0.6 to 0.6 uA | -0.2 (sample 1) | 0.3 (sample 1) | 0.25 (sample 2) | 0.3, slow sample 1 | extracted | not run | demo_channel |"] $readme
+check complete_readme_table [has_line $readme "| offset | at least -0.6, at most 0.6 | 0.3 uA | slow sample 1 | -0.2 to 0.3, 6 values | pass | extracted | demo_channel |"] $readme
 check complete_readme_kept [expr {[string first "Text after the table." $readme] > 0 && [string first "an old table" $readme] < 0}] $readme
-foreach picture {transimpedance noise offset channel pulse model tia_core_layout} {
+foreach picture {transimpedance noise offset channel pulse overload model tia_core_layout} {
     set path [file join $folder doc $picture.png]
     set ok [file isfile $path]
     if {$ok} {
@@ -404,22 +351,8 @@ foreach picture {transimpedance noise offset channel pulse model tia_core_layout
 }
 
 # A second run on the same README replaces its own table.
-lassign [generate $folder --schematic [file join $folder runs demo_schematic]] status out errors datasheet readme
-check rerun_one_table [expr {$status eq "0" && [llength [lsearch -all [split $readme \n] "| row |*"]] == 1}] $readme
-
-set folder [copy_case no_schematic]
 lassign [generate $folder] status out errors datasheet readme
-check no_schematic_exits_0 [expr {$status eq "0"}] "status $status: $errors"
-check no_schematic_not_run [has_line $datasheet "| transimpedance | at least 83 dBOhm | 85 | 86 | 84 | 84, fast | extracted | not run | demo_channel |"] "schematic cell is not 'not run'"
-
-# A schematic run of one corner fills its cells from that corner alone.
-set folder [copy_case schematic_one_corner]
-set path [file join $folder runs demo_schematic spec values.csv]
-write_file $path [join [lsearch -all -inline -not -regexp [split [read_file $path] \n] {,(slow|fast),}] \n]
-lassign [generate $folder --schematic [file join $folder runs demo_schematic]] status out errors datasheet readme
-check schematic_one_corner_exits_0 [expr {$status eq "0"}] "status $status: $errors"
-check schematic_one_corner_cell [has_line $datasheet "| transimpedance | at least 83 dBOhm | 85 | 86 | 84 | 84, fast | extracted | 85.1, tt (run at tt only) | demo_channel |"] \
-    "no transimpedance line with a tt-only schematic cell"
+check rerun_one_table [expr {$status eq "0" && [llength [lsearch -all [split $readme \n] "| row |*"]] == 1}] $readme
 
 # BROKEN RUNS
 # Each must exit 1 after writing a datasheet that marks what is missing.
@@ -444,33 +377,36 @@ proc broken {name change phrase {expected_line ""}} {
     verdict ${name}_fails $problems
 }
 
-proc drop_rows {folder rows} {
-    set path [file join $folder runs demo_channel spec values.csv]
-    set kept {}
-    foreach line [split [read_file $path] \n] {
-        if {[lindex [split $line ,] 0] ni $rows} {
-            lappend kept $line
-        }
+proc edit_report {folder run old new} {
+    set path [file join $folder runs $run report.json]
+    set text [read_file $path]
+    if {[string first $old $text] < 0} {
+        error "the $run report holds no '$old'"
     }
-    write_file $path [join $kept \n]
+    write_file $path [string map [list $old $new] $text]
 }
 
 broken model_logic_flow_missing {
     foreach bench {model rtl flow} {
         file delete -force [file join $folder runs demo_channel spec $bench]
     }
-    drop_rows $folder {model_peak rtl_bench slack_slow}
-} "row model_peak has no figure at slow" "| model_peak | at most 10 % | missing | missing | missing | missing | model | not run | demo_channel |"
+} "model/tt"
 broken model_corner_missing {
     file delete -force [file join $folder runs demo_channel spec model slow]
 } "model/slow" "| peak_error_pct | model | 3 | missing | 5 |"
-broken pending_row_missing {
-    drop_rows $folder {slack_slow}
-} "row slack_slow has no figure at tt" "| slack_slow (pending) | at least 0 ns, tt only | missing | - | - | missing | routed logic | not run | demo_channel |"
-broken values_garbled {
-    set path [file join $folder runs demo_channel spec values.csv]
-    write_file $path [string map {85.0 abc} [read_file $path]]
-} "not a number" "| noise | at most 30 nA rms | missing | missing | missing | missing | extracted | not run | demo_channel |"
+broken row_text_garbled {
+    edit_report $folder demo_channel "12.0622 nA rms (at most 30) at fast" "12.0622 nA rms at fast"
+} "row noise"
+broken row_figure_differs {
+    edit_report $folder demo_channel "\"spec.wake\": 0.02" "\"spec.wake\": 0.04"
+} "row wake as 0.04"
+broken offset_row_missing {
+    edit_report $folder demo_channel "\"spec.offset\": 0.3," ""
+    edit_report $folder demo_channel "\"name\": \"offset\"," "\"name\": \"offset_gone\","
+} "no run gives row offset"
+broken overload_missing {
+    file delete -force [file join $folder runs demo_channel spec overload fast]
+} "plot overload"
 broken mc_sample_missing {
     file delete -force [file join $folder runs demo_channel spec mc fast_sample_2]
 } "plot offset"
@@ -508,7 +444,7 @@ broken layout_not_signed_off {
 # No run at all still gives a datasheet, which says so, and an error.
 set folder [copy_case no_runs]
 lassign [run_script [list --channel [file join $folder absent_channel] --core [file join $folder absent_core] \
-    --configs [file join $folder signoff] --out [file join $folder doc] --readme [file join $folder README.md] --gds $gds]] status out errors
+    --pending [file join $folder signoff pending] --out [file join $folder doc] --readme [file join $folder README.md] --gds $gds]] status out errors
 set datasheet_path [file join $folder doc datasheet.md]
 check no_runs_fail [expr {$status eq "1" && [string match "*absent_channel/report.json*" $errors] && [file exists $datasheet_path]
     && [string match "*This datasheet is incomplete.*" [read_file $datasheet_path]]}] "status $status: $errors"
@@ -519,8 +455,8 @@ lassign [generate $folder --colour red] status out errors
 check unknown_option_fails [expr {$status eq "1" && [string match "*unknown option*" $errors]}] "status $status: $errors"
 lassign [generate $folder --readme [file join $folder absent.md]] status out errors
 check absent_readme_fails [expr {$status eq "1" && [string match "*cannot open*absent.md*" $errors]}] "status $status: $errors"
-lassign [generate $folder --schematic [file join $folder runs demo_channel]] status out errors datasheet
-check extracted_as_schematic_fails [expr {$status eq "1" && [string match "*simulated tia_core from an extraction*" $errors]}] "status $status: $errors"
+lassign [generate $folder --pending [file join $folder absent_pending]] status out errors datasheet
+check absent_pending_fails [expr {$status eq "1" && [string match "*cannot open*absent_pending*" $errors]}] "status $status: $errors"
 
 file delete -force [datasheet::scratch]
 finish

@@ -25,12 +25,17 @@ proc write_loop {path a0 poles {cin 0.8e-12} {sign 1}} {
     close $channel
 }
 
-proc loop_case {name awake sleep} {
+# The loaded run defaults to the awake loop with one more pole at 200 MHz.
+proc loop_case {name awake sleep {loaded ""}} {
     global work
     set folder [file join $work $name]
     file mkdir $folder
+    if {$loaded eq ""} {
+        set loaded [list [lindex $awake 0] [concat [lindex $awake 1] 200e6] {*}[lrange $awake 2 end]]
+    }
     write_loop [file join $folder loop_awake.dat] {*}$awake
     write_loop [file join $folder loop_sleep.dat] {*}$sleep
+    write_loop [file join $folder loop_loaded.dat] {*}$loaded
     return [run_figures [list $folder]]
 }
 
@@ -46,6 +51,18 @@ if {$status eq "ok"} {
     check two_pole_margin [within [dict get $figures sleep_pm_deg] 28.96 0.3] [dict get $figures sleep_pm_deg]
     check two_pole_crossover [within [dict get $figures sleep_crossover_mhz] 77.46 0.8] [dict get $figures sleep_crossover_mhz]
     check input_capacitance [within [dict get $figures cin_pf] 0.8 0.001] [dict get $figures cin_pf]
+}
+
+# The loaded run has its own file. Poles at 20 and 60 MHz, a0 = 16: with u = f^2 in
+# MHz^2, u^2 + 4000 u - 367200000 = 0 gives a crossover of 131.40 MHz and a margin of
+# 180 - atan(6.570) - atan(2.190) = 33.20 deg.
+lassign [loop_case loaded {10 {10e6}} {16 {20e6 20e6}} {16 {20e6 60e6}}] status figures
+if {$status eq "ok"} {
+    check loaded_margin [within [dict get $figures loaded_pm_deg] 33.20 0.3] [dict get $figures loaded_pm_deg]
+    check loaded_crossover [within [dict get $figures loaded_crossover_mhz] 131.40 1.3] [dict get $figures loaded_crossover_mhz]
+    check loaded_leaves_awake [within [dict get $figures pm_deg] 95.74 0.3] [dict get $figures pm_deg]
+} else {
+    check loaded_runs 0 $figures
 }
 
 # Awake and sleep swapped: each figure must follow its own file.
@@ -85,6 +102,7 @@ foreach {name row} {
     set folder [file join $work $name]
     file mkdir $folder
     write_loop [file join $folder loop_awake.dat] 10 {10e6}
+    write_loop [file join $folder loop_loaded.dat] 10 {10e6}
     if {$row ne ""} {
         write_loop [file join $folder loop_sleep.dat] 10 {10e6}
         set channel [open [file join $folder loop_sleep.dat] a]
@@ -94,5 +112,13 @@ foreach {name row} {
     lassign [run_figures [list $folder]] status figures
     check ${name}_fails [expr {$status eq "error"}] "printed $figures"
 }
+
+# The loaded file missing.
+set folder [file join $work loaded_missing]
+file mkdir $folder
+write_loop [file join $folder loop_awake.dat] 10 {10e6}
+write_loop [file join $folder loop_sleep.dat] 10 {10e6}
+lassign [run_figures [list $folder]] status figures
+check loaded_missing_fails [expr {$status eq "error"}] "printed $figures"
 
 finish

@@ -9,7 +9,7 @@ namespace eval testlib {
     variable program ""           ;# name it signs its messages with
     variable limit 60             ;# seconds for one run of it
     namespace export check verdict listed_miss scratch finish within corners uneven_grid
-    namespace export figure_script run_script run_figures check_failure unpack
+    namespace export figure_script run_script run_figures check_failure unpack expect_figures write_sweep
 }
 
 # RESULTS
@@ -194,6 +194,39 @@ proc testlib::run_figures {arguments} {
         return [list garbled $figures]
     }
     list ok $figures
+}
+
+# A logarithmic frequency sweep of one response, as an ngspice wrdata file.
+proc testlib::write_sweep {path header response per_decade start stop} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $header
+    set count [expr {int(round($per_decade * log10($stop / $start)))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set frequency [expr {$start * pow(10.0, double($index) / $per_decade)}]
+        puts $channel [format " %.7e  %.7e " $frequency [{*}$response $frequency]]
+    }
+    close $channel
+}
+
+# Expected is {figure value tolerance ...}, and nothing else may be printed.
+proc testlib::expect_figures {name arguments expected} {
+    lassign [run_figures $arguments] status figures
+    if {$status ne "ok"} {
+        check $name 0 $figures
+        return
+    }
+    set problems {}
+    set names [lmap {figure value tolerance} $expected {set figure}]
+    if {[lsort [dict keys $figures]] ne [lsort $names]} {
+        lappend problems "printed [dict keys $figures]"
+    }
+    foreach {figure value tolerance} $expected {
+        if {[dict exists $figures $figure] && ![within [dict get $figures $figure] $value $tolerance]} {
+            lappend problems "$figure = [dict get $figures $figure], expected [format %.6g $value]"
+        }
+    }
+    verdict $name $problems
 }
 
 # The run must exit 1, print nothing and give one line on stderr, signed by

@@ -1,44 +1,50 @@
 # lodtrim
 
-lodtrim is one self-calibrating readout channel for the receiver array of a direct
-time-of-flight LiDAR sensor on IHP SG13G2, built on the kit's 1.2 V sg13_lv devices.
-A photodiode drives a three-stage inverter TIA with one 20 kOhm rppd feedback resistor.
-A continuous-time comparator compares the TIA output with a replica of the first stage,
+lodtrim is a self-calibrating readout channel for the receiver array of a direct
+time-of-flight LiDAR sensor on IHP SG13G2, built on the kit's 1.2 V sg13_lv devices. A
+photodiode drives a three-stage inverter TIA with one 20 kOhm rppd feedback resistor. A
+continuous-time comparator compares the TIA output with a replica of the first stage,
 and a sign-magnitude trim DAC at the TIA input cancels the offset of that comparison.
+
 At power-up a 6-bit successive-approximation search sets the DAC in the dark and then
 adds a threshold code from pins, so the detection threshold referred to input current
-is the same in every channel. Between shots the channel can sleep: the first two stages
-are power-gated and bypassed, and the third stage alone holds the input node through
-the feedback resistor, so the channel wakes without a new search.
+is the same in every channel. Between shots the channel can sleep. The first two stages
+are then power-gated and bypassed, and the third stage alone holds the input node
+through the feedback resistor, so the channel wakes without a new search.
+
+The input node is protected and kept quiet:
+- a wide PMOS clamp, biased one diode drop below avdd, takes a strong return (up to
+  2 mA) before any junction does and holds `in` below avdd;
+- a MIM capacitor from avdd to `in` supplies the photodiode's charge as avdd moves, so
+  a supply step does not reach the comparator through the feedback resistor.
 
 ```
-                     avdd                                        dvdd
-  photodiode           |                                           |
-  0.49 pF, 50 Ohm ─in─┬──[A1]──n1──[A2]──n2──[A3]──┬── out ──┐     lodtrim_cal (RTL)
-                      │   S1 bypass   S2 bypass     │         │     sync, SAR, + thr
-                      ├──────────── Rf 20k ─────────┘   comparator ── cmp ──┬──► logic
-                      │                              replica ─ ref ─┘        └─[AND]─ det
-                      │                                                          ▲ det_en
-                      └── trim_dac ◄── trim_sign, trim_mag[4:0], search ◄── logic
-                             ▲ vbn, vbp                   awake ─► tia_core
-                           bias ◄── iref 10 uA
+                          avdd                                         dvdd
+  photodiode     clamp      |                                            |
+  0.49 pF, 50 Ohm ─in─┬──┬──[A1]──n1──[A2]──n2──[A3]──┬── out ──┐    lodtrim_cal (RTL)
+                   Ccan  │   S1 bypass   S2 bypass     │         │    sync, SAR, + thr
+                  (avdd) ├──────────── Rf 20k ─────────┘  comparator ── cmp ──┬──► logic
+                         │                             replica ─ ref ─┘        └─[AND]─ det
+                         │                                                         ▲ det_en
+                         └── trim_dac ◄── trim_sign, trim_mag[4:0], search ◄── logic
+                                ▲ vbn, vbp                   awake ─► tia_core
+                              bias ◄── iref 10 uA
 ```
 
-The TIA core (the three stages, their sleep switches and driver, Rf and the replica) is
-drawn in Magic from the kit's device generators and every bench simulates its extraction.
-The trim DAC, the comparator and the bias block stay schematics with estimated wire loads.
+The TIA core (the three stages, their sleep switches and driver, Rf, the replica, the
+clamp and the cancellation capacitor) is drawn in Magic from the kit's device generators,
+and every bench simulates its extraction. The trim DAC, the comparator and the bias
+block stay schematics with estimated wire loads.
 
 ## Results
 
-The table is written by `make datasheet` from the sign-off runs that `make test` leaves in
-build/signoff, and is the results table of doc/datasheet.md, which also gives the model's
-parameters, the logic's figures, the plots and the channel's timing. The view column says
-whether a figure comes from the extracted core (with the trim DAC, comparator and bias as
-schematics), from the real-number model, or from the routed logic. The table below was
-made from `make test` in a fresh clone on 2026-12-22 (runs lodtrim and tia_core are
-`signoff run signoff/lodtrim.toml` and `signoff/tia_core.toml`), and its schematic
-column from `make schematic` in the same clone; the final CI run gave the same figures.
-Slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 105 C with bcs passives.
+The table is written by `make datasheet` from the report.json of the sign-off runs that
+`make test` leaves in build/signoff (runs lodtrim and tia_core are `signoff run
+signoff/lodtrim.toml` and `signoff/tia_core.toml`). Each row gives its worst figure over
+the corners and mismatch samples and where it stands. The view column says whether a
+figure comes from the extracted core (with the trim DAC, comparator and bias as
+schematics), from the real-number model, or from the routed logic. Slow is ss, 1.08 V,
+-40 C with wcs passives, fast is ff, 1.32 V, 105 C with bcs passives.
 
 <!-- results table generated by doc/datasheet.tcl -->
 | row | limit | tt | slow | fast | worst | view | schematic | run |
@@ -76,32 +82,10 @@ Slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 105 C with bcs 
 | core_bandwidth | at least 80 MHz | 198.4 | 211.7 | 179.8 | 179.8, fast | extracted | not run | tia_core |
 <!-- end of results table -->
 
-The drawn core passes DRC in the kit's KLayout deck and LVS in netgen, and measures
-51.9 x 83.5 um (4346 um2). Magic extracts 488 fF of wiring capacitance, of which 22 fF
-is on `in` and 21.5 fF on `out`.
-
-The pulse threshold is the smallest 5 ns pulse that sets `cmp`, less thr x 0.25 uA, with
-the code set by pins at the calibrated code plus thr. The offset before calibration over
-the 60 samples lies between -0.81 and +0.65 uA, and after it between -0.126 and +0.117 uA
-(extracted). The loop gain is 10.3 to 12.6 with its
-crossover at 108 to 115 MHz, and the input capacitance seen by the photodiode current,
-the photodiode's own 0.49 pF included, is 0.754 to 0.758 pF (extracted).
-
-The channel run also prints how far the input node and the reference move when the core
-is gated (extracted, worst of the three corners): `in` moves by up to 26 mV at sleep entry
-and 30 mV at wake, of which about 14 mV is the expected shift of the hold level, and `ref`
-by up to 5 mV and 29 mV. After a sleep of three clocks the output is within 0.010 mV of its
-quiescent value 20 ns after wake-up.
-
-`make cal-yield` ran 2000 calibrations a corner by the logic on the fitted models, with
-offsets before calibration drawn from the spread of the mc samples (mean -0.19 to -0.05 uA,
-sigma 0.29 to 0.36 uA). None fell outside +-0.3 uA, and the worst residual was 0.133 uA
-(model, from the sign-off run of the CI clone). The model's DAC has no mismatch and the
-model no noise, so these records test the search and its centring, not the DAC's
-mismatch. The records and their summary are in doc/cal_yield/.
-
-Rows that are not met, or whose bench is not built, are listed with their reasons in
-signoff/pending, which CI prints.
+Rows that are not met, or whose part is not built, are listed with their reasons in
+signoff/pending, which CI prints. The datasheet (doc/datasheet.md) adds the model's
+parameters, the logic's figures, the overload and supply figures at each corner, and the
+plots.
 
 ## Tools
 
@@ -123,6 +107,7 @@ The project needs these tools, as installed on the project's machines:
 signoff judges more than the figures: it also checks the copied limits against the lock.
 While open items remain, `signoff run` ends SIGNOFF OPEN, which is not a sign-off.
 
+
 ## Commands
 
 On a fresh machine with the tools above, two commands do the set-up and the check:
@@ -130,35 +115,18 @@ On a fresh machine with the tools above, two commands do the set-up and the chec
     make typ     # the whole channel at typical: ramp, calibration, dark, pulses, sleep, wake
     make test    # the project's own tests, then signoff run on every configuration in signoff/
 
-`make gds` draws the core into build/layout/tia_core.gds. `make layout` draws it, runs
+Both draw the core first when build/layout/tia_core.gds is missing or older than its
+script. `make corners` repeats the channel run at slow and fast, and `make mc` runs the
+co-simulated calibration with 20 mismatch samples at each corner. `make layout` runs
 signoff on signoff/tia_core.toml (DRC, LVS, extraction, the core's bandwidth and its
-planted layout fault), reruns the channel's benches at the three corners on the
-extraction and redraws doc/tia_core_layout.png. `make corners` repeats the channel run at
-slow and fast, and `make mc` runs the co-simulated calibration with 20 mismatch samples at
-each corner and prints the offset before and after trim. `make crossings` runs the short
-benches and the channel at the crossings of the specification ranges, outside CI.
-`make devices` runs the device sweep that chose the channel length.
-
-`make model` fits the real-number model from block runs at tt, slow and fast and
-compares it with the transistors (fitted parameters and figures are printed, and
-build/model/spec/model/CORNER/ keeps params.txt and both pulse responses). `make flow`
-takes the calibration logic through the kit's OpenROAD flow in build/flow and prints its
-slack and violations. After `make test`, `make cal-yield` runs 2000 calibrations a corner
-on the fitted models, and `make datasheet` writes doc/datasheet.md, its plots and the
-results table above from the sign-off runs in build/signoff. `make schematic` runs the
-channel's benches on the schematics into build/schematic, and `make datasheet` then fills
-the datasheet's schematic column.
-
-CI runs `.ci/run`, which installs Tcl, tcllib, make and gnuplot from Debian, prints
-signoff/pending and runs `make test`. On 8 cores the whole of `.ci/run` took 1064 s in a
-fresh clone with an empty HOME, of which the benches of signoff/lodtrim.toml took 726 s
-and its four planted faults 151 s. The run before, on the same design, took 888 s in all.
-The rtl bench takes about 50 s alone, against a plan of 20 s, because each of its 800 or
-so calibrations steps the model. One mc sample takes
-51 s alone at tt on the extracted core, against a budget of 30 s. The deck was shortened
-from 126 s (the clock runs only around the search, the ramps are shorter, reltol is
-1e-3), and the rest is the device evaluation of about 11,000 Newton iterations at 4 ms
-each. The 60 samples take about 45 CPU-minutes.
+planted layout fault), reruns the channel's benches on the extraction and redraws
+doc/tia_core_layout.png. `make model` fits the real-number model and compares it with the
+transistors, `make flow` takes the calibration logic through the kit's OpenROAD flow, and
+`make datasheet` writes doc/datasheet.md, its plots and the table above after `make test`.
+Outside CI, `make crossings` runs the short benches at the crossings of the specification
+ranges, `make cal-yield` runs 2000 calibrations a corner on the fitted models, `make
+schematic` runs the channel's benches on the schematics, `make devices` runs the device
+sweep that chose the channel length, and `make rails` writes the table of rail currents.
 
 ## Using the channel
 
@@ -166,8 +134,8 @@ each. The 60 samples take about 45 CPU-minutes.
 |---|---|---|
 | avdd, avss | supply | analog supply, 1.08 to 1.32 V |
 | dvdd, dvss | supply | logic and boundary cells, same range |
-| in | analog | photodiode input, TIA summing node. Photocurrent flows into it. |
-| out, ref | analog | TIA output and replica reference, for probing |
+| in | analog | photodiode input, TIA summing node. Photocurrent flows into it, and the clamp holds it below avdd up to 2 mA. |
+| out, ref | analog | TIA output and replica reference, internal. Each takes at most 0.5 pF from outside the channel (a probe or a pad), which the loop bench holds at every corner. |
 | iref | analog | 10 uA reference current sourced into the bias block |
 | trim_sign, trim_mag[4:0], search | digital in | DAC code and the search cell, from the logic |
 | awake | digital in | 1 awake, 0 sleep, from the logic |
@@ -204,163 +172,18 @@ Limits of use:
   samples of `cmp` half a clock apart both read 1, so a single pulse shorter than 25 ns
   leaves the result unchanged.
 
-## Design notes
 
-Slow corner first. A 0.13 um device at ss, -40 C has Vtn + |Vtp| of 1.04 V, more than the
-1.08 V supply allows for an inverter at its trip point. `make devices` sweeps Vt (constant
-current, 0.1 uA x W/L) against L at the three corners. At L = 0.3 um the sum is 0.84 V at
-slow, and a self-biased inverter with Wp = 2 Wn trips at 0.49 / 0.53 / 0.58 V at slow /
-typical / fast and draws 6.5 / 23.7 / 49.0 uA per um of Wn. Every TIA stage and the replica
-use L = 0.3 um and P/N = 2, so every node of the chain sits at the same trip point.
+## Documents
 
-- Each stage has a complementary diode load, so its gain is a ratio of transconductances.
-  The loop gain is 10.3 to 12.6 over the corners on the extraction, with no feedback
-  capacitor.
-- A1 is four units of the replica: input NMOS 4 um, input PMOS 2 x 4 um, loads 1.5 and
-  3 um, header 3 x 3.5 um and footer 2 x 2.625 um a unit. The load unit is 1.5 um because
-  1.25 um fingers carry less current per um and raised the loop gain to 15 at slow.
-- Every stage and the replica have a header and a footer at the same current density.
-  Those of A1 and A2 switch, those of A3 and the replica are always on, so the drops
-  match and A3 trips where A1 does.
-- The switch driver makes pwr as awake OR awake delayed, and the bypass enable as
-  NOT(awake AND awake delayed), so the stages are powered before the bypasses open and
-  bypassed before they lose power. The footer gates (pwr) and header gates (pwr_b) are
-  driven from one node through paths of equal delay, an inverter and a transmission gate
-  against two inverters, so each header and footer pair switches together. In sleep small
-  pull devices drive each gated stage's rails to the far supply, so the charge left on
-  them goes to the supplies and not through n1 into `in`. On the extraction the bypasses
-  close 3.3 to 4.1 ns before the stages lose power on sleep, and open 2.6 to 2.8 ns after
-  they are powered on wake (one transient of the channel's blocks with awake toggled, not
-  a bench of its own).
-- The DAC cells are whole numbers of 0.125 uA units over rppd degeneration, copies of the
-  bias block's diodes, so the LSB is iref/40 at every corner.
-- The comparator's PMOS pair (80/0.5 um on a 32 uA tail) runs in weak inversion with its
-  n-wells on the tail, and keeps 0.11 V for the tail at slow when fully steered. Both pair
-  currents land on diodes and reach the one high-swing node through mirrors, and the
-  output inverter is short, so the comparator recovers from the threshold's standing
-  imbalance (up to 120 mV at thr = 24) in 2.3 to 2.5 ns. It draws 60 to 70 uA at tt.
-
-The layout places A1 and the replica in six common-centroid rows (dummy, A, A, replica,
-A, A, dummy) for the input, load, header and footer devices of each polarity. Rf is two
-38.5 um rppd legs in series between the NMOS and PMOS regions, its input end beside A1's
-gates. avdd and avss run on 2.4 um Metal3 tracks, rated 4.8 mA against the 4.3 mA
-wake-up peak at fast.
-
-![drawn TIA core](doc/tia_core_layout.png)
-
-The design failures met on the way, with cause and fix, are in doc/failures.md, and the
-review of the plan and of the landed channel is in doc/design_review.rst.
-
-## Real-number model
-
-model/lodtrim_model.sv models the analog channel node by node, and runs in Icarus beside
-the calibration logic. Its equations:
-- the input node, Cin dv(in)/dt = i(light) + i(mismatch) - i(DAC) - (v(in) - v(out)) / Rf;
-- three inverting stages of total gain A0 with three poles, so the closed-loop
-  transimpedance is Rf A / (1 + A) with the loop's dynamics; A3's own gain is the loop
-  gain in sleep, and A1 and A2 share the rest;
-- the DAC's level for each of the 64 codes and the search cell, taken from a table;
-- the replica level, the quiescent output and the comparator's offset, so the channel's
-  systematic offset is that of the transistors;
-- the comparator as a lagged input difference that steers a high-swing node between the
-  rails through tanh, which gives its delay against overdrive and against the standing
-  imbalance of the threshold;
-- sleep, in which A3 alone holds `in` through Rf, and wake, in which A1 and A2 return with
-  a fitted time constant.
-
-The model bench (bench/model.tcl, one command bench at each corner) simulates the blocks
-on the same netlists as every other bench, the core extracted: the loop broken at Rf
-awake and asleep, the DAC at every code held at the trip point, closed-loop levels, the
-comparator's DC trip and 12 delays from standing imbalances of 37 and 110 mV with 2 to
-40 mV of overdrive, and a wake transient. model/fit.tcl fits the parameters (a simplex
-for the loop's poles with the Rf Cin pole divided out, and for the comparator's three
-constants), and writes params.txt, which the model reads at time 0. The bench then drives
-the transistors and the model with a 5 uA, 5 ns pulse at code 40 and prints the error of
-the peak output (model_peak). Because the model is refitted from the same circuit, a
-circuit fault moves both together, so the bench also prints the model's own
-transimpedance, bandwidth, mean LSB and, after a calibration by rtl/lodtrim_cal.sv, the
-smallest 5 ns pulse that sets `cmp` at thr = 8. Project rows hold those at the
-specification's limits, the LSB within 0.225 to 0.275 uA so that thr x LSB stays within
-0.6 uA of thr x 0.25 uA up to thr = 24.
-
-The model steps each first-order node exactly over a fixed base step (20 ps for the
-calibration, 1 ps for the pulse comparison, 100 ps in the logic's bench), lengthens the
-step up to 1 ns once every node has settled to 1 uV, and waits for an input to change
-once it has settled at 1 ns. Inputs are latched after each step, so a step never sees an
-input before its time.
-
-The sleep loop is fitted with one pole, which lands at 3 MHz at slow against 64 MHz at tt
-and 224 MHz at fast, and the loop bench's input capacitance in sleep at slow reads
-0.65 pF against 0.75 pF awake. The model's sleep dynamics at slow and its wake waveform
-beyond the fitted time constant are not compared with the transistors.
-
-## Calibration logic bench and flow
-
-bench/rtl_bench.sv is a self-checking Icarus testbench of rtl/lodtrim_cal.sv around the
-model at its typical parameters, run by bench/rtl.tcl as a command bench with no
-corners. Its expected codes come from the model's own DC law (`trip_light_ua`), and its
-offsets are placed half a step from each neighbour of the intended code. It covers reset
-with every output known, the search over offsets of both signs up to and past the DAC's
-range, `cmp` unknown for one trial and for all, thr bits split across a clock edge in
-both orders, thr above 24 and the clamp at code 63, cal_en at reset release, at 51 phases
-against the clock and again during a search, sleep requested during the search, a 10 uA,
-10 ns light pulse on each sampling edge of every trial and swept over the search in 5 ns
-steps at three offsets (the behavioural stand-in it replaced swept 2.5 ns steps at six
-offsets, which around the model would take four times as long), and 5 uA and 1 uA pulses after calibration. The whole run takes about
-25,000 clocks, and it stops as a failure past 100,000.
-
-flow/lodtrim_cal.tcl takes the logic through the kit's stock OpenROAD flow at 20 MHz with
-the slang front end, the slow and fast Liberty corners both repaired, a 5 % derate, and
-the clock tree and routing settings that the kit needs here. It then times the final
-database at each corner alone, with the flow's extraction, and bench/flow_figures.tcl
-reads the reports. The asynchronous inputs enter synchronisers, so hold is not checked
-from them. In the CI run the routed logic has 353 cells on 5835 um2, its worst setup slack
-is 14.76 ns at slow and its hold slack 0.31 ns at slow and 0.10 ns at fast (hold repair
-keeps a 0.1 ns margin), with no route, slew, capacitance or fanout violation. The flow
-takes about 3.5 minutes on two cores.
-
-## Verification
-
-What was run for the figures above, and what was not:
-- `make test` in a fresh clone: 756 cases of the project's own tests passed, with one
-  listed miss (the DAC block's capacitance at `in` reads 51 fF at fast against its own
-  50 fF budget, which predates the wire estimate of its output bus; the channel's whole
-  input capacitance is inside its budget). Then `signoff run signoff/tia_core.toml`
-  ended SIGNOFF PASS (DRC clean, LVS matched, core_bandwidth met at the three corners, the
-  planted layout fault caught) and `signoff run signoff/lodtrim.toml` ended SIGNOFF PASS,
-  every row met on the extracted core, the model and the routed logic, and its four
-  planted faults caught.
-- Planted faults, each a patch that signoff applies to a copy: bypass_closed_awake swaps
-  the gates of the bypass switches in the schematic and the layout script and fails the
-  transimpedance row; driver_never_gates ties the driver's NOR and NAND inputs to avdd,
-  so the core never sleeps, and fails the sleep loop gain row; replica_gate_on_in draws
-  the replica's input gate on `in` in the layout alone and fails LVS;
-  bias_diode_half_units draws the bias block's NMOS reference diode with 40 fingers in
-  place of 80, which raises every DAC cell's current, and fails the model's LSB row
-  (0.310 uA at fast, 0.291 at tt, 0.272 at slow); either_sample_keeps_bit lets one sample
-  of `cmp` keep a trial bit and fails the rtl bench (13 cases fail). Each fault in the drawn core redraws the GDS in its build step.
-- The measurement scripts (bench/*_figures.tcl) are tested on synthetic data with known
-  answers, on broken input, and in tests/test_noise_units.tcl a 20 kOhm rppd alone is held
-  to 4kT/R, which shows that the kit's poly resistor makes noise and that ngspice's
-  integrated noise is read as an rms value.
-- The calibration logic passes the rtl bench around the model (cases above, worst
-  cal_en phase 1.20 us), and is co-simulated with the transistors in the channel and mc
-  benches.
-- `make crossings` ran ac, loop, noise, startup, pulse and channel once on the extracted
-  core at ss, -40 C, 1.32 V, at ff, 105 C, 1.08 V, at each process corner with its
-  passives swapped, and at ff, -40 C, 1.32 V with bcs passives. Every figure held its row
-  there. The closest were transimpedance 84.25 dBOhm at ff, -40 C, bcs, peaking 0.98 dB
-  and phase margin 60.1 deg at ss with bcs passives, and a pulse excess of +0.35 uA at ff
-  with wcs passives. The block tests of the DAC, comparator and bias ran there too: 178
-  cases passed, with two listed misses, the DAC's 51 and 54 fF at `in` against its own
-  50 fF budget. mc was not run at the crossings. The figures are in doc/crossings.md.
-- The model's fit, its parameter file reader and the figure scripts of the model, rtl,
-  flow, cal-yield and datasheet steps are tested on known inputs and broken ones
-  (tests/test_model_*.tcl, test_rtl.tcl, test_flow_*.tcl, test_cal_yield.tcl,
-  test_datasheet.tcl).
-- Not run: antenna and density rules on the core; the flow's own DRC and LVS (the flow's
-  `make lvs` fails as installed); the model against the transistors at thr = 16 and 24,
-  and its wake waveform beyond the fitted time constant.
+| file | contents |
+|---|---|
+| doc/datasheet.md | results at every corner, ports, modes, timing, plots, model and layout (generated) |
+| doc/design_notes.md | the sizes and choices behind each block, the model and the logic's bench and flow |
+| doc/verification.md | what was run and what was not, the planted faults and the CI wall time |
+| doc/rail_currents.md | peak and average current of each rail of the drawn core against its width and cuts (generated) |
+| doc/design_review.rst | the review findings, their fixes and the runs that cover them |
+| doc/failures.md | design failures met, with cause and fix |
+| doc/crossings.md | the short benches at the crossings of the specification ranges |
 
 ## Files
 
@@ -374,4 +197,4 @@ What was run for the figures above, and what was not:
 | bench/ | ngspice testbenches, the photodiode model, the co-simulation wrapper, the figure scripts, the model, rtl, flow and cal-yield benches |
 | signoff/ | the configurations, the copied limits and the pending list |
 | tests/ | the project's own tests, tests/cases for inputs written here, tests/faults for planted faults |
-| doc/ | the datasheet and its generator and plots, design review table, design failure notes, the crossings record and the calibration records |
+| doc/ | the documents above, the datasheet's generator and plots, and the calibration records |

@@ -15,73 +15,70 @@ is lowest, which gives the lowest transimpedance.
 
 The corners are in bench/crossings.toml, which holds the benches and figure scripts of
 signoff/lodtrim.toml and no rows. It is not in signoff/, so CI does not run it.
-`make crossings` draws the core if needed, runs ac, loop, noise, startup, pulse and channel
-at each crossing into build/crossings/CORNER, and then runs the block tests
-(`tclsh tests/test_blocks.tcl --crossings`).
+`make crossings` draws the core if needed, runs ac, loop, noise, startup, pulse,
+overload, psrr and channel at every crossing into build/crossings, and then runs the block
+tests (`tclsh tests/test_blocks.tcl --crossings`).
 
 ## Results
 
-Every figure below was printed by `make crossings CORES=3` on 2026-12-21. The view is the
-same for each: tia_core simulated from the extraction of build/layout/tia_core.gds, with the
-trim DAC, comparator, bias and standard cells as schematics with their wire estimates.
-The command was run a second time after the listed miss below was added, and it printed the
-same figures.
+Every figure below was printed by one `make crossings CORES=5` run on the design as
+committed with the input clamp, the cancellation capacitor and A2's 3.5 um loads. The view
+is the same for each: tia_core simulated from the extraction of build/layout/tia_core.gds,
+with the trim DAC, comparator, bias and standard cells as schematics with their wire
+estimates.
 
 | figure | bench | limit | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs | ff_cold_high |
 |---|---|---|---|---|---|---|---|
-| tz_dbohm | ac | at least 83 dBOhm | 86.02 | 84.36 | 84.26 | 86.10 | 84.25 |
-| bw_mhz | ac | at least 80 MHz | 178.9 | 188.5 | 233.0 | 135.3 | 193.2 |
-| peaking_db | ac | at most 2 dB | 0 | 0 | 0.98 | 0 | 0 |
-| in_rms_na, 1 to 80 MHz, from .noise | noise | at most 30 nA rms | 8.96 | 12.52 | 10.29 | 11.53 | 9.52 |
-| pm_deg | loop | at least 45 deg | 77.72 | 76.23 | 60.08 | 83.39 | 81.19 |
-| a0 | loop | | 12.26 | 10.40 | 12.60 | 10.29 | 11.51 |
-| crossover_mhz | loop | | 113.7 | 114.0 | 128.1 | 94.4 | 131.3 |
-| cin_pf | loop | | 0.762 | 0.754 | 0.747 | 0.765 | 0.765 |
-| sleep_pm_deg | loop | at least 45 deg | 111.47 | 119.15 | 107.66 | 122.52 | 118.69 |
-| sleep_a0 | loop | 1.2 to 4 | 1.808 | 1.731 | 1.805 | 1.729 | 1.791 |
-| sleep_crossover_mhz | loop | | 12.10 | 14.68 | 4.82 | 12.35 | 15.95 |
-| settle_ns | startup | at most 1000 ns | 62.7 | 37.1 | 19.8 | 85.3 | 17.4 |
-| settle_out_ns | startup | | 0 | 0 | 0 | 0 | 0 |
-| settle_ref_ns | startup | | 0 | 0 | 0 | 0 | 0 |
-| settle_vbn_ns | startup | | 0 | 0 | 0 | 6.8 | 0 |
-| settle_vbp_ns | startup | | 62.7 | 37.1 | 19.8 | 85.3 | 17.4 |
-| excess_thr8_ua | pulse | within +-0.6 uA | 0.25 | 0.10 | 0 | 0.10 | 0.05 |
-| excess_thr16_ua | pulse | within +-0.6 uA | 0.25 | 0.15 | -0.15 | 0.25 | 0.10 |
-| excess_thr24_ua | pulse | within +-0.6 uA | 0.30 | 0.15 | -0.30 | 0.35 | 0.15 |
-| pulse_thr8_ua | pulse | | 2.25 | 2.10 | 2.00 | 2.10 | 2.05 |
-| pulse_thr16_ua | pulse | | 4.25 | 4.15 | 3.85 | 4.25 | 4.10 |
-| pulse_thr24_ua | pulse | | 6.30 | 6.15 | 5.70 | 6.35 | 6.15 |
+| tz_dbohm | ac | at least 83 dBOhm | 86.1 | 84.44 | 84.35 | 86.19 | 84.33 |
+| bw_mhz | ac | at least 80 MHz | 118.1 | 134 | 179.1 | 89.57 | 136.3 |
+| peaking_db | ac | at most 2 dB | 0 | 0 | 0.5042 | 0 | 0 |
+| in_rms_na, 1 to 80 MHz, from .noise | noise | at most 30 nA rms | 10.53 | 14.57 | 12.19 | 13.68 | 10.5 |
+| pm_deg | loop | at least 45 deg | 80.35 | 78.4 | 63.14 | 85.23 | 82.66 |
+| loaded_pm_deg, 0.5 pF on out and ref | loop | at least 45 deg | 69.26 | 65.28 | 46.31 | 76.51 | 73.09 |
+| a0 | loop |  | 13.96 | 11.62 | 14.44 | 11.53 | 13.05 |
+| crossover_mhz | loop |  | 80.87 | 85.04 | 97.99 | 66.69 | 97.78 |
+| cin_pf | loop |  | 1.237 | 1.159 | 1.163 | 1.23 | 1.174 |
+| sleep_pm_deg | loop | at least 45 deg | 113.2 | 120.6 | 106.2 | 123.4 | 119.7 |
+| sleep_a0 | loop | 1.2 to 4 | 1.808 | 1.724 | 1.805 | 1.728 | 1.791 |
+| settle_ns | startup | at most 1000 ns | 62.68 | 37.12 | 19.82 | 85.29 | 17.41 |
+| excess_thr8_ua | pulse | within +-0.6 uA | 0.35 | 0.15 | 0 | 0.25 | 0.1 |
+| excess_thr16_ua | pulse | within +-0.6 uA | 0.45 | 0.25 | -0.1 | 0.55 | 0.2 |
+| excess_thr24_ua | pulse | within +-0.6 uA | 0.6 | 0.35 | -0.2 | 0.8 | 0.3 |
+| in_peak_v | overload | at most 0 V | -0.1111 | -0.01068 | -0.01847 | -0.08801 | -0.149 |
+| errors | overload | 0 | 0 | 0 | 0 | 0 | 0 |
+| det_stretch_2ma_ns | overload | at most 10 ns | 4.238 | 3.942 | 6.146 | 3.37 | 3.11 |
+| recovery_ns | overload | at most 15 ns | 5.483 | 5.864 | 7.267 | 5.663 | 4.615 |
+| psrr_10mhz | psrr | at most 0.3 V/V | 0.00965 | 0.06673 | 0.06305 | 0.03751 | 0.0336 |
+| psrr_30mhz | psrr | at most 0.3 V/V | 0.02172 | 0.1892 | 0.1816 | 0.09908 | 0.09248 |
+| psrr_100mhz | psrr | at most 1 V/V | 0.06087 | 0.4854 | 0.5502 | 0.1962 | 0.2262 |
 | cal_time_us | channel | at most 1.5 us | 1.161 | 1.161 | 1.161 | 1.161 | 1.161 |
-| awake_mw | channel | at most 6 mW, at tt only | 1.501 | 1.304 | 0.408 | 2.913 | 2.882 |
-| sleep_mw | channel | at most 1.3 mW (stretch) | 0.498 | 0.436 | 0.174 | 0.904 | 0.891 |
-| wake_error_mv | channel | at most 15 mV | 0.0112 | 0.0078 | 0.0042 | 0.0132 | 0.0075 |
-| long_wake_error_mv | channel | | 0.0112 | 0.0078 | 0.0042 | 0.0132 | 0.0075 |
-| short_wake_error_mv | channel | | 0.0107 | 0.0072 | 0.0040 | 0.0126 | 0.0074 |
-| in_sleep_mv | channel | | 19.25 | 18.32 | 13.63 | 26.25 | 24.42 |
-| ref_sleep_mv | channel | | 4.39 | 5.41 | 5.00 | 4.32 | 5.97 |
-| in_wake_mv | channel | | 17.94 | 20.99 | 13.72 | 27.77 | 36.68 |
-| ref_wake_mv | channel | | 23.63 | 16.84 | 30.25 | 13.04 | 24.33 |
+| awake_mw | channel | at most 6 mW, at tt only | 1.585 | 1.331 | 0.4506 | 2.961 | 2.982 |
+| sleep_mw | channel | at most 1.3 mW (stretch) | 0.5943 | 0.4736 | 0.2195 | 0.9752 | 1.014 |
+| wake_error_mv | channel | at most 15 mV | 0.01196 | 0.008721 | 0.01443 | 0.01435 | 0.007982 |
 | errors | channel | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Each count that makes up errors (missed_pulses, false_hits, det_episodes,
-searches_after_wake, code_changes, sleep_current_faults, wake_current_faults and
-wake_excursion_faults) was 0 at every crossing. The pulse bench resolves the smallest
-detected pulse to 0.05 uA.
+Each count that makes up the channel's errors was 0 at every crossing. The pulse bench
+resolves the smallest detected pulse to 0.05 uA.
 
-No figure misses a limit of the specification or a row of the project at any crossing.
-The closest figures are these:
+One row of the project misses at a crossing:
 
-- Transimpedance is lowest at ff_cold_high (84.25 dBOhm) and at ss_bcs (84.26 dBOhm),
-  about 1.25 dB above the limit. Both have bcs passives, where rppd is lowest.
-- Peaking appears only at ss_bcs (0.98 dB), where the phase margin is also lowest
-  (60.1 deg). The likely cause is the slowest internal poles (ss, cold, low supply) meeting
-  the highest loop gain (12.6) and a crossover at 128 MHz.
-- Bandwidth is lowest at ff_wcs (135 MHz), where rppd is highest.
-- The pulse threshold is furthest from thr x 0.25 uA at ff_wcs (+0.35 uA at thr = 24)
-  and at ss_bcs (-0.30 uA at thr = 24), which leaves at least 0.25 uA to the row. It is
-  negative only at ss_bcs. We expect that the peaking there lets a 5 ns pulse overshoot
-  the threshold, but this has not been checked by a separate run.
-- Start-up is slowest at ff_wcs (85 ns, set by vbp).
+- The 5 ns pulse threshold at ff_wcs is 0.55 uA above thr x 0.25 uA at thr = 16 and
+  0.80 uA at thr = 24, against the row's 0.6 uA. It was 0.35 uA there before the clamp
+  and the cancellation capacitor raised the input capacitance from 0.77 to 1.23 pF, and
+  the bandwidth there fell from 135 to 90 MHz, the lowest of all corners and crossings.
+  Raising A2's gain further (loads of 3 and 6 um) did not mend it (0.85 uA) and took the
+  loaded phase margin at ss_bcs to 40 deg, so it stays listed in signoff/pending. The
+  threshold at thr = 8 (0.25 uA) and every locked row hold there.
+
+The closest of the other figures:
+
+- ss_cold_high reaches 0.60 uA at thr = 24, on the row's limit.
+- The loaded phase margin (0.5 pF on `out` and `ref`) is lowest at ss_bcs, 46.3 deg, with
+  63.1 deg unloaded and 0.50 dB of peaking there.
+- `in` stays 11 mV below avdd at ff_hot_low and 18 mV at ss_bcs for a 2 mA return.
+- psrr at 100 MHz is highest at ss_bcs (0.55 V/V) and ff_hot_low (0.49 V/V), where k
+  differs most from the one the capacitor was sized for.
+- Bandwidth is lowest at ff_wcs (89.6 MHz), where rppd and the MIM capacitors are largest.
 
 ## Block tests
 
@@ -93,39 +90,29 @@ ss_bcs, ff_wcs and ff_cold_high, and tests/test_blocks.tcl uses these rounded to
 Against the values used before, ss_cold_high moved from 0.59 to 0.60 V and ff_wcs from
 0.57 to 0.58 V.
 
-The block tests ended with 178 passed, 0 failed and 2 listed misses. Both misses are the
-DAC's capacitance at `in` against its own 50 fF budget, which is a block budget and not a
-row:
+The block tests ended with 176 passed, 0 failed and 4 listed misses (run again alone
+after the misses of ss_cold_high and ff_hot_low were listed). Every miss is the DAC's
+capacitance at `in` against its own 50 fF budget, which is a block budget and not a row.
+It rose by about 5 fF since the switches to `in` sit in n-wells on `in`, with a 6 fF
+estimate for the wells:
 
 | case | figure | budget |
 |---|---|---|
-| dac/ff_wcs/cin | 54.1 fF | 50 fF |
-| dac/ff_cold_high/cin | 51.0 fF | 50 fF |
-
-In the first run of `make crossings`, dac/ff_cold_high/cin failed without being listed
-and the command exited with an error. It is now listed. The figure equals that of the
-fast corner (51 fF), which is listed for the same reason, and the two differ only in
-temperature. The channel's whole input capacitance there (cin_pf, 0.765 pF) is inside its
-1.0 pF budget.
+| dac/ss_cold_high/cin | 56.2 fF | 50 fF |
+| dac/ff_hot_low/cin | 55.3 fF | 50 fF |
+| dac/ff_wcs/cin | 60.8 fF | 50 fF |
+| dac/ff_cold_high/cin | 56.5 fF | 50 fF |
 
 ## Run time
 
-Wall times are from the second run, one crossing after another with 3 cores. The bench
-time is the sum over the six benches from deck to figures, each ngspice run on one thread.
-
-| crossing | wall | bench time | channel alone |
-|---|---|---|---|
-| ss_cold_high | 5.4 min | 7.3 min | 5.0 min |
-| ff_hot_low | 4.3 min | 5.2 min | 4.1 min |
-| ss_bcs | 4.7 min | 6.3 min | 4.5 min |
-| ff_wcs | 4.7 min | 5.7 min | 4.4 min |
-| ff_cold_high | 5.0 min | 6.7 min | 4.7 min |
-
-The block tests took about 1.7 min, and the whole command 26 min (27 min in the first run).
+The benches took about 15 min of wall time for the five crossings with 5 cores, beside
+other runs on the same machine, and the block tests 1.6 min.
 
 ## Not run
 
 The mc bench is in bench/crossings.toml but `make crossings` does not run it, so the
-offset after calibration has been held at tt, slow and fast only. The crossings were not
+offset after calibration has been held at tt, slow and fast only. The clamp's leakage at
+in = Vm (bench/clamp_curves.sp) was run at slow, tt and fast only, and the channel's
+errors at the crossings are the only check of it there. The crossings were not
 rerun on the schematic core in this run, so extraction and schematic are not compared
 here figure by figure.

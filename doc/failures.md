@@ -295,3 +295,29 @@ The datasheet generator read figures from post.log or run.log, but a command ben
 (model, rtl, flow) prints to command.log, so the first datasheet of a real run listed
 those rows as missing and stopped. It reads command.log as strictly as post.log, and its
 made-up run now has the folders a real run has.
+
+## Clamp gate at a fixed shift below Vm
+
+The first clamp plan biased the clamp PMOS from the replica, shifted down by a fixed
+amount. The device curves of bench/clamp_curves.sp ruled it out: for an onset at
+Vm + 0.3 V the gate must sit 0.13 V below Vm at slow and 0.19 V above it at fast, because
+|Vtp| and the clamp's own current density move more than Vm does. The gate is now one
+diode Vgs below avdd, from a small copy of the clamp at its own L, so the clamp copies a
+set current at in = avdd and its onset stays 0.28 V above Vm at every corner.
+
+## Clamp bias current set by a resistor
+
+A resistor from the mirror diode to avss set its current 2.2 times higher at fast than
+at slow, which moved the onset down to Vm + 0.20 V at fast while giving 2.75 mA at slow.
+A long NMOS (L = 2.5 um) with its gate on avdd now sets 42 to 54 uA over the corners,
+because its mobility falls as its overdrive rises.
+
+## Slow recovery with the clamp alone
+
+With the clamp alone, `out` took 17 to 19 ns to return within 15 mV of its dark value
+after a strong return, and det stayed 19 to 20 ns longer than the light, at every corner.
+After the light `in` sits near Vm + 0.3 V on about 1.1 pF, and only Rf drains it while
+`out` is stuck low. A PMOS from `in` to avss gated by `out` got to 16 ns at slow, and a
+1 um NMOS from `in` to `out` gated by n2 to 12.7 ns with 13.6 ns of stretch. The NMOS at
+6 um conducts only while A2 and A3 are saturated (n2 high, `out` low) and drains `in` in
+about 2 ns, so recovery is now 4 to 8 ns.
