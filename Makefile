@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 MAGIC ?= magic
 PYTHON_EXE ?= python3
 
-.PHONY: all build gds typ corners mc crossings devices test selftest signoff layout rails model flow cal-yield schematic datasheet clean
+.PHONY: all build gds typ corners mc crossings devices test selftest signoff layout rails clamp-curves model flow cal-yield schematic datasheet clean
 
 all: build
 
@@ -57,6 +57,20 @@ devices:
 	  (cd build/devices/$$1 && PDK=ihp-sg13g2 ngspice -b devices.sp > run.log 2>&1) || exit 1; \
 	  grep '^row\|^l \|^trip' build/devices/$$1/run.log || exit 1; \
 	  if grep -q '^Error' build/devices/$$1/run.log; then echo "make devices: a measure failed at $$1"; exit 1; fi; \
+	done
+
+# CLAMP DEVICE CURVES, ONSET AND LEAKAGE AGAINST THE TRIP POINT, OUTSIDE CI
+clamp-curves:
+	@for corner in "slow ss -40 1.08 wcs" "tt tt 27 1.2 typ" "fast ff 105 1.32 bcs"; do \
+	  set -- $$corner; mkdir -p build/clamp_curves/$$1; \
+	  cp $(KIT)/libs.tech/ngspice/.spiceinit build/clamp_curves/$$1/; \
+	  printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vsup=%s\n.lib cornerRES.lib res_%s\n.lib cornerCAP.lib cap_%s\n' \
+	    $$2 $$3 $$4 $$5 $$5 > build/clamp_curves/$$1/corner.inc; \
+	  cp bench/clamp_curves.sp build/clamp_curves/$$1/; \
+	  echo "corner $$1"; \
+	  (cd build/clamp_curves/$$1 && PDK=ihp-sg13g2 ngspice -b clamp_curves.sp > run.log 2>&1) || exit 1; \
+	  if grep -q '^Error' build/clamp_curves/$$1/run.log; then echo "make clamp-curves: a measure failed at $$1"; exit 1; fi; \
+	  grep ' = ' build/clamp_curves/$$1/run.log || exit 1; \
 	done
 
 # TESTS

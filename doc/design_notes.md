@@ -17,9 +17,10 @@ use L = 0.3 um and P/N = 2, so every node of the chain sits at the same trip poi
   The loop gain is 11.5 to 14.4 over the corners on the extraction, with no feedback
   capacitor. A2's loads are 3.5 and 7 um (a2 near 3.4). They were 4 and 8 um until the
   clamp and the cancellation capacitor raised the input capacitance from 0.76 to about
-  1.15 pF, which took the bandwidth at fast from 173 to 121 MHz and the 5 ns pulse
-  threshold at thr = 24 to its 0.6 uA limit. The extra gain buys the bandwidth back while
-  the larger input capacitance keeps the phase margin above 64 deg at slow.
+  1.2 pF (extracted), which took the bandwidth at fast from 173 MHz to about 110 MHz and
+  the 5 ns pulse threshold at thr = 24 to its 0.6 uA limit on the schematic. The extra
+  gain buys part of the bandwidth back (122 to 141 MHz in the sign-off run), while the
+  larger input capacitance keeps the phase margin at 68.5 deg at slow.
 - A1 is four units of the replica: input NMOS 4 um, input PMOS 2 x 4 um, loads 1.5 and
   3 um, header 3 x 3.5 um and footer 2 x 2.625 um a unit. The load unit is 1.5 um because
   1.25 um fingers carry less current per um and raised the loop gain to 15 at slow.

@@ -321,3 +321,54 @@ After the light `in` sits near Vm + 0.3 V on about 1.1 pF, and only Rf drains it
 1 um NMOS from `in` to `out` gated by n2 to 12.7 ns with 13.6 ns of stretch. The NMOS at
 6 um conducts only while A2 and A3 are saturated (n2 high, `out` low) and drains `in` in
 about 2 ns, so recovery is now 4 to 8 ns.
+
+## Latch-up rules in the taller core
+
+With the clamp column and the wider rails the NMOS and PMOS halves of the core grew
+taller, and KLayout's DRC reported LU.a and LU.b: parts of the diffusion lay too far from
+a substrate or well tap. Each half now has a tap bar across its middle as well as its ring.
+
+## Metal3 end cap at the avdd strap
+
+The avdd strap's via2 array ended at the end of its Metal3 track, which broke M3.c1. The
+outer supply tracks are now drawn along the whole core.
+
+## Stage outputs on one cut
+
+Widening the rails left the stage outputs n1, n2, `out` and `ref` on 0.3 um wires with one
+Via3 cut, although each carries its stage's current from the PMOS rows to the NMOS rows.
+n1 at 0.88 mA was 2.2 times the kit's 0.4 mA a cut, the same fault as on the rails. They
+now run on 0.72 um with four cuts.
+
+## Wake-up peaks grew with the rails
+
+vdd1's peak at wake-up in the channel run at fast rose from 3.8 to 4.5 mA as the rail was
+widened, because the wider rail has more capacitance to charge when the header turns on.
+The rails were sized again for the higher peak.
+
+## Clamp strips coupled to in
+
+The clamp's 20 fingers alternate `in` and avss strips. With the generator's Metal2 strap
+over each strip they added about 57 fF at `in`. The clamp is drawn without those straps,
+about 30 fF, and each strip carries at most 0.2 mA on its Metal1 at 2 mA.
+
+## Pulse threshold at its limit with the larger input
+
+The cancellation capacitor and the clamp raised the input capacitance from 0.76 to about
+1.15 pF on the extraction. With A2 unchanged the bandwidth at fast fell from 173 to
+121 MHz and the 5 ns pulse threshold at thr = 24 reached 0.60 uA on the schematic, the
+row's limit. Cutting the cancellation capacitor to 0.22 pF instead left the psrr at
+30 MHz at 0.29 V/V on the extraction, against 0.3. A2's diode loads went from 4 and 8 um
+to 3.5 and 7 um (a2 from 3 to 3.4) and the capacitor to 0.30 pF. In the clean-clone sign-off
+run the bandwidth is then 122 to 141 MHz, the pulse threshold at thr = 24 at most 0.45 uA
+and the psrr at most 0.17 V/V at 30 MHz (extracted).
+Loads of 3 and 6 um were tried too and gave no better pulse threshold at the ff, wcs
+crossing while the loaded phase margin at ss, bcs fell to 40 deg.
+
+## Cancellation optimum moved while it was sized
+
+The size of the cancellation capacitor that nulls the psrr on the schematic moved from
+about 15.5 to 14.5 um while the clamp and the DAC's well change landed, because the
+clamp's n-well on avdd and its gate node, which follows avdd, supply part of the charge,
+and the wells on `in` add load. The capacitor was swept again on each netlist and set on
+the extracted core, where the wiring adds about 40 fF at `in`.

@@ -2,86 +2,99 @@
 
 ## What was run
 
-What was run for the figures above, and what was not:
-- `make test` in a fresh clone: 756 cases of the project's own tests passed, with one
-  listed miss (the DAC block's capacitance at `in` reads 51 fF at fast against its own
-  50 fF budget, which predates the wire estimate of its output bus; the channel's whole
-  input capacitance is inside its budget). Then `signoff run signoff/tia_core.toml`
-  ended SIGNOFF PASS (DRC clean, LVS matched, core_bandwidth met at the three corners, the
-  planted layout fault caught) and `signoff run signoff/lodtrim.toml` ended SIGNOFF PASS,
-  every row met on the extracted core, the model and the routed logic, and its four
-  planted faults caught.
-- Planted faults, each a patch that signoff applies to a copy: bypass_closed_awake swaps
-  the gates of the bypass switches in the schematic and the layout script and fails the
-  transimpedance row; driver_never_gates ties the driver's NOR and NAND inputs to avdd,
-  so the core never sleeps, and fails the sleep loop gain row; replica_gate_on_in draws
-  the replica's input gate on `in` in the layout alone and fails LVS;
-  bias_diode_half_units draws the bias block's NMOS reference diode with 40 fingers in
-  place of 80, which raises every DAC cell's current, and fails the model's LSB row
-  (0.310 uA at fast, 0.291 at tt, 0.272 at slow); either_sample_keeps_bit lets one sample
-  of `cmp` keep a trial bit and fails the rtl bench (13 cases fail). Each fault in the drawn core redraws the GDS in its build step.
-- The measurement scripts (bench/*_figures.tcl) are tested on synthetic data with known
-  answers, on broken input, and in tests/test_noise_units.tcl a 20 kOhm rppd alone is held
-  to 4kT/R, which shows that the kit's poly resistor makes noise and that ngspice's
-  integrated noise is read as an rms value.
-- The calibration logic passes the rtl bench around the model (cases above, worst
-  cal_en phase 1.20 us), and is co-simulated with the transistors in the channel and mc
-  benches.
-- `make crossings` ran ac, loop, noise, startup, pulse and channel once on the extracted
-  core at ss, -40 C, 1.32 V, at ff, 105 C, 1.08 V, at each process corner with its
-  passives swapped, and at ff, -40 C, 1.32 V with bcs passives. Every figure held its row
-  there. The closest were transimpedance 84.25 dBOhm at ff, -40 C, bcs, peaking 0.98 dB
-  and phase margin 60.1 deg at ss with bcs passives, and a pulse excess of +0.35 uA at ff
-  with wcs passives. The block tests of the DAC, comparator and bias ran there too: 178
-  cases passed, with two listed misses, the DAC's 51 and 54 fF at `in` against its own
-  50 fF budget. mc was not run at the crossings. The figures are in doc/crossings.md.
-- The model's fit, its parameter file reader and the figure scripts of the model, rtl,
-  flow, cal-yield and datasheet steps are tested on known inputs and broken ones
-  (tests/test_model_*.tcl, test_rtl.tcl, test_flow_*.tcl, test_cal_yield.tcl,
-  test_datasheet.tcl).
-- Not run: antenna and density rules on the core; the flow's own DRC and LVS (the flow's
-  `make lvs` fails as installed); the model against the transistors at thr = 16 and 24,
-  and its wake waveform beyond the fitted time constant.
+Every figure of the README's results table and of doc/datasheet.md comes from one run of
+`.ci/run` in a fresh clone of the committed design (git clone into a folder beside the
+project's own, an empty HOME, CI=true), followed by `make datasheet` in that clone. It
+exited 0 after 1456 s on 8 cores, while a scratch run of two ngspice transients shared the
+machine for part of it.
 
+- `make typ` drew the core from its script and ran the whole channel at tt on the
+  extraction: 0 errors, cal_time 1.161 us, awake power 1.407 mW.
+- `make test`: the project's own tests, 797 cases passed with two listed misses, the DAC
+  block's capacitance at `in` (56 fF at tt and 57 fF at fast against its own 50 fF budget,
+  since the switches to `in` sit in n-wells on `in`).
+- `signoff run signoff/lodtrim.toml` ended SIGNOFF PASS: 37 of 37 rows met on the
+  extracted core, the model and the routed logic, and all five planted faults caught.
+  Its benches took 768 s and its faults 241 s.
+- `signoff run signoff/tia_core.toml` ended SIGNOFF PASS: DRC clean, LVS matched
+  (the core now holds the clamp, its bias, the recovery NMOS and both MIM capacitors),
+  core_bandwidth met at the three corners (125 MHz at fast), the layout fault caught.
+
+Planted faults, each a patch that signoff applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| bypass_closed_awake | the bypass switches' gates swapped, in the schematic and the layout script | transimpedance, 73.9 dBOhm at fast |
+| driver_never_gates | the driver's NOR and NAND inputs tied to avdd, so the core never sleeps | sleep_loop_gain, 14.4 at slow |
+| clamp_gate_on_avdd | the clamp's gate on avdd instead of its mirror diode, in both views, so it never conducts | overload_in_peak, `in` 0.58 V above avdd at slow |
+| replica_gate_on_in | the replica's input gate drawn on `in` in the layout alone | LVS |
+| bias_diode_half_units | the bias block's NMOS reference diode with 40 fingers in place of 80 | model_lsb, 0.310 uA at fast |
+| either_sample_keeps_bit | one sample of `cmp` keeps a trial bit | rtl_bench, 13 cases |
+
+Outside CI:
+- `make crossings` ran ac, loop, noise, startup, pulse, overload, psrr and channel at the
+  five crossings of the specification ranges on the extracted core, and the block tests
+  there. Every locked row held. The 5 ns pulse threshold at ff, 105 C, 1.32 V with wcs
+  passives misses its project row at thr = 16 and 24 (0.55 and 0.80 uA against 0.6) and is
+  listed in signoff/pending. The figures are in doc/crossings.md.
+- `make rails` ran the channel at fast with the rails' currents saved and wrote
+  doc/rail_currents.md.
+- `make clamp-curves` ran the clamp's device curves at slow, tt and fast.
+- Scratch transients, not committed: avdd drops and rises of 60 to 300 mV within 1, 2
+  and 5 ns in the dark after a calibration at thr = 8 (whole channel, extracted at slow
+  and fast, schematic at tt), and a 2 mA return in sleep at slow on the schematic. Their
+  figures are in the README's limits of use.
+- The measurement scripts (bench/*_figures.tcl, layout/rail_currents.tcl and
+  doc/datasheet.tcl) are tested on synthetic data with known answers, in both orders where
+  they pick a worst, and on missing and garbled input.
+
+Not run:
+- mc at the crossings, and the clamp's leakage at the crossings other than through the
+  channel's errors there.
+- A strong return in sleep on the extraction, and returns above 2 mA.
+- The avdd edge transients at tt on the extraction, and an avdd disturbance other than a
+  single step.
+- Antenna and density rules on the core, and the flow's own DRC and LVS (the flow's
+  `make lvs` fails as installed).
+- The model against the transistors at thr = 16 and 24, its wake waveform beyond the
+  fitted time constant, and any model of the clamp or the cancellation capacitor beyond
+  the input capacitance that the loop fit takes in.
+- `make cal-yield` and `make schematic` were not rerun on this design; doc/cal_yield/ holds
+  the records of the design before the clamp.
 
 ## Figures beside the results table
 
 The drawn core passes DRC in the kit's KLayout deck and LVS in netgen, and measures
-51.9 x 83.5 um (4346 um2). Magic extracts 488 fF of wiring capacitance, of which 22 fF
-is on `in` and 21.5 fF on `out`.
+80.9 x 113.6 um (9186 um2). Magic extracts 773 fF of wiring capacitance, of which 64 fF
+is on `in` and 52 fF on `out`.
 
-The pulse threshold is the smallest 5 ns pulse that sets `cmp`, less thr x 0.25 uA, with
-the code set by pins at the calibrated code plus thr. The offset before calibration over
-the 60 samples lies between -0.81 and +0.65 uA, and after it between -0.126 and +0.117 uA
-(extracted). The loop gain is 10.3 to 12.6 with its
-crossover at 108 to 115 MHz, and the input capacitance seen by the photodiode current,
-the photodiode's own 0.49 pF included, is 0.754 to 0.758 pF (extracted).
+The offset before calibration over the 60 samples lies between -0.53 and +0.49 uA, and
+after it between -0.125 and +0.121 uA (extracted). The loop gain is 11.5 to 14.4 with its
+crossover at 79 to 85 MHz, and the input capacitance seen by the photodiode current, the
+photodiode's own 0.49 pF included, is 1.16 to 1.23 pF (extracted, loop bench). The
+loaded run, with 0.5 pF on `out` and on `ref`, keeps 52.6 deg of phase margin at slow.
 
 The channel run also prints how far the input node and the reference move when the core
-is gated (extracted, worst of the three corners): `in` moves by up to 26 mV at sleep entry
-and 30 mV at wake, of which about 14 mV is the expected shift of the hold level, and `ref`
-by up to 5 mV and 29 mV. After a sleep of three clocks the output is within 0.010 mV of its
-quiescent value 20 ns after wake-up.
+is gated (extracted, worst of the three corners): `in` moves by up to 23 mV at sleep entry
+and 16 mV at wake, and `ref` by up to 11 mV and 59 mV. The wake-up kick on `ref` was 29 mV
+before the clamp column and the wider rails were drawn. After a sleep of three clocks the
+output is within 0.010 mV of its quiescent value 20 ns after wake-up.
 
-`make cal-yield` ran 2000 calibrations a corner by the logic on the fitted models, with
-offsets before calibration drawn from the spread of the mc samples (mean -0.19 to -0.05 uA,
-sigma 0.29 to 0.36 uA). None fell outside +-0.3 uA, and the worst residual was 0.133 uA
-(model, from the sign-off run of the CI clone). The model's DAC has no mismatch and the
-model no noise, so these records test the search and its centring, not the DAC's
-mismatch. The records and their summary are in doc/cal_yield/.
+For a 2 mA, 5 ns return the overload bench gives `in` 21 / 60 / 86 mV below avdd, det
+7.0 / 4.1 / 3.1 ns longer than the light and recovery within 5.6 ns at slow / tt / fast
+(extracted). psrr at 30 MHz is 0.084 / 0.108 / 0.173 V/V and at 100 MHz 0.19 / 0.25 /
+0.43 V/V at tt / slow / fast.
 
-Rows that are not met, or whose bench is not built, are listed with their reasons in
+Rows that are not met, or whose part is not built, are listed with their reasons in
 signoff/pending, which CI prints.
 
 ## CI wall time
 
-CI runs `.ci/run`, which installs Tcl, tcllib, make and gnuplot from Debian, prints
-signoff/pending and runs `make test`. On 8 cores the whole of `.ci/run` took 1064 s in a
-fresh clone with an empty HOME, of which the benches of signoff/lodtrim.toml took 726 s
-and its four planted faults 151 s. The run before, on the same design, took 888 s in all.
-The rtl bench takes about 50 s alone, against a plan of 20 s, because each of its 800 or
-so calibrations steps the model. One mc sample takes
-51 s alone at tt on the extracted core, against a budget of 30 s. The deck was shortened
-from 126 s (the clock runs only around the search, the ramps are shorter, reltol is
-1e-3), and the rest is the device evaluation of about 11,000 Newton iterations at 4 ms
-each. The 60 samples take about 45 CPU-minutes.
+`.ci/run` installs Tcl, tcllib, make and gnuplot from Debian, prints signoff/pending, runs
+`make typ` and then `make test`. In the run above it took 1456 s in all: about 300 s for
+the packages and `make typ`, about 150 s for the project's own tests, 1009 s for
+signoff/lodtrim.toml (768 s of benches, 241 s of planted faults) and about 30 s for
+signoff/tia_core.toml. The channel bench takes about 6 min a corner on one thread, the
+overload bench 1.5 min and the psrr bench a few seconds. One mc sample takes about 50 s
+at tt on the extracted core, against a budget of 30 s, and the rtl bench about 50 s
+against a plan of 20 s, because each of its 800 or so calibrations steps the model.
