@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
-set columns {time iph avdd vin out det dvdd}
+set columns {time iph avdd vin out det dvdd awake}
 set ns 1e-9
 set pulse_floor 1e-6         ;# a pulse is where iph exceeds this
 set strong_floor 10e-6       ;# a pulse with a higher peak is a strong one
@@ -223,12 +223,15 @@ proc edges_within {edges start end} {
 
 # FIGURES PER PULSE
 
-proc pulse_name {peak} {
+# A pulse that starts while awake is low at the core is named with _sleep.
+proc pulse_name {peak asleep} {
     set microamps [expr {round($peak * 1e6)}]
     if {$microamps >= 1000 && $microamps % 1000 == 0} {
-        return [expr {$microamps / 1000}]ma
+        set name [expr {$microamps / 1000}]ma
+    } else {
+        set name ${microamps}ua
     }
-    return ${microamps}ua
+    expr {$asleep ? "${name}_sleep" : $name}
 }
 
 set errors [expr {$ended_early ? 1 : 0}]
@@ -239,7 +242,8 @@ set lines {}
 foreach pair $pairs {
     lassign $pair strong weak
     lassign $strong start end peak
-    set name [pulse_name $peak]
+    set asleep [expr {[value_at awake $start] < 0.5 * [value_at dvdd $start]}]
+    set name [pulse_name $peak $asleep]
     if {[info exists seen($name)]} {
         fail "two strong pulses of [format %.3g [expr {$peak * 1e6}]] uA"
     }
@@ -257,9 +261,30 @@ foreach pair $pairs {
         fail "the pulse at [format %.4g $start] s leaves no dark time before it"
     }
 
-    # det across the strong pulse
+    # det across the strong pulse, masked in sleep
     set rises [edges_within $det_rises $start $window_end]
     set det_count [llength $rises]
+    if {$asleep} {
+        if {$det_count != 0} {
+            incr errors
+        }
+        if {$weak ne ""} {
+            if {[llength [edges_within $det_rises $weak_start $tail_end]] == 0} {
+                incr errors
+            }
+            lappend claimed $start $tail_end
+        } else {
+            incr errors
+            lappend claimed $start $window_end
+        }
+        set peak_in -Inf
+        for {set row [row_at $start]} {$row < $count && [lindex $wave(time) $row] <= $window_end} {incr row} {
+            set peak_in [expr {max($peak_in, [lindex $wave(vin) $row] - [lindex $wave(avdd) $row])}]
+        }
+        set in_peak [expr {max($in_peak, $peak_in)}]
+        lappend lines [list det_count_$name $det_count] [list in_peak_${name}_v $peak_in]
+        continue
+    }
     set light_width [expr {$end - $start}]
     if {$det_count == 0} {
         set stretch [expr {-$light_width}]

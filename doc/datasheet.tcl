@@ -1110,7 +1110,7 @@ Stretch rows are printed and gate nothing. Figures of the schematics (make schem
     lappend lines ""
 
     lappend lines "## Strong returns and supply steps" ""
-    lappend lines "The overload bench calibrates the channel at thr = 8 and then sends 5 ns returns of 20 uA, 100 uA, 500 uA and 2 mA, each followed 50 ns later by a 5 uA return. in_peak_v is the highest `in` less avdd, det_stretch_2ma_ns the det width less the light width at 2 mA, and recovery_ns the worst time from the light's end until `out` is back within 15 mV of its dark value."
+    lappend lines "The overload bench calibrates the channel at thr = 8 and then sends 5 ns returns of 20 uA, 100 uA, 500 uA and 2 mA, each followed 50 ns later by a 5 uA return, and one 2 mA return in sleep followed by a 5 uA return after the wake-up. in_peak_v is the highest `in` less avdd, det_stretch_2ma_ns the det width less the light width at 2 mA awake, and recovery_ns the worst time from the light's end until `out` is back within 15 mV of its dark value, awake."
     lappend lines ""
     lappend lines {*}[dict get $sections overload] ""
     lappend lines "The psrr bench gives the magnitude of out - ref per volt of avdd, awake at the calibrated code plus thr = 8."

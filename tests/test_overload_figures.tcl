@@ -14,10 +14,15 @@ set ns 1e-9
 set avdd 1.2
 
 # pulse: {start amplitude det_width recovery in_peak} with det_width 0 for no det,
-# or a list of {rise fall} pairs after start for several dets
+# or a list of {rise fall} pairs after start for several dets; asleep lists {from to}
+# spans in which awake is low at the core
 proc write_run {path pulses args} {
     global ns avdd
-    set options [dict merge {stop 900e-9 weak_det 1 dark_det {} end ""} $args]
+    set options [dict merge {stop 900e-9 weak_det 1 dark_det {} end "" asleep {}} $args]
+    set awake {0 1.2}
+    foreach {from to} [dict get $options asleep] {
+        lappend awake $from 1.2 [expr {$from + 0.1 * $ns}] 0 $to 0 [expr {$to + 0.1 * $ns}] 1.2
+    }
     set iph {0 0}
     set out {0 0.55}
     set vin {0 0.5}
@@ -61,7 +66,7 @@ proc write_run {path pulses args} {
     }
 
     set times {}
-    foreach signal [list $iph $out $vin $det] {
+    foreach signal [list $iph $out $vin $det $awake] {
         foreach {time value} $signal {
             lappend times $time
         }
@@ -71,13 +76,13 @@ proc write_run {path pulses args} {
     }
     lappend times $end
     set channel [open $path w]
-    puts $channel " time iph avdd vin out det det_en dvdd"
+    puts $channel " time iph avdd vin out det det_en dvdd awake"
     foreach time [lsort -real -unique $times] {
         if {$time > $end} {
             break
         }
-        puts $channel [format " %.9e %.7e %.6e %.7e %.7e %.7e %.3f %.3f" $time [corners $iph $time] $avdd \
-            [corners $vin $time] [corners $out $time] [corners $det $time] 1.2 1.2]
+        puts $channel [format " %.9e %.7e %.6e %.7e %.7e %.7e %.3f %.3f %.3f" $time [corners $iph $time] $avdd \
+            [corners $vin $time] [corners $out $time] [corners $det $time] 1.2 1.2 [corners $awake $time]]
     }
     close $channel
 }
@@ -135,6 +140,27 @@ if {$status eq "ok"} {
     }
 } else {
     check reversed_runs 0 $figures
+}
+
+# SLEEP
+# A fifth 2 mA pulse while awake is low: det must stay masked, its in counts towards the
+# peak, and its own recovery (30 ns here) and width are left out of the awake figures.
+set sleeping [concat $standard [list {1000e-9 2e-3 0 30 0.03}]]
+lassign [run_case sleep_pulse $sleeping stop 1200e-9 asleep {950e-9 1030e-9}] status figures
+if {$status eq "ok"} {
+    expect sleep_pulse_figures $figures {
+        errors 0 det_count_2ma_sleep 0 in_peak_2ma_sleep_v 0.03 in_peak_v 0.03
+        recovery_ns 19 det_stretch_2ma_ns 7 det_count_2ma 1
+    }
+} else {
+    check sleep_pulse_runs 0 $figures
+}
+set sleeping [concat $standard [list {1000e-9 2e-3 8 30 -0.05}]]
+lassign [run_case sleep_det $sleeping stop 1200e-9 asleep {950e-9 1030e-9}] status figures
+if {$status eq "ok"} {
+    expect sleep_det_counted $figures {errors 1 det_count_2ma_sleep 1 in_peak_v -0.02}
+} else {
+    check sleep_det_runs 0 $figures
 }
 
 # ERRORS
@@ -201,7 +227,7 @@ check_failure no_det_column [list --stop 900e-9 [file join $work no_det_column.d
 
 set channel [open [file join $work garbled.dat] w]
 puts $channel [join [lrange $lines 0 200] \n]
-puts $channel " 5.0e-7 nan 1.2 0.5 0.55 0 1.2 1.2"
+puts $channel " 5.0e-7 nan 1.2 0.5 0.55 0 1.2 1.2 1.2"
 puts $channel [join [lrange $lines 201 end] \n]
 close $channel
 check_failure garbled_number [list --stop 900e-9 [file join $work garbled.dat]] "not a number"

@@ -182,10 +182,18 @@ Limits of use:
 - A strong return up to 2 mA for 5 ns is taken by the clamp, which holds `in` below avdd
   (20 mV below at slow on the extraction). det then stays at most about 7 ns longer than
   the light, `out` is back within 15 mV of its dark value 7 ns after the light, and a
-  5 uA return 50 ns later is detected (overload bench). Returns above 2 mA were not run.
-  In sleep a strong return was run once, at slow on the schematic (`in` stayed 8 mV below
-  avdd), and the recovery NMOS then pulls `in` about 90 mV below its hold level for about
-  30 ns.
+  5 uA return 50 ns later is detected (overload bench). A 2 mA return in sleep leaves
+  `in` 12 mV below avdd at slow, det stays masked, and a 5 uA return after the wake-up is
+  detected. The recovery NMOS then pulls `in` about 90 mV below its hold level for about
+  30 ns (schematic, slow). Returns above 2 mA were not run.
+- The cancellation capacitor and the stage gains are set for the 0.49 pF photodiode of
+  the benches. With 0.3 pF every row we ran held (bandwidth 155 MHz and phase margin
+  64 deg at slow and fast, psrr at most 0.21 V/V at 30 MHz). With 0.7 pF the loop is
+  stable (72 deg) but the bandwidth falls to 98 MHz at fast, the 5 ns pulse threshold at
+  thr = 24 to 0.7 uA above 6 uA, and the psrr rises to 0.45 V/V at 30 MHz and 1.05 V/V at
+  100 MHz (scratch runs of ac, loop, pulse and psrr at slow and fast, extracted core).
+  Keep the photodiode near 0.5 pF, or resize the capacitor to about 0.6 times the
+  photodiode's capacitance.
 - A search taken while light falls on the photodiode keeps a trial bit only when two
   samples of `cmp` half a clock apart both read 1, so a single pulse shorter than 25 ns
   leaves the result unchanged.

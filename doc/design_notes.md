@@ -89,8 +89,8 @@ low) and drains `in` in about 2 ns. Its gate sits at n2 - `out`, near zero in th
 so it leaks under 1 nA there. It compresses a DC input above about 8 uA at fast (0.7 % at
 6 uA, 5 % at 10 uA). In sleep n2 is tied to `in` through the bypass, so after a strong
 return it pulls `in` about 90 mV below its hold level at slow, and the sleep loop brings
-it back within about 30 ns. No bench covers a strong return in sleep beyond a single
-debug run, in which `in` stayed 8 mV below avdd at slow.
+it back within about 30 ns (schematic, slow). The overload bench sends one 2 mA return in
+sleep, after which the channel wakes and must detect a 5 uA return.
 
 ## Supply cancellation
 

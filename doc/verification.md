@@ -42,8 +42,9 @@ Outside CI:
 - `make clamp-curves` ran the clamp's device curves at slow, tt and fast.
 - Scratch transients, not committed: avdd drops and rises of 60 to 300 mV within 1, 2
   and 5 ns in the dark after a calibration at thr = 8 (whole channel, extracted at slow
-  and fast, schematic at tt), and a 2 mA return in sleep at slow on the schematic. Their
-  figures are in the README's limits of use.
+  and fast, schematic at tt), and ac, loop, pulse and psrr with the photodiode at 0.3 and
+  0.7 pF at slow and fast on the extracted core. Their figures are in the README's limits
+  of use.
 - The measurement scripts (bench/*_figures.tcl, layout/rail_currents.tcl and
   doc/datasheet.tcl) are tested on synthetic data with known answers, in both orders where
   they pick a worst, and on missing and garbled input.
@@ -51,7 +52,8 @@ Outside CI:
 Not run:
 - mc at the crossings, and the clamp's leakage at the crossings other than through the
   channel's errors there.
-- A strong return in sleep on the extraction, and returns above 2 mA.
+- Returns above 2 mA, and strong returns in sleep other than the overload bench's one
+  2 mA return.
 - The avdd edge transients at tt on the extraction, and an avdd disturbance other than a
   single step.
 - Antenna and density rules on the core, and the flow's own DRC and LVS (the flow's
