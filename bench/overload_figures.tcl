@@ -261,39 +261,10 @@ foreach pair $pairs {
         fail "the pulse at [format %.4g $start] s leaves no dark time before it"
     }
 
-    # det across the strong pulse, masked in sleep
+    # det across the strong pulse: exactly one awake, none in sleep, where det_en masks it
     set rises [edges_within $det_rises $start $window_end]
     set det_count [llength $rises]
-    if {$asleep} {
-        if {$det_count != 0} {
-            incr errors
-        }
-        if {$weak ne ""} {
-            if {[llength [edges_within $det_rises $weak_start $tail_end]] == 0} {
-                incr errors
-            }
-            lappend claimed $start $tail_end
-        } else {
-            incr errors
-            lappend claimed $start $window_end
-        }
-        set peak_in -Inf
-        for {set row [row_at $start]} {$row < $count && [lindex $wave(time) $row] <= $window_end} {incr row} {
-            set peak_in [expr {max($peak_in, [lindex $wave(vin) $row] - [lindex $wave(avdd) $row])}]
-        }
-        set in_peak [expr {max($in_peak, $peak_in)}]
-        lappend lines [list det_count_$name $det_count] [list in_peak_${name}_v $peak_in]
-        continue
-    }
-    set light_width [expr {$end - $start}]
-    if {$det_count == 0} {
-        set stretch [expr {-$light_width}]
-    } else {
-        set falls [edges_within $det_falls [lindex $rises end] Inf]
-        set det_end [expr {[llength $falls] > 0 ? [lindex $falls 0] : $last_time}]
-        set stretch [expr {$det_end - [lindex $rises 0] - $light_width}]
-    }
-    if {$det_count != 1} {
+    if {$det_count != ($asleep ? 0 : 1)} {
         incr errors
     }
     lappend claimed $start $window_end
@@ -306,6 +277,26 @@ foreach pair $pairs {
         lappend claimed $weak_start $tail_end
     } else {
         incr errors
+    }
+
+    # peak of in above avdd
+    set peak_in -Inf
+    for {set row [row_at $start]} {$row < $count && [lindex $wave(time) $row] <= $tail_end} {incr row} {
+        set peak_in [expr {max($peak_in, [lindex $wave(vin) $row] - [lindex $wave(avdd) $row])}]
+    }
+    set in_peak [expr {max($in_peak, $peak_in)}]
+    lappend lines [list det_count_$name $det_count] [list in_peak_${name}_v $peak_in]
+    if {$asleep} {
+        continue
+    }
+
+    set light_width [expr {$end - $start}]
+    if {$det_count == 0} {
+        set stretch [expr {-$light_width}]
+    } else {
+        set falls [edges_within $det_falls [lindex $rises end] Inf]
+        set det_end [expr {[llength $falls] > 0 ? [lindex $falls 0] : $last_time}]
+        set stretch [expr {$det_end - [lindex $rises 0] - $light_width}]
     }
 
     # recovery of out
@@ -326,19 +317,9 @@ foreach pair $pairs {
         set recovered $window_end
     }
     set recovery [expr {max(0.0, $recovered - $end)}]
-
-    # peak of in above avdd
-    set peak_in -Inf
-    for {set row [row_at $start]} {$row < $count && [lindex $wave(time) $row] <= $tail_end} {incr row} {
-        set peak_in [expr {max($peak_in, [lindex $wave(vin) $row] - [lindex $wave(avdd) $row])}]
-    }
-
-    set in_peak [expr {max($in_peak, $peak_in)}]
     set worst_recovery [expr {max($worst_recovery, $recovery)}]
-    lappend lines [list det_count_$name $det_count] \
-        [list det_stretch_${name}_ns [expr {$stretch / $ns}]] \
-        [list recovery_${name}_ns [expr {$recovery / $ns}]] \
-        [list in_peak_${name}_v $peak_in]
+    lappend lines [list det_stretch_${name}_ns [expr {$stretch / $ns}]] \
+        [list recovery_${name}_ns [expr {$recovery / $ns}]]
 }
 
 # det in the dark

@@ -74,7 +74,7 @@ made on 2026-12-22 from the clean-clone run of `.ci/run` that doc/verification.m
 | pulse_threshold_8 | at least -0.6, at most 0.6 | 0.25 uA | tt | 0.15 to 0.25, 3 values | pass | extracted | lodtrim |
 | pulse_threshold_16 | at least -0.6, at most 0.6 | 0.35 uA | tt | 0.15 to 0.35, 3 values | pass | extracted | lodtrim |
 | pulse_threshold_24 | at least -0.6, at most 0.6 | 0.45 uA | tt | 0.2 to 0.45, 3 values | pass | extracted | lodtrim |
-| overload_in_peak | at least 0 | 0.02083 V | slow | 0.02083 to 0.08561, 3 values | pass | extracted | lodtrim |
+| overload_in_peak | at most 0 | -0.01218 V | slow | -0.06148 to -0.01218, 3 values | pass | extracted | lodtrim |
 | overload_errors | at most 0 | 0 | tt | 0 to 0, 3 values | pass | extracted | lodtrim |
 | overload_det_stretch | at most 10 | 7.013 ns | slow | 3.099 to 7.013, 3 values | pass | extracted | lodtrim |
 | overload_recovery | at most 15 | 5.645 ns | tt | 5.361 to 5.645, 3 values | pass | extracted | lodtrim |

@@ -45,7 +45,7 @@ The table is read from the report.json of the sign-off runs `signoff run signoff
 | pulse_threshold_8 | at least -0.6, at most 0.6 | 0.25 uA | tt | 0.15 to 0.25, 3 values | pass | extracted | lodtrim |
 | pulse_threshold_16 | at least -0.6, at most 0.6 | 0.35 uA | tt | 0.15 to 0.35, 3 values | pass | extracted | lodtrim |
 | pulse_threshold_24 | at least -0.6, at most 0.6 | 0.45 uA | tt | 0.2 to 0.45, 3 values | pass | extracted | lodtrim |
-| overload_in_peak | at least 0 | 0.02083 V | slow | 0.02083 to 0.08561, 3 values | pass | extracted | lodtrim |
+| overload_in_peak | at most 0 | -0.01218 V | slow | -0.06148 to -0.01218, 3 values | pass | extracted | lodtrim |
 | overload_errors | at most 0 | 0 | tt | 0 to 0, 3 values | pass | extracted | lodtrim |
 | overload_det_stretch | at most 10 | 7.013 ns | slow | 3.099 to 7.013, 3 values | pass | extracted | lodtrim |
 | overload_recovery | at most 15 | 5.645 ns | tt | 5.361 to 5.645, 3 values | pass | extracted | lodtrim |
@@ -123,15 +123,15 @@ A search keeps a trial bit only when two samples of cmp half a clock apart both 
 
 ## Strong returns and supply steps
 
-The overload bench calibrates the channel at thr = 8 and then sends 5 ns returns of 20 uA, 100 uA, 500 uA and 2 mA, each followed 50 ns later by a 5 uA return. in_peak_v is the highest `in` less avdd, det_stretch_2ma_ns the det width less the light width at 2 mA, and recovery_ns the worst time from the light's end until `out` is back within 15 mV of its dark value.
+The overload bench calibrates the channel at thr = 8 and then sends 5 ns returns of 20 uA, 100 uA, 500 uA and 2 mA, each followed 50 ns later by a 5 uA return, and one 2 mA return in sleep followed by a 5 uA return after the wake-up. in_peak_v is the highest `in` less avdd, det_stretch_2ma_ns the det width less the light width at 2 mA awake, and recovery_ns the worst time from the light's end until `out` is back within 15 mV of its dark value, awake.
 
 | figure | view | tt | slow | fast |
 |---|---|---|---|---|
-| in_peak_v | extracted | -0.05979 | -0.02083 | -0.08561 |
+| in_peak_v | extracted | -0.04162 | -0.01218 | -0.06148 |
 | errors | extracted | 0 | 0 | 0 |
 | det_stretch_2ma_ns | extracted | 4.077 | 7.013 | 3.099 |
 | recovery_ns | extracted | 5.645 | 5.592 | 5.361 |
-| in_headroom_v | extracted | 0.05979 | 0.02083 | 0.08561 |
+| in_headroom_v | extracted | 0.04162 | 0.01218 | 0.06148 |
 | det_count_20ua | extracted | 1 | 1 | 1 |
 | det_stretch_20ua_ns | extracted | 3.489 | 4.157 | 3.529 |
 | recovery_20ua_ns | extracted | 3.871 | 4.247 | 3.892 |
@@ -147,6 +147,8 @@ The overload bench calibrates the channel at thr = 8 and then sends 5 ns returns
 | det_count_2ma | extracted | 1 | 1 | 1 |
 | recovery_2ma_ns | extracted | 5.645 | 5.592 | 5.361 |
 | in_peak_2ma_v | extracted | -0.05979 | -0.02083 | -0.08561 |
+| det_count_2ma_sleep | extracted | 0 | 0 | 0 |
+| in_peak_2ma_sleep_v | extracted | -0.04162 | -0.01218 | -0.06148 |
 
 The psrr bench gives the magnitude of out - ref per volt of avdd, awake at the calibrated code plus thr = 8.
 
@@ -284,8 +286,8 @@ Planted faults, each a patch that signoff applies to a copy:
 | bypass_closed_awake | lodtrim | pass, caught by spec:transimpedance |
 | driver_never_gates | lodtrim | pass, caught by spec:sleep_loop_gain |
 | either_sample_keeps_bit | lodtrim | pass, caught by spec:rtl_bench |
-| clamp_gate_on_avdd | lodtrim | pass, caught by spec:overload_in_peak |
 | bias_diode_half_units | lodtrim | pass, caught by spec:model_lsb |
+| clamp_gate_on_avdd | lodtrim | pass, caught by spec:overload_in_peak |
 | replica_gate_on_in | tia_core | pass, caught by lvs:tia_core |
 
 ![drawn TIA core](tia_core_layout.png)

@@ -5,17 +5,16 @@
 Every figure of the README's results table and of doc/datasheet.md comes from one run of
 `.ci/run` in a fresh clone of the committed design (git clone into a folder beside the
 project's own, an empty HOME, CI=true), followed by `make datasheet` in that clone. It
-exited 0 after 1456 s on 8 cores, while a scratch run of two ngspice transients shared the
-machine for part of it.
+exited 0 after 1529 s on 8 cores, with nothing else running on the machine.
 
 - `make typ` drew the core from its script and ran the whole channel at tt on the
   extraction: 0 errors, cal_time 1.161 us, awake power 1.407 mW.
-- `make test`: the project's own tests, 797 cases passed with two listed misses, the DAC
+- `make test`: the project's own tests, 799 cases passed with two listed misses, the DAC
   block's capacitance at `in` (56 fF at tt and 57 fF at fast against its own 50 fF budget,
   since the switches to `in` sit in n-wells on `in`).
 - `signoff run signoff/lodtrim.toml` ended SIGNOFF PASS: 37 of 37 rows met on the
   extracted core, the model and the routed logic, and all five planted faults caught.
-  Its benches took 768 s and its faults 241 s.
+  Its benches took 747 s and its faults 392 s.
 - `signoff run signoff/tia_core.toml` ended SIGNOFF PASS: DRC clean, LVS matched
   (the core now holds the clamp, its bias, the recovery NMOS and both MIM capacitors),
   core_bandwidth met at the three corners (125 MHz at fast), the layout fault caught.
@@ -84,7 +83,7 @@ output is within 0.010 mV of its quiescent value 20 ns after wake-up.
 
 For a 2 mA, 5 ns return the overload bench gives `in` 21 / 60 / 86 mV below avdd, det
 7.0 / 4.1 / 3.1 ns longer than the light and recovery within 5.6 ns at slow / tt / fast
-(extracted). psrr at 30 MHz is 0.084 / 0.108 / 0.173 V/V and at 100 MHz 0.19 / 0.25 /
+(extracted). For the 2 mA return in sleep `in` stays 12 / 42 / 61 mV below avdd. psrr at 30 MHz is 0.084 / 0.108 / 0.173 V/V and at 100 MHz 0.19 / 0.25 /
 0.43 V/V at tt / slow / fast.
 
 Rows that are not met, or whose part is not built, are listed with their reasons in
@@ -93,10 +92,12 @@ signoff/pending, which CI prints.
 ## CI wall time
 
 `.ci/run` installs Tcl, tcllib, make and gnuplot from Debian, prints signoff/pending, runs
-`make typ` and then `make test`. In the run above it took 1456 s in all: about 300 s for
-the packages and `make typ`, about 150 s for the project's own tests, 1009 s for
-signoff/lodtrim.toml (768 s of benches, 241 s of planted faults) and about 30 s for
-signoff/tia_core.toml. The channel bench takes about 6 min a corner on one thread, the
-overload bench 1.5 min and the psrr bench a few seconds. One mc sample takes about 50 s
+`make typ` and then `make test`. In the run above it took 1529 s in all: about 260 s for
+the packages and `make typ` (the core's GDS and the channel at tt), about 110 s for the
+project's own tests, 1139 s for signoff/lodtrim.toml (747 s of benches, 392 s of planted
+faults) and about 20 s for signoff/tia_core.toml. The run before, on the design without
+the overload bench's sleep case, took 1456 s. The channel bench takes about 6 min a corner
+on one thread, the overload bench about 2 min and the psrr bench a few seconds. The
+clamp's planted fault reruns the overload bench at the three corners. One mc sample takes about 50 s
 at tt on the extracted core, against a budget of 30 s, and the rtl bench about 50 s
 against a plan of 20 s, because each of its 800 or so calibrations steps the model.
