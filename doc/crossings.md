@@ -25,7 +25,8 @@ Every figure below was printed by one `make crossings CORES=5` run on the design
 committed with the input clamp, the cancellation capacitor and A2's 3.5 um loads. The view
 is the same for each: tia_core simulated from the extraction of build/layout/tia_core.gds,
 with the trim DAC, comparator, bias and standard cells as schematics with their wire
-estimates.
+estimates. The overload bench's 2 mA return in sleep was added after this run, so the
+overload figures here come from the four awake returns only.
 
 | figure | bench | limit | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs | ff_cold_high |
 |---|---|---|---|---|---|---|---|
