@@ -372,3 +372,13 @@ about 15.5 to 14.5 um while the clamp and the DAC's well change landed, because 
 clamp's n-well on avdd and its gate node, which follows avdd, supply part of the charge,
 and the wells on `in` add load. The capacitor was swept again on each netlist and set on
 the extracted core, where the wiring adds about 40 fF at `in`.
+
+## Pulse threshold at the ff, wcs crossing
+
+With the clamp and the cancellation capacitor, `make crossings` gave a 5 ns pulse
+threshold 0.55 uA above thr x 0.25 uA at thr = 16 and 0.80 uA at thr = 24 at ff, 105 C,
+1.32 V with wcs passives, against the row's 0.6 uA (0.35 uA before). There rppd and the MIM
+capacitors are largest, the input capacitance reaches 1.23 pF and the bandwidth falls to
+90 MHz. More gain in A2 (loads of 3 and 6 um) gave 0.85 uA and took the loaded phase
+margin at ss with bcs passives to 40 deg, so the design keeps 3.5 and 7 um and the case
+stays in signoff/pending.
