@@ -67,6 +67,7 @@ Extracted in the view column means that the drawn core was simulated from its ex
 Parts not yet done, from signoff/pending:
 
 - crossings:pulse_threshold_ff_wcs: the 5 ns pulse threshold at the ff, 105 C, 1.32 V, wcs crossing (outside CI, make crossings) is 0.55 uA above thr x 0.25 uA at thr = 16 and 0.80 uA at thr = 24, against 0.6 uA; two recorded attempts so far (A2 loads of 3.5 um: 0.80, best; 3 um: 0.85), against 0.35 before the clamp and cancellation capacitor raised the input capacitance there to 1.23 pF; bandwidth there is 90 MHz
+- rails:strip_peaks: four strips of the 0.13 um headers and footers (vdd1, vss1, vdd2, vss2) pass the kit's 0.6 mA for a 0.3 um line at their wake-up peaks in the channel run at fast: 124, 102, 136 and 167 % for 0.03 to 0.14 ns, with averages at most 52 % (doc/rail_currents.md, make rails, extracted); the finger pitch leaves no room for a wider stub, two recorded attempts (0.2 um stubs, then 0.45 um where the pitch allows)
 
 ## Ports
 
@@ -133,20 +134,20 @@ The overload bench calibrates the channel at thr = 8 and then sends 5 ns returns
 | recovery_ns | extracted | 5.645 | 5.592 | 5.361 |
 | in_headroom_v | extracted | 0.04162 | 0.01218 | 0.06148 |
 | det_count_20ua | extracted | 1 | 1 | 1 |
+| in_peak_20ua_v | extracted | -0.6491 | -0.5541 | -0.7205 |
 | det_stretch_20ua_ns | extracted | 3.489 | 4.157 | 3.529 |
 | recovery_20ua_ns | extracted | 3.871 | 4.247 | 3.892 |
-| in_peak_20ua_v | extracted | -0.6491 | -0.5541 | -0.7205 |
 | det_count_100ua | extracted | 1 | 1 | 1 |
+| in_peak_100ua_v | extracted | -0.6085 | -0.4944 | -0.6865 |
 | det_stretch_100ua_ns | extracted | 3.78 | 4.94 | 3.864 |
 | recovery_100ua_ns | extracted | 3.055 | 4.186 | 3.471 |
-| in_peak_100ua_v | extracted | -0.6085 | -0.4944 | -0.6865 |
 | det_count_500ua | extracted | 1 | 1 | 1 |
+| in_peak_500ua_v | extracted | -0.2383 | -0.1533 | -0.5155 |
 | det_stretch_500ua_ns | extracted | 3.652 | 6.666 | 2.229 |
 | recovery_500ua_ns | extracted | 5.426 | 5.451 | 4.775 |
-| in_peak_500ua_v | extracted | -0.2383 | -0.1533 | -0.5155 |
 | det_count_2ma | extracted | 1 | 1 | 1 |
-| recovery_2ma_ns | extracted | 5.645 | 5.592 | 5.361 |
 | in_peak_2ma_v | extracted | -0.05979 | -0.02083 | -0.08561 |
+| recovery_2ma_ns | extracted | 5.645 | 5.592 | 5.361 |
 | det_count_2ma_sleep | extracted | 0 | 0 | 0 |
 | in_peak_2ma_sleep_v | extracted | -0.04162 | -0.01218 | -0.06148 |
 

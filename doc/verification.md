@@ -5,7 +5,7 @@
 Every figure of the README's results table and of doc/datasheet.md comes from one run of
 `.ci/run` in a fresh clone of the committed design (git clone into a folder beside the
 project's own, an empty HOME, CI=true), followed by `make datasheet` in that clone. It
-exited 0 after 1529 s on 8 cores, with nothing else running on the machine.
+exited 0 after 1416 s on 8 cores, with nothing else running on the machine.
 
 - `make typ` drew the core from its script and ran the whole channel at tt on the
   extraction: 0 errors, cal_time 1.161 us, awake power 1.407 mW.
@@ -14,7 +14,7 @@ exited 0 after 1529 s on 8 cores, with nothing else running on the machine.
   since the switches to `in` sit in n-wells on `in`).
 - `signoff run signoff/lodtrim.toml` ended SIGNOFF PASS: 37 of 37 rows met on the
   extracted core, the model and the routed logic, and all five planted faults caught.
-  Its benches took 747 s and its faults 392 s.
+  Its benches took 648 s and its faults 327 s.
 - `signoff run signoff/tia_core.toml` ended SIGNOFF PASS: DRC clean, LVS matched
   (the core now holds the clamp, its bias, the recovery NMOS and both MIM capacitors),
   core_bandwidth met at the three corners (125 MHz at fast), the layout fault caught.
@@ -92,11 +92,11 @@ signoff/pending, which CI prints.
 ## CI wall time
 
 `.ci/run` installs Tcl, tcllib, make and gnuplot from Debian, prints signoff/pending, runs
-`make typ` and then `make test`. In the run above it took 1529 s in all: about 260 s for
+`make typ` and then `make test`. In the run above it took 1416 s in all: about 260 s for
 the packages and `make typ` (the core's GDS and the channel at tt), about 110 s for the
-project's own tests, 1139 s for signoff/lodtrim.toml (747 s of benches, 392 s of planted
+project's own tests, 975 s for signoff/lodtrim.toml (648 s of benches, 327 s of planted
 faults) and about 20 s for signoff/tia_core.toml. The run before, on the design without
-the overload bench's sleep case, took 1456 s. The channel bench takes about 6 min a corner
+the overload bench's sleep case, took 1456 s, and the one before this, on the same design, 1529 s. The channel bench takes about 6 min a corner
 on one thread, the overload bench about 2 min and the psrr bench a few seconds. The
 clamp's planted fault reruns the overload bench at the three corners. One mc sample takes about 50 s
 at tt on the extracted core, against a budget of 30 s, and the rtl bench about 50 s
