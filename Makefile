@@ -43,7 +43,8 @@ mc: build gds
 # CROSSINGS OF THE SPECIFICATION RANGES, OUTSIDE CI
 crossings: build gds
 	$(SIGNOFF) sim -j $(CORES) --out build/crossings bench/crossings.toml \
-	  ac loop noise startup pulse overload psrr channel --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,ff_cold_high
+	  ac loop noise startup pulse overload overload_low psrr channel \
+	  --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,ff_cold_high,ss_hot_low,ss_hot_high
 	tclsh tests/test_blocks.tcl --crossings
 
 # DEVICE SWEEP, VT AND GM/ID AGAINST L
@@ -61,7 +62,8 @@ devices:
 
 # CLAMP DEVICE CURVES, ONSET AND LEAKAGE AGAINST THE TRIP POINT, OUTSIDE CI
 clamp-curves:
-	@for corner in "slow ss -40 1.08 wcs" "tt tt 27 1.2 typ" "fast ff 105 1.32 bcs"; do \
+	@for corner in "slow ss -40 1.08 wcs" "tt tt 27 1.2 typ" "fast ff 105 1.32 bcs" \
+	    "ss_hot_low ss 105 1.08 wcs" "ss_hot_high ss 105 1.32 wcs" "ff_hot_low ff 105 1.08 bcs"; do \
 	  set -- $$corner; mkdir -p build/clamp_curves/$$1; \
 	  cp $(KIT)/libs.tech/ngspice/.spiceinit build/clamp_curves/$$1/; \
 	  printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vsup=%s\n.lib cornerRES.lib res_%s\n.lib cornerCAP.lib cap_%s\n' \

@@ -1,4 +1,4 @@
-* lodtrim transimpedance, awake, AC
+* lodtrim transimpedance, awake, AC, high and low range
 
 .lib cornerMOSlv.lib mos_tt
 .include spice/lodtrim_channel.spice
@@ -20,6 +20,7 @@ vmag1 trim_mag1 0 0
 vmag0 trim_mag0 0 0
 vsearch search 0 0
 vawake awake 0 {dvdd}
+vlowgain low_gain 0 0
 vdeten det_en 0 {dvdd}
 
 * PHOTODIODE
@@ -27,7 +28,7 @@ iph 0 pd dc 0 ac 1
 xpd in pd photodiode
 
 xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
-+ search awake det_en cmp det lodtrim_channel
++ search awake low_gain det_en cmp det lodtrim_channel
 
 .control
 set num_threads=1
@@ -35,9 +36,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
+set supply = "$&v(dvdd)"
 ac dec 100 1e5 3e9
 * wrdata writes a complex vector as two columns, so tz is made real here.
 let tz = abs(v(out))
 wrdata ac.dat tz
+
+* LOW RANGE
+* The coarse DAC takes the same mid code, and the fine DAC is held at code 32.
+alter vlowgain dc = $supply
+op
+ac dec 100 1e5 3e9
+let tz = abs(v(out))
+wrdata ac_low.dat tz
 .endc
 .end

@@ -8,18 +8,24 @@ proc fail {message} {
 }
 
 # COMMAND LINE
-# Any mistake here gets the usage line, not the parser's reason.
-set usage "usage: ac_figures.tcl ?FOLDER?"
-if {[catch {wrdata::arguments $argv {} folder $usage} parsed]} {
+# Any mistake here gets the usage line, not the parser's reason. The high range reads
+# ac.dat and prints plain names, the low range reads ac_low.dat and prints low_ names.
+set usage "usage: ac_figures.tcl --range high|low ?FOLDER?"
+if {[catch {wrdata::arguments $argv {--range "high or low"} folder $usage} parsed]} {
     fail $usage
 }
-set folder [lindex $parsed 1]
+lassign $parsed options folder
+switch -- [dict get $options --range] {
+    high {set table_name ac.dat; set prefix ""}
+    low {set table_name ac_low.dat; set prefix low_}
+    default {fail $usage}
+}
 if {$folder eq "" && [catch {wrdata::signoff_dir folder} folder]} {
     fail $folder
 }
 
 # TABLE
-set path [file join $folder ac.dat]
+set path [file join $folder $table_name]
 if {[catch {wrdata::load $path {frequency tz}} table]} {
     fail $table
 }
@@ -73,6 +79,6 @@ if {$bandwidth eq ""} {
     fail "tz never falls 3 dB below its 1 MHz value up to [lindex $frequencies end] Hz"
 }
 
-puts [format "tz_dbohm = %.6g" $level]
-puts [format "bw_mhz = %.6g" [expr {$bandwidth / 1e6}]]
-puts [format "peaking_db = %.6g" [expr {$highest - $level}]]
+puts [format "${prefix}tz_dbohm = %.6g" $level]
+puts [format "${prefix}bw_mhz = %.6g" [expr {$bandwidth / 1e6}]]
+puts [format "${prefix}peaking_db = %.6g" [expr {$highest - $level}]]

@@ -16,6 +16,7 @@ module tb_cal_yield;
   logic [4:0] trim_mag;
   logic       search;
   logic       awake;
+  logic       range_low;
   logic       det_en;
   logic       cal_done;
   logic       det;
@@ -32,12 +33,14 @@ module tb_cal_yield;
     .rst_n     (rst_n),
     .cal_en    (cal_en),
     .sleep     (1'b0),
+    .low_gain  (1'b0),
     .thr       (thr),
     .cmp       (cmp),
     .trim_sign (trim_sign),
     .trim_mag  (trim_mag),
     .search    (search),
     .awake     (awake),
+    .range_low (range_low),
     .det_en    (det_en),
     .cal_done  (cal_done)
   );
@@ -49,6 +52,7 @@ module tb_cal_yield;
     .trim_mag    (trim_mag),
     .search      (search),
     .awake       (awake),
+    .low_gain    (range_low),
     .det_en      (det_en),
     .in_v        (in_v),
     .out_v       (out_v),

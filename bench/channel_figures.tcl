@@ -4,16 +4,18 @@ source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 set required_columns {
     time iph avdd iavdd out ref vin dvdd cmp det rst_n cal_en sleep awake det_en
-    search cal_done trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
+    search cal_done trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 range_low
 }
 set logic_columns {
     cal_en cal_done sleep awake search det
-    trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
+    trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 range_low
 }
 set code_columns {trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0}
 set ns 1e-9
 set pulse_threshold 0.5e-6
 set detection_margin 0.6e-6   ;# a pulse this far above the threshold must set det, this far below must not
+set low_detection_margin 4.8e-6
+set range_settle_limit_mv 15.0
 set stop_slack 1e-12
 set field_index {time 0 power 1 iavdd 2 out 3 vin 4 ref 5}
 set row_width [dict size $field_index]
@@ -30,7 +32,8 @@ proc parse_arguments {arguments} {
     if {[catch {wrdata::arguments $arguments {
                 --stop "the stop time in seconds"
                 --threshold-ua "the detection threshold thr x 0.25 in uA"
-            } "data file" "usage: channel_figures.tcl --stop TSTOP --threshold-ua UA ?FILE?"} parsed]} {
+                --low-threshold-ua "the low range's detection threshold thr x 2 in uA"
+            } "data file" "usage: channel_figures.tcl --stop TSTOP --threshold-ua UA --low-threshold-ua UA ?FILE?"} parsed]} {
         fail $parsed
     }
     lassign $parsed options path
@@ -42,13 +45,17 @@ proc parse_arguments {arguments} {
     if {![wrdata::is_number $threshold] || [scan $threshold %g] <= 0} {
         fail "threshold '$threshold' is not a positive number of uA"
     }
+    set low_threshold [dict get $options --low-threshold-ua]
+    if {![wrdata::is_number $low_threshold] || [scan $low_threshold %g] <= 0} {
+        fail "low range threshold '$low_threshold' is not a positive number of uA"
+    }
     if {$path eq ""} {
         if {[catch {wrdata::signoff_dir "data file"} folder]} {
             fail $folder
         }
         set path [file join $folder channel.dat]
     }
-    list [scan $stop %g] [expr {[scan $threshold %g] * 1e-6}] $path
+    list [scan $stop %g] [expr {[scan $threshold %g] * 1e-6}] [expr {[scan $low_threshold %g] * 1e-6}] $path
 }
 
 # TABLE
@@ -87,7 +94,8 @@ proc read_table {path} {
             set mask [expr {($cal_en > $half) | ($cal_done > $half) << 1 | ($sleep > $half) << 2
                 | ($awake > $half) << 3 | ($search > $half) << 4 | ($det > $half) << 5
                 | ($trim_sign > $half) << 6 | ($trim_mag4 > $half) << 7 | ($trim_mag3 > $half) << 8
-                | ($trim_mag2 > $half) << 9 | ($trim_mag1 > $half) << 10 | ($trim_mag0 > $half) << 11}]
+                | ($trim_mag2 > $half) << 9 | ($trim_mag1 > $half) << 10 | ($trim_mag0 > $half) << 11
+                | ($range_low > $half) << 12}]
             if {$count == 0} {
                 set initial_mask $mask
             } elseif {$mask != $previous_mask} {
@@ -363,7 +371,7 @@ proc next_pulse_start {pulses after end} {
 
 # MEASUREMENT
 
-lassign [parse_arguments $argv] stop threshold path
+lassign [parse_arguments $argv] stop threshold low_threshold path
 read_table $path
 set end_time [end_time]
 if {$end_time < $stop - $stop_slack} {
@@ -380,35 +388,73 @@ set short_sleep_start [first_after [edges sleep rise] $wake "no short sleep foll
 set short_asleep [first_after [edges awake fall] $short_sleep_start "awake never falls in the short sleep"]
 set short_wake [first_after [edges awake rise] $short_asleep "awake never rises after the short sleep"]
 
-# pulses as {start end peak must}, must being 1 to be detected and 0 to be rejected
-set detect_level [expr {$threshold + $detection_margin}]
-set reject_level [expr {$threshold - $detection_margin}]
+# range changes after the short sleep: to the low range, back, and to the low range again
+set to_low [first_after [edges range_low rise] $short_wake "the range never changes to low after the short sleep"]
+set to_high [first_after [edges range_low fall] $to_low "the range never changes back to high"]
+set to_low_again [first_after [edges range_low rise] $to_high "the range never changes to low a second time"]
+# While dvdd ramps the range output can sit near dvdd/2 and cross it, so only changes
+# after cal_en rises count.
+set range_changes 0
+foreach edge [concat [edges range_low rise] [edges range_low fall]] {
+    if {$edge > $cal_start} {
+        incr range_changes
+    }
+}
+if {$range_changes != 3} {
+    fail "the range changes $range_changes times after cal_en rises, not three"
+}
+proc in_low_range {time} {
+    global to_low to_high to_low_again
+    expr {($time >= $to_low && $time < $to_high) || $time >= $to_low_again}
+}
+
+# pulses as {start end peak must}, must being 1 to be detected and 0 to be rejected,
+# each against the threshold of the range it falls in
 set pulses [lmap pulse $pulses {
     lassign $pulse start end peak
-    if {$peak >= $detect_level * (1 - 1e-6)} {
+    if {[in_low_range $start]} {
+        set level $low_threshold
+        set margin $low_detection_margin
+    } else {
+        set level $threshold
+        set margin $detection_margin
+    }
+    if {$peak >= ($level + $margin) * (1 - 1e-6)} {
         list $start $end $peak 1
-    } elseif {$peak <= $reject_level * (1 + 1e-6)} {
+    } elseif {$peak <= ($level - $margin) * (1 + 1e-6)} {
         list $start $end $peak 0
     } else {
-        fail [format "a pulse of %.3g uA at %.4g us lies within 0.6 uA of the threshold" \
-            [expr {$peak * 1e6}] [expr {$start * 1e6}]]
+        fail [format "a pulse of %.3g uA at %.4g us lies within %.3g uA of the threshold" \
+            [expr {$peak * 1e6}] [expr {$start * 1e6}] [expr {$margin * 1e6}]]
     }
 }]
 set before_sleep {}
 set after_wake {}
+set low_first {}
+set high_again {}
+set low_second {}
 foreach pulse $pulses {
     set start [lindex $pulse 0]
     if {$start > $cal_done && $start < $sleep_start} {
         lappend before_sleep $pulse
     } elseif {$start > $wake && $start < $short_sleep_start} {
         lappend after_wake $pulse
+    } elseif {$start > $to_low && $start < $to_high} {
+        lappend low_first $pulse
+    } elseif {$start > $to_high && $start < $to_low_again} {
+        lappend high_again $pulse
+    } elseif {$start > $to_low_again} {
+        lappend low_second $pulse
     }
 }
-foreach {group label} [list $before_sleep "before sleep" $after_wake "after wake"] {
+foreach {group label need_rejected} [list $before_sleep "before sleep" 1 $after_wake "after wake" 1 \
+        $low_first "in the low range" 1 $high_again "back in the high range" 0 \
+        $low_second "in the low range again" 1] {
     set detected [llength [lsearch -all -exact -index 3 $group 1]]
     set rejected [llength [lsearch -all -exact -index 3 $group 0]]
-    if {$detected < 1 || $rejected < 1} {
-        fail "$detected pulses to detect and $rejected to reject $label, at least one of each is needed"
+    if {$detected < 1 || $rejected < $need_rejected} {
+        fail "$detected pulses to detect and $rejected to reject $label, at least one to detect\
+            [expr {$need_rejected ? "and one to reject are" : "is"}] needed"
     }
 }
 set first_pulse [lindex $before_sleep 0]
@@ -467,23 +513,64 @@ foreach run $det_runs {
     }
 }
 
+# One search follows the first change to the low range, none any other change.
 set searches_after_wake 0
+set low_searches 0
+set repeated_searches 0
 foreach edge [edges search rise] {
-    if {$edge > $cal_done} {
+    if {$edge > $cal_done && $edge < $to_low} {
         incr searches_after_wake
+    } elseif {$edge > $to_low && $edge < $to_high} {
+        incr low_searches
+    } elseif {$edge > $to_high} {
+        incr repeated_searches
     }
 }
+set low_search_faults [expr {abs($low_searches - 1)}]
 
 # The code at a sample after the sleep edge differs from the code at the edge
-# exactly when a bit crosses dvdd/2 at or after the edge.
+# exactly when a bit crosses dvdd/2 at or after the edge. The range changes load
+# other codes, so the check ends at the first of them. The code is read at the logic
+# and the range at the core, after its buffer, so a bit that changes on the range's
+# clock edge crosses up to a few hundred ps earlier; 2 ns before the range is allowed.
+set range_edge_guard 2e-9
 set code_changes 0
 foreach name $code_columns {
     foreach {time kind} $edges($name) {
-        if {$time >= $sleep_start} {
+        if {$time >= $sleep_start && $time < $to_low - $range_edge_guard} {
             set code_changes 1
         }
     }
 }
+
+# out settles within 15 mV of its new dark level 50 ns after each change that loads
+# a calibrated code. The dark level is taken over 100 ns before the next pulse.
+set range_error_mv 0.0
+set range_settle_faults 0
+foreach change [list $to_high $to_low_again] {
+    set next [next_pulse_start $pulses $change $end_time]
+    set level_start [expr {$next - 110*$ns}]
+    if {$level_start < $change + 60*$ns} {
+        fail [format "the range change at %.4g us leaves no dark window before the next pulse" \
+            [expr {$change * 1e6}]]
+    }
+    set level [window_mean "range dark level" out $level_start [expr {$next - 10*$ns}]]
+    set error [excursion_mv "range change" out $level [expr {$change + 50*$ns}] $level_start]
+    set range_error_mv [expr {max($range_error_mv, $error)}]
+    if {$error > $range_settle_limit_mv} {
+        incr range_settle_faults
+    }
+}
+
+# low range power, dark, after its search
+set low_dark_end [expr {[lindex $low_first 0 0] - 10*$ns}]
+set low_done $to_low
+foreach edge [edges cal_done rise] {
+    if {$edge > $to_low && $edge < $low_dark_end} {
+        set low_done $edge
+    }
+}
+set low_mw [expr {[window_mean "low range dark" power [expr {$low_done + 100*$ns}] $low_dark_end] * 1e3}]
 
 # core gated in sleep
 set dark_current [window_mean dark iavdd $dark_start $dark_end]
@@ -507,6 +594,8 @@ set wake_excursion_faults [expr {abs($wake_excursion - $reference_excursion) > 0
 
 set counts [list missed_pulses $missed_pulses false_hits $false_hits det_episodes $det_episodes \
     searches_after_wake $searches_after_wake code_changes $code_changes \
+    low_search_faults $low_search_faults repeated_searches $repeated_searches \
+    range_settle_faults $range_settle_faults \
     sleep_current_faults $sleep_current_faults \
     wake_current_faults $wake_current_faults wake_excursion_faults $wake_excursion_faults]
 set errors [tcl::mathop::+ {*}[dict values $counts]]
@@ -514,8 +603,8 @@ set errors [tcl::mathop::+ {*}[dict values $counts]]
 # REPORT
 
 foreach name {
-    cal_time_us awake_mw sleep_mw wake_error_mv long_wake_error_mv short_wake_error_mv
-    in_sleep_mv ref_sleep_mv in_wake_mv ref_wake_mv
+    cal_time_us awake_mw sleep_mw low_mw wake_error_mv long_wake_error_mv short_wake_error_mv
+    in_sleep_mv ref_sleep_mv in_wake_mv ref_wake_mv range_error_mv
 } {
     puts "$name = [format %.6g [set $name]]"
 }

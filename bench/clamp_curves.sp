@@ -1,6 +1,7 @@
 * lodtrim input clamp: one clamp PMOS against the trip point, fixed gates and the mirror bias
 
 .include corner.inc
+.include ../../../spice/bias.spice
 
 * Onset is the in voltage at which the clamp draws 1 uA, printed less the trip point Vm.
 * Each corner runs in its own folder, as the device sweep does, with a corner.inc that
@@ -24,12 +25,14 @@ xfixed in_fixed fixed 0 avdd sg13_lv_pmos w=100u l=0.13u ng=20 ad=19p as=20.5p p
 
 * CLAMP WITH ITS MIRROR BIAS
 * The devices of the INPUT CLAMP section of the TIA core, with vdiode to read the
-* diode current.
+* diode current, and the bias block's clamp sink fed by the bench's iref.
+iiref 0 iref 10u
+riref iref 0 10meg
+xbias avdd 0 iref vbn vbp clg bias
 vbiased in_biased 0 dc 0.5 ac 1
 xmcl in_biased clg 0 avdd sg13_lv_pmos w=100u l=0.13u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u
 vdiode avdd diode_source 0
 xmcd clg clg diode_source avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcs clg avdd 0 0 sg13_lv_nmos w=1u l=2.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xccl avdd clg cap_cmim w=25u l=25u
 
 .control

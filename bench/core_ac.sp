@@ -2,16 +2,20 @@
 
 .include bench/photodiode.spice
 
-* SUPPLY AND WAKE
-* The core needs no bias. awake is held high, and fb is tied to out as in the channel.
+* SUPPLY, WAKE AND RANGE
+* awake is held high in the high range, and fb is tied to out as in the channel. The
+* clamp's diode takes the bias block's 50 uA sink, which the bench supplies here as it
+* supplies iref to the channel. The clamp is off in the dark either way.
 vavdd avdd 0 {vdd}
 vawake awake 0 {vdd}
+vlowgain low_gain 0 0
+iclamp clg 0 50u
 
 * PHOTODIODE
 iph 0 pd dc 0 ac 1
 xpd in pd photodiode
 
-xdut avdd 0 in out out ref awake tia_core
+xdut avdd 0 in out out ref awake low_gain clg tia_core
 
 * LOADS OF THE CHANNEL
 * The comparator's input at out and the trim DAC at mid code at in, read at 100 MHz

@@ -70,11 +70,14 @@ if {$folder eq ""} {
 set awake [read_table [file join $folder loop_awake.dat]]
 set sleep [read_table [file join $folder loop_sleep.dat]]
 set loaded [read_table [file join $folder loop_loaded.dat]]
+set low [read_table [file join $folder loop_low.dat]]
 
 lassign [loop_figures $awake] a0 crossover margin
 lassign [loop_figures $sleep] sleep_a0 sleep_crossover sleep_margin
 lassign [loop_figures $loaded] loaded_a0 loaded_crossover loaded_margin
+lassign [loop_figures $low] low_a0 low_crossover low_margin
 set cin [value_at $awake input_cap 1e7]
+set low_cin [value_at $low input_cap 1e7]
 
 puts [format "pm_deg = %.2f" $margin]
 puts [format "a0 = %.3f" $a0]
@@ -85,3 +88,7 @@ puts [format "sleep_a0 = %.3f" $sleep_a0]
 puts [format "sleep_crossover_mhz = %.2f" [expr {$sleep_crossover / 1e6}]]
 puts [format "loaded_pm_deg = %.2f" $loaded_margin]
 puts [format "loaded_crossover_mhz = %.2f" [expr {$loaded_crossover / 1e6}]]
+puts [format "low_pm_deg = %.2f" $low_margin]
+puts [format "low_a0 = %.3f" $low_a0]
+puts [format "low_crossover_mhz = %.2f" [expr {$low_crossover / 1e6}]]
+puts [format "low_cin_pf = %.4f" [expr {$low_cin * 1e12}]]

@@ -1,4 +1,4 @@
-* lodtrim offset before and after calibration, one mismatch sample
+* lodtrim offset before and after calibration in both ranges, one mismatch sample
 
 .lib cornerMOSlv.lib mos_tt
 .include spice/lodtrim_channel.spice
@@ -15,11 +15,12 @@ iiref 0 iref 10u
 riref iref 0 10meg
 
 * CLOCK, 20 MHZ, 200 PS EDGES THROUGH 50 OHM
-* The logic is idle outside the search, so the clock runs only from before reset release
-* to after cal_done. Its edges set most of the time steps, and this halves the run. It
+* The logic is idle outside the searches, so the clock runs only from before reset
+* release to after the high range's cal_done, and from the range change to after the low
+* range's cal_done. Its edges set most of the time steps, and this halves the run. It
 * stops while low.
 vclk clk_free 0 pulse(0 1 460n 200p 200p 24.8n 50n)
-bclk clk_source 0 v = {dvdd} * v(clk_free) * (time < 1.7u ? 1 : 0)
+bclk clk_source 0 v = {dvdd} * v(clk_free) * (time < 1.7u || (time > 2.15u && time < 3.7u) ? 1 : 0)
 rclk clk_source clk 50
 xbclk clk_load clk dvdd 0 sg13g2_buf_1
 
@@ -27,6 +28,8 @@ xbclk clk_load clk dvdd 0 sg13g2_buf_1
 vrst rst_n 0 pwl(0 {dvdd} 5n {dvdd} 5.5n 0 0.5u 0 0.501u {dvdd})
 vcalen cal_en 0 pwl(0 0 0.5u 0 0.501u {dvdd})
 vsleep sleep 0 0
+* The low range is selected once the high range's ramps are over, and is searched then.
+vlowgain low_gain 0 pwl(0 0 2.15u 0 2.151u {dvdd})
 vthr4 thr4 0 0
 vthr3 thr3 0 0
 vthr2 thr2 0 0
@@ -34,18 +37,20 @@ vthr1 thr1 0 0
 vthr0 thr0 0 0
 
 * INPUT CURRENT RAMPS
-* Up and down over both signs, once at the reset code and once after calibration.
-* The trip is the mean of the up and down crossings, which cancels the delay.
+* Up and down over both signs, once at the reset code and once after each range's
+* calibration. The trip is the mean of the up and down crossings, which cancels the delay.
+* The low range's ramp is 8 times steeper, the same slope at out.
 iph 0 pd_source pwl(0 0 50n -3u 250n 3u 450n -3u 475n 0
-+ 1.7u 0 1.72u -1u 1.92u 1u 2.12u -1u 2.15u 0)
++ 1.7u 0 1.72u -1u 1.92u 1u 2.12u -1u 2.15u 0
++ 3.72u 0 3.74u -8u 3.94u 8u 4.14u -8u 4.17u 0)
 vpd pd_source pd 0
 xpd in pd photodiode
 
 * CHANNEL AND LOGIC
 xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
-+ search awake det_en cmp det lodtrim_channel
-xlogic dvdd clk rst_n cal_en sleep thr4 thr3 thr2 thr1 thr0 cmp trim_sign trim_mag4 trim_mag3
-+ trim_mag2 trim_mag1 trim_mag0 search awake det_en cal_done lodtrim_cal_cosim
++ search awake range_low det_en cmp det lodtrim_channel
+xlogic dvdd clk rst_n cal_en sleep low_gain thr4 thr3 thr2 thr1 thr0 cmp trim_sign trim_mag4
++ trim_mag3 trim_mag2 trim_mag1 trim_mag0 search awake range_low det_en cal_done lodtrim_cal_cosim
 
 .control
 set num_threads=1
@@ -53,9 +58,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * reltol 1e-3 moved the offsets by under 2 nA against 1e-4 over four seeds at tt and
-* takes half the time.
+* takes half the time. A largest step of 5 ns in place of 2 ns moved them by under 3 nA
+* (one seed at tt) and saves a tenth of the time, most of which the clocked searches take.
 option reltol=1e-3
-tran 0.1n 2.15u 0 2n
+tran 0.1n 4.17u 0 5n
 let iph = i(vpd)
 wrdata mc.dat iph cmp dvdd cal_done
 .endc

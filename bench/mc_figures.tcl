@@ -28,8 +28,12 @@ proc window {option text} {
     return $times
 }
 
-set needs {--before "a value" --after "a value" --code-ua "a value" --done-by "a value"}
-set usage "usage: mc_figures.tcl --before T0,T1,T2 --after T0,T1,T2 --code-ua UA --done-by T ?FOLDER?"
+# The high range is calibrated first, its ramps follow, and then the low range is
+# selected, searched and ramped. --low-after and --low-done-by belong to the low range.
+set needs {--before "a value" --after "a value" --code-ua "a value" --done-by "a value"
+    --low-after "a value" --low-done-by "a value"}
+set usage "usage: mc_figures.tcl --before T0,T1,T2 --after T0,T1,T2 --code-ua UA --done-by T\
+    --low-after T0,T1,T2 --low-done-by T ?FOLDER?"
 if {[catch {wrdata::arguments $argv $needs folder $usage} parsed]} {
     fail $parsed
 }
@@ -38,6 +42,12 @@ set before [window --before [dict get $options --before]]
 set after [window --after [dict get $options --after]]
 set code_ua [number --code-ua [dict get $options --code-ua]]
 set done_by [number --done-by [dict get $options --done-by]]
+set low_after [window --low-after [dict get $options --low-after]]
+set low_done_by [number --low-done-by [dict get $options --low-done-by]]
+if {!([lindex $before 2] < $done_by && $done_by <= [lindex $after 0]
+        && [lindex $after 2] < $low_done_by && $low_done_by <= [lindex $low_after 0])} {
+    fail "the windows and deadlines do not follow the run's order: before, done, after, low done, low after"
+}
 if {$folder eq "" && [catch {wrdata::signoff_dir folder} folder]} {
     fail $folder
 }
@@ -52,7 +62,7 @@ foreach name {time iph cmp dvdd cal_done} {
 }
 set first [lindex $data(time) 0]
 set last [lindex $data(time) end]
-if {$first > [lindex $before 0] || $last < [lindex $after 2]} {
+if {$first > [lindex $before 0] || $last < [lindex $low_after 2]} {
     fail "$path runs from $first to $last s, which misses part of the ramp windows"
 }
 
@@ -109,6 +119,8 @@ proc trip_ua {window label} {
 set offset_before [expr {[trip_ua $before "before calibration"] - $code_ua}]
 set offset_after [trip_ua $after "after calibration"]
 
+set low_offset_after [trip_ua $low_after "after the low range's calibration"]
+
 set done [crossing cal_done rising $first $last]
 if {[llength $done] == 0} {
     fail "cal_done never rises through dvdd/2"
@@ -117,5 +129,16 @@ if {[lindex $done 0] >= $done_by} {
     fail "cal_done rises at [lindex $done 0] s, not before $done_by s"
 }
 
+# The range change to the unsearched low range drops cal_done until its search ends.
+set low_start [crossing cal_done falling [lindex $after 2] $last]
+if {[llength $low_start] == 0} {
+    fail "cal_done does not fall after [lindex $after 2] s, so the low range is never searched"
+}
+set low_done [crossing cal_done rising [lindex $low_start 0] $last]
+if {[llength $low_done] == 0 || [lindex $low_done 0] >= $low_done_by} {
+    fail "cal_done does not rise again before $low_done_by s after the low range's search"
+}
+
 puts [format "offset_before_ua = %.6g" $offset_before]
 puts [format "offset_after_ua = %.6g" $offset_after]
+puts [format "low_offset_after_ua = %.6g" $low_offset_after]

@@ -7,7 +7,7 @@
 vavdd avdd 0 {vdd}
 iiref 0 iref 10u
 riref iref 0 10meg
-xbias avdd 0 iref vbn vbp bias
+xbias avdd 0 iref vbn vbp clb bias
 
 * INPUTS
 * ref sits at the replica's level, and out = ref + vdiff + the step source.

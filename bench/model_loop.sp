@@ -36,11 +36,14 @@ bmag4 held_mag4 0 v = {vdd}*(v(b5)*v(b4) + (1-v(b5))*(1-v(b4)))
 vsearch_held search_held 0 0
 
 * CLOSED LOOP
-* The loop is broken at Rf for AC only: vinj is 0 V at DC.
-xtia avdd 0 in out fb ref awake tia_core
+* The loop is broken at Rf for AC only: vinj is 0 V at DC. The coarse DAC dumps every
+* cell in the high range and only loads in.
+vlowgain low_gain 0 0
+xtia avdd 0 in out fb ref awake low_gain clb tia_core
 xdac avdd 0 in vbn vbp sign mag4 mag3 mag2 mag1 mag0 search trim_dac
+xdacc avdd 0 in vbn vbp low_gain sign mag4 mag3 mag2 mag1 mag0 search trim_dac_coarse
 xcmp avdd 0 out ref vbp cmp comparator
-xbias avdd 0 iref vbn vbp bias
+xbias avdd 0 iref vbn vbp clb bias
 xload cmp_b cmp avdd 0 sg13g2_inv_1
 xpd in pd photodiode
 vinj fb out dc 0 ac 1

@@ -20,10 +20,12 @@ iph 0 pd_source pwl(0 0 2n 0 2.5n 5u 7.5n 5u 8n 0)
 vpd pd_source pd 0
 xpd in pd photodiode
 
-xtia avdd 0 in out out ref awake tia_core
+vlowgain low_gain 0 0
+xtia avdd 0 in out out ref awake low_gain clb tia_core
 xdac avdd 0 in vbn vbp sign mag0 mag3 mag0 mag0 mag0 search trim_dac
+xdacc avdd 0 in vbn vbp low_gain sign mag0 mag3 mag0 mag0 mag0 search trim_dac_coarse
 xcmp avdd 0 out ref vbp cmp comparator
-xbias avdd 0 iref vbn vbp bias
+xbias avdd 0 iref vbn vbp clb bias
 xload cmp_b cmp avdd 0 sg13g2_inv_1
 
 * Routes outside the core, as in the channel netlist

@@ -16,10 +16,12 @@ vmag0 mag0 0 0
 vsearch search 0 0
 vawake awake 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 60n 0 60.1n {vdd})
 
-xtia avdd 0 in out out ref awake tia_core
+vlowgain low_gain 0 0
+xtia avdd 0 in out out ref awake low_gain clb tia_core
 xdac avdd 0 in vbn vbp sign mag0 mag3 mag0 mag0 mag0 search trim_dac
+xdacc avdd 0 in vbn vbp low_gain sign mag0 mag3 mag0 mag0 mag0 search trim_dac_coarse
 xcmp avdd 0 out ref vbp cmp comparator
-xbias avdd 0 iref vbn vbp bias
+xbias avdd 0 iref vbn vbp clb bias
 xload cmp_b cmp avdd 0 sg13g2_inv_1
 xpd in pd photodiode
 

@@ -27,6 +27,7 @@ xbclk clk_load clk dvdd 0 sg13g2_buf_1
 vrst rst_n 0 pwl(0 {dvdd} 5n {dvdd} 5.5n 0 0.5u 0 0.501u {dvdd})
 vcalen cal_en 0 pwl(0 0 0.5u 0 0.501u {dvdd})
 vsleep sleep 0 pwl(0 0 5.5u 0 5.501u {dvdd} 6.0u {dvdd} 6.001u 0)
+vlowgain low_gain 0 0
 vthr4 thr4 0 0
 vthr3 thr3 0 {dvdd}
 vthr2 thr2 0 0
@@ -53,9 +54,9 @@ xpd in pd photodiode
 
 * CHANNEL AND LOGIC
 xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
-+ search awake det_en cmp det lodtrim_channel
-xlogic dvdd clk rst_n cal_en sleep thr4 thr3 thr2 thr1 thr0 cmp trim_sign trim_mag4 trim_mag3
-+ trim_mag2 trim_mag1 trim_mag0 search awake det_en cal_done lodtrim_cal_cosim
++ search awake range_low det_en cmp det lodtrim_channel
+xlogic dvdd clk rst_n cal_en sleep low_gain thr4 thr3 thr2 thr1 thr0 cmp trim_sign trim_mag4
++ trim_mag3 trim_mag2 trim_mag1 trim_mag0 search awake range_low det_en cal_done lodtrim_cal_cosim
 
 .control
 set num_threads=1

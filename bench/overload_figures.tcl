@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 set columns {time iph avdd vin out det dvdd awake}
 set ns 1e-9
 set pulse_floor 1e-6         ;# a pulse is where iph exceeds this
-set strong_floor 10e-6       ;# a pulse with a higher peak is a strong one
 set dark_window {20e-9 1e-9} ;# out is averaged from 20 ns to 1 ns before a strong pulse
 set recovery_band 15e-3
 set weak_tail 30e-9          ;# a weak pulse's det may rise up to 30 ns after its light ends
@@ -18,8 +17,13 @@ proc fail {message} {
 
 # COMMAND LINE
 
-if {[catch {wrdata::arguments $argv {--stop "the stop time in seconds"} "data file" \
-        "usage: overload_figures.tcl --stop TSTOP ?FILE?"} parsed]} {
+# A pulse with a peak above the strong floor is a strong return, and the weak return
+# after it lies below: 10 uA in the high range (5 uA after), 60 uA in the low range
+# (30 uA after).
+if {[catch {wrdata::arguments $argv {
+            --stop "the stop time in seconds"
+            --strong-floor-ua "the least peak of a strong return in uA"
+        } "data file" "usage: overload_figures.tcl --stop TSTOP --strong-floor-ua UA ?FILE?"} parsed]} {
     fail $parsed
 }
 lassign $parsed options path
@@ -28,6 +32,11 @@ if {![wrdata::is_number $stop] || [scan $stop %g] <= 0} {
     fail "stop time '$stop' is not a positive number of seconds"
 }
 set stop [scan $stop %g]
+set strong_floor [dict get $options --strong-floor-ua]
+if {![wrdata::is_number $strong_floor] || [scan $strong_floor %g] <= 0} {
+    fail "strong floor '$strong_floor' is not a positive number of uA"
+}
+set strong_floor [expr {[scan $strong_floor %g] * 1e-6}]
 if {$path eq ""} {
     if {[catch {wrdata::signoff_dir "data file"} folder]} {
         fail $folder

@@ -1,4 +1,4 @@
-* lodtrim supply rejection, avdd to out - ref, awake, trim DAC at the calibrated code plus 8
+* lodtrim supply rejection, avdd to out - ref, awake, trim DAC at the calibrated code plus 8, both ranges
 
 .lib cornerMOSlv.lib mos_tt
 .include spice/lodtrim_channel.spice
@@ -20,6 +20,7 @@ vmag1 trim_mag1 0 0
 vmag0 trim_mag0 0 0
 vsearch search 0 {dvdd}
 vawake awake 0 {dvdd}
+vlowgain low_gain 0 0
 vdeten det_en 0 {dvdd}
 
 * PHOTODIODE
@@ -28,7 +29,7 @@ iph 0 pd dc 0
 xpd in pd photodiode
 
 xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
-+ search awake det_en cmp det lodtrim_channel
++ search awake low_gain det_en cmp det lodtrim_channel
 
 .control
 set num_threads=1
@@ -38,56 +39,69 @@ option numdgt=7
 op
 set supply = "$&v(dvdd)"
 
-* SEARCH ON OPERATING POINTS, THEN THE OPERATING CODE
-* The successive approximation of the logic as in the noise bench: steps 1 to 6 keep each
-* trial bit while cmp is high with the search cell on, and step 7 sets the calibrated
-* code plus 8 with the search cell off. The code b is offset binary: sign = b5 and
-* magnitude = sign ? b - 32 : 31 - b.
-set code = 0
-set weight = 32
-set step = 1
-while $step le 7
-  if $step le 6
-    let trial = $code + $weight
-  else
-    let trial = $code + 8
-    let trial = trial - (trial gt 63) * (trial - 63)
-    alter vsearch dc = 0
+* Each range in turn. In the low range the coarse DAC takes the code, the fine DAC is
+* held at code 32, and the cancellation capacitor is switched out.
+foreach low_range 0 1
+  if $low_range eq 1
+    alter vlowgain dc = $supply
   end
-  set trial = "$&trial"
-  let sign = $trial gt 31.5
-  let magnitude = sign * ($trial - 32) + (1 - sign) * (31 - $trial)
-  alter vsign dc = $&sign * $supply
-  let bit = floor(magnitude / 16) - 2 * floor(magnitude / 32)
-  alter vmag4 dc = $&bit * $supply
-  let bit = floor(magnitude / 8) - 2 * floor(magnitude / 16)
-  alter vmag3 dc = $&bit * $supply
-  let bit = floor(magnitude / 4) - 2 * floor(magnitude / 8)
-  alter vmag2 dc = $&bit * $supply
-  let bit = floor(magnitude / 2) - 2 * floor(magnitude / 4)
-  alter vmag1 dc = $&bit * $supply
-  let bit = magnitude - 2 * floor(magnitude / 2)
-  alter vmag0 dc = $&bit * $supply
-  op
-  if $step le 6
-    if v(cmp) gt $supply / 2
-      set code = $trial
-    end
-  end
-  let half = $weight / 2
-  set weight = "$&half"
-  let next = $step + 1
-  set step = "$&next"
-end
-echo "calibrated code: $code, operating code: $trial"
+  alter vsearch dc = $supply
 
-* AVDD TO OUT - REF
-* The dc slope of in against avdd is printed too, as the k of the cancellation.
-ac dec 50 1e5 1e9
-let psrr = abs(v(out) - v(ref))
-let follow_in = real(v(in)[0])
-let follow_ref = real(v(ref)[0])
-echo "in per avdd at 100 kHz: $&follow_in, ref per avdd: $&follow_ref"
-wrdata psrr.dat psrr
+  * SEARCH ON OPERATING POINTS, THEN THE OPERATING CODE
+  * The successive approximation of the logic as in the noise bench: steps 1 to 6 keep each
+  * trial bit while cmp is high with the search cell on, and step 7 sets the calibrated
+  * code plus 8 with the search cell off. The code b is offset binary: sign = b5 and
+  * magnitude = sign ? b - 32 : 31 - b.
+  set code = 0
+  set weight = 32
+  set step = 1
+  while $step le 7
+    if $step le 6
+      let trial = $code + $weight
+    else
+      let trial = $code + 8
+      let trial = trial - (trial gt 63) * (trial - 63)
+      alter vsearch dc = 0
+    end
+    set trial = "$&trial"
+    let sign = $trial gt 31.5
+    let magnitude = sign * ($trial - 32) + (1 - sign) * (31 - $trial)
+    alter vsign dc = $&sign * $supply
+    let bit = floor(magnitude / 16) - 2 * floor(magnitude / 32)
+    alter vmag4 dc = $&bit * $supply
+    let bit = floor(magnitude / 8) - 2 * floor(magnitude / 16)
+    alter vmag3 dc = $&bit * $supply
+    let bit = floor(magnitude / 4) - 2 * floor(magnitude / 8)
+    alter vmag2 dc = $&bit * $supply
+    let bit = floor(magnitude / 2) - 2 * floor(magnitude / 4)
+    alter vmag1 dc = $&bit * $supply
+    let bit = magnitude - 2 * floor(magnitude / 2)
+    alter vmag0 dc = $&bit * $supply
+    op
+    if $step le 6
+      if v(cmp) gt $supply / 2
+        set code = $trial
+      end
+    end
+    let half = $weight / 2
+    set weight = "$&half"
+    let next = $step + 1
+    set step = "$&next"
+  end
+  echo "range $low_range: calibrated code: $code, operating code: $trial"
+
+  * AVDD TO OUT - REF
+  * The dc slope of in against avdd is printed too, as the k of the cancellation.
+  ac dec 50 1e5 1e9
+  let psrr = abs(v(out) - v(ref))
+  let follow_in = real(v(in)[0])
+  let follow_ref = real(v(ref)[0])
+  echo "in per avdd at 100 kHz: $&follow_in, ref per avdd: $&follow_ref"
+  if $low_range eq 0
+    wrdata psrr.dat psrr
+  else
+    wrdata psrr_low.dat psrr
+  end
+end
 .endc
 .end

@@ -10,17 +10,24 @@ proc fail {message} {
 }
 
 # COMMAND LINE
-set usage "usage: psrr_figures.tcl ?FOLDER?"
-if {[catch {wrdata::arguments $argv {} folder $usage} parsed]} {
+# The high range reads psrr.dat and prints plain names, the low range reads
+# psrr_low.dat and prints low_ names.
+set usage "usage: psrr_figures.tcl --range high|low ?FOLDER?"
+if {[catch {wrdata::arguments $argv {--range "high or low"} folder $usage} parsed]} {
     fail $usage
 }
-set folder [lindex $parsed 1]
+lassign $parsed options folder
+switch -- [dict get $options --range] {
+    high {set table_name psrr.dat; set prefix ""}
+    low {set table_name psrr_low.dat; set prefix low_}
+    default {fail $usage}
+}
 if {$folder eq "" && [catch {wrdata::signoff_dir folder} folder]} {
     fail $folder
 }
 
 # TABLE
-set path [file join $folder psrr.dat]
+set path [file join $folder $table_name]
 if {[catch {wrdata::load $path {frequency psrr}} table]} {
     fail $table
 }
@@ -57,7 +64,7 @@ proc gain_at {frequencies gains target} {
 
 # SPOT FREQUENCIES
 foreach {target name} $points {
-    puts [format "$name = %.6g" [gain_at $frequencies $gains $target]]
+    puts [format "$prefix$name = %.6g" [gain_at $frequencies $gains $target]]
 }
 
 # WORST OF THE BAND
@@ -75,5 +82,5 @@ if {$edge > $worst} {
     set worst $edge
     set worst_frequency $band_high
 }
-puts [format "psrr_worst = %.6g" $worst]
-puts [format "psrr_worst_mhz = %.6g" [expr {$worst_frequency / 1e6}]]
+puts [format "${prefix}psrr_worst = %.6g" $worst]
+puts [format "${prefix}psrr_worst_mhz = %.6g" [expr {$worst_frequency / 1e6}]]

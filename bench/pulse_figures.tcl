@@ -1,8 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
-set thresholds {8 16 24}
-set lsb_ua 0.25
-set resolution_ua 0.05
+# Each range: figure prefix, file stem, thresholds, LSB and the bench's final bracket.
+set ranges {
+    {"" pulse_thr {8 16 24} 0.25 0.05}
+    {low_ pulse_low_thr {8 24} 2.0 0.4}
+}
 set width 5.5e-9              ;# at half height, 5 ns top and 0.5 ns edges
 set width_tolerance 0.25e-9
 set tail_after_pulse 7e-9     ;# least data after the pulse ends
@@ -100,51 +102,55 @@ proc trial {path} {
 # THRESHOLDS
 # The smallest detected pulse must sit one resolution step or less above the
 # largest missed one, and no pulse at or above it may be missed.
-set figures {}
-foreach thr $thresholds {
-    set paths [lsort [glob -nocomplain -directory $folder pulse_thr${thr}_*.dat]]
-    set paths [lsearch -all -inline -regexp $paths "pulse_thr${thr}_\[0-9\]+\\.dat\$"]
-    if {[llength $paths] == 0} {
-        fail "no trials for thr = $thr in $folder"
-    }
-    set smallest ""
-    set misses {}
-    foreach path $paths {
-        lassign [trial $path] amplitude detected
-        if {$detected} {
-            if {$smallest eq "" || $amplitude < $smallest} {
-                set smallest $amplitude
+set lines {}
+foreach range $ranges {
+    lassign $range prefix stem thresholds lsb_ua resolution_ua
+    set figures {}
+    foreach thr $thresholds {
+        set paths [lsort [glob -nocomplain -directory $folder ${stem}${thr}_*.dat]]
+        set paths [lsearch -all -inline -regexp $paths "${stem}${thr}_\[0-9\]+\\.dat\$"]
+        if {[llength $paths] == 0} {
+            fail "no trials for ${prefix}thr = $thr in $folder"
+        }
+        set smallest ""
+        set misses {}
+        foreach path $paths {
+            lassign [trial $path] amplitude detected
+            if {$detected} {
+                if {$smallest eq "" || $amplitude < $smallest} {
+                    set smallest $amplitude
+                }
+            } else {
+                lappend misses $amplitude
             }
-        } else {
-            lappend misses $amplitude
         }
-    }
-    if {$smallest eq ""} {
-        fail [format "no pulse up to %.4g uA sets cmp at thr = %d" \
-            [tcl::mathfunc::max {*}$misses] $thr]
-    }
-    set below {}
-    foreach amplitude $misses {
-        if {$amplitude >= $smallest} {
-            fail [format "a %.4g uA pulse is missed at thr = %d, though %.4g uA sets cmp" \
-                $amplitude $thr $smallest]
+        if {$smallest eq ""} {
+            fail [format "no pulse up to %.4g uA sets cmp at %sthr = %d" \
+                [tcl::mathfunc::max {*}$misses] $prefix $thr]
         }
-        lappend below $amplitude
+        set below {}
+        foreach amplitude $misses {
+            if {$amplitude >= $smallest} {
+                fail [format "a %.4g uA pulse is missed at %sthr = %d, though %.4g uA sets cmp" \
+                    $amplitude $prefix $thr $smallest]
+            }
+            lappend below $amplitude
+        }
+        if {[llength $below] == 0} {
+            fail [format "every pulse sets cmp at %sthr = %d, down to %.4g uA" $prefix $thr $smallest]
+        }
+        set gap [expr {$smallest - [tcl::mathfunc::max {*}$below]}]
+        if {$gap > $resolution_ua + 1e-6} {
+            fail [format "at %sthr = %d the threshold lies in a bracket %.4g uA wide, more than %g uA" \
+                $prefix $thr $gap $resolution_ua]
+        }
+        lappend figures $thr $smallest
     }
-    if {[llength $below] == 0} {
-        fail [format "every pulse sets cmp at thr = %d, down to %.4g uA" $thr $smallest]
+    foreach {thr smallest} $figures {
+        lappend lines [format "%sexcess_thr%d_ua = %.6g" $prefix $thr [expr {$smallest - $thr * $lsb_ua}]]
     }
-    set gap [expr {$smallest - [tcl::mathfunc::max {*}$below]}]
-    if {$gap > $resolution_ua + 1e-6} {
-        fail [format "at thr = %d the threshold lies in a bracket %.4g uA wide, more than %g uA" \
-            $thr $gap $resolution_ua]
+    foreach {thr smallest} $figures {
+        lappend lines [format "%spulse_thr%d_ua = %.6g" $prefix $thr $smallest]
     }
-    lappend figures $thr $smallest
 }
-
-foreach {thr smallest} $figures {
-    puts [format "excess_thr%d_ua = %.6g" $thr [expr {$smallest - $thr * $lsb_ua}]]
-}
-foreach {thr smallest} $figures {
-    puts [format "pulse_thr%d_ua = %.6g" $thr $smallest]
-}
+puts [join $lines \n]

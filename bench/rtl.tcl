@@ -21,7 +21,7 @@ proc judge_bench {text} {
             incr oks
         } elseif {[regexp {^not ok (\S+): ?(.*)$} $line -> name reason]} {
             lappend misses "$name: $reason"
-        } elseif {[regexp {^(failures|unknown_outputs|cal_clocks|clocks_run) = (\d+)$} $line -> key value]} {
+        } elseif {[regexp {^(failures|unknown_outputs|cal_clocks|clocks_run|model_steps) = (\d+)$} $line -> key value]} {
             set figure($key) $value
         } elseif {[regexp {^cal_ns = (\d+\.\d+)$} $line -> value]} {
             set figure(cal_ns) $value
@@ -35,7 +35,7 @@ proc judge_bench {text} {
     if {$oks + [llength $misses] == 0} {
         lappend problems "no case lines"
     }
-    foreach key {failures unknown_outputs cal_clocks cal_ns} {
+    foreach key {failures unknown_outputs cal_clocks cal_ns model_steps} {
         if {![info exists figure($key)]} {
             lappend problems "no '$key =' line"
         }
@@ -52,7 +52,7 @@ proc judge_bench {text} {
         lappend misses "cal_ns: $figure(cal_ns), limit $time_limit_ns"
     }
     set result [dict create oks $oks misses $misses problems $problems]
-    foreach key {failures unknown_outputs cal_clocks cal_ns} {
+    foreach key {failures unknown_outputs cal_clocks cal_ns model_steps} {
         if {[info exists figure($key)]} { dict set result $key $figure($key) }
     }
     return $result
@@ -102,4 +102,5 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
     puts "unknown_outputs = [dict get $verdict unknown_outputs]"
     puts "cal_clocks = [dict get $verdict cal_clocks]"
     puts "cal_ns = [dict get $verdict cal_ns]"
+    puts "model_steps = [dict get $verdict model_steps]"
 }

@@ -4,7 +4,8 @@ module tb_lodtrim_cal;
 
   localparam real PERIOD_NS      = 50.0;
   localparam int  CLOCK_LIMIT    = 25;
-  localparam real TIME_LIMIT     = 1250.0;
+  localparam int  RANGE_LIMIT    = 26;    // low_gain takes two clocks more than cal_en to load
+  localparam int  RANGE_LATENCY  = 5;     // clocks from a low_gain change to range_low
   localparam int  WAIT_LIMIT     = 100;
   localparam int  CLOCK_BUDGET   = 100000;
   localparam int  SEARCH_CLOCKS  = 18;
@@ -21,12 +22,14 @@ module tb_lodtrim_cal;
   logic       rst_n  = 1'b1;
   logic       cal_en = 1'b0;
   logic       sleep  = 1'b0;
+  logic       low_gain = 1'b0;
   logic [4:0] thr    = 5'd8;
   logic       cmp;
   logic       trim_sign;
   logic [4:0] trim_mag;
   logic       search;
   logic       awake;
+  logic       range_low;
   logic       det_en;
   logic       cal_done;
 
@@ -37,12 +40,14 @@ module tb_lodtrim_cal;
     .rst_n     (rst_n),
     .cal_en    (cal_en),
     .sleep     (sleep),
+    .low_gain  (low_gain),
     .thr       (thr),
     .cmp       (cmp),
     .trim_sign (trim_sign),
     .trim_mag  (trim_mag),
     .search    (search),
     .awake     (awake),
+    .range_low (range_low),
     .det_en    (det_en),
     .cal_done  (cal_done)
   );
@@ -66,6 +71,7 @@ module tb_lodtrim_cal;
     .trim_mag    (trim_mag),
     .search      (search),
     .awake       (awake),
+    .low_gain    (range_low),
     .det_en      (det_en),
     .in_v        (in_v),
     .out_v       (out_v),
@@ -88,29 +94,42 @@ module tb_lodtrim_cal;
   // EXPECTED VALUES
   // The search must land where the model's own DC law puts it: the largest code at which
   // the dark channel, with the search cell on, reads cmp = 1.
-  function automatic bit channel_low(input int code, input bit search_on, input real offset);
-    return channel.trip_light_ua(code, search_on, offset) < 0.0;
+  function automatic bit channel_low(input int code, input bit search_on, input real offset,
+                                     input bit low_range);
+    return channel.trip_light_ua(code, search_on, offset, low_range) < 0.0;
   endfunction
 
   // The offset that puts the search at code b, half a step from each neighbour.
-  function automatic real offset_for(input int b);
+  function automatic real offset_for(input int b, input bit low_range = 1'b0);
     real low;
     real high;
-    low  = channel.trip_light_ua(b, 1'b1, 0.0);
-    high = (b < 63) ? channel.trip_light_ua(b + 1, 1'b1, 0.0) : low + 0.25;
+    low  = channel.trip_light_ua(b, 1'b1, 0.0, low_range);
+    high = (b < 63) ? channel.trip_light_ua(b + 1, 1'b1, 0.0, low_range)
+                    : low + channel.mean_lsb_ua(low_range);
     return 0.5 * (low + high);
   endfunction
 
-  function automatic int expected_b_cal(input real offset, input int unknown);
+  function automatic int expected_b_cal(input real offset, input int unknown, input bit low_range = 1'b0);
     int code;
     int trial;
     code = 0;
     for (int bit_index = 5; bit_index >= 0; bit_index--) begin
       trial = code | (1 << bit_index);
-      if (unknown != ALL_UNKNOWN && trial != unknown && channel_low(trial, 1'b1, offset))
+      if (unknown != ALL_UNKNOWN && trial != unknown && channel_low(trial, 1'b1, offset, low_range))
         code = trial;
     end
     return code;
+  endfunction
+
+  // An offset half a coarse step from the low range's decisions at code b, moved to the
+  // middle of the high range's step, so that both ranges' searches decide clearly.
+  function automatic real offset_for_both(input int b_low);
+    real offset;
+    int  b_high;
+    offset = offset_for(b_low, 1'b1);
+    b_high = expected_b_cal(offset, NONE_UNKNOWN);
+    if (b_high > 0 && b_high < 63) offset = offset_for(b_high);
+    return offset;
   endfunction
 
   function automatic int expected_code(input int b_cal, input int thr_value);
@@ -139,7 +158,7 @@ module tb_lodtrim_cal;
 
   // Reduction XOR rather than $isunknown, which misreads concatenations in this Icarus.
   function automatic bit outputs_unknown();
-    return (^{trim_sign, trim_mag, search, awake, det_en, cal_done}) === 1'bx;
+    return (^{trim_sign, trim_mag, search, awake, range_low, det_en, cal_done}) === 1'bx;
   endfunction
 
   always @(clk) begin
@@ -150,12 +169,12 @@ module tb_lodtrim_cal;
 
   function automatic bit at_reset_values();
     return trim_sign === 1'b1 && trim_mag === 5'd0 && search === 1'b0 && awake === 1'b1
-        && det_en === 1'b0 && cal_done === 1'b0;
+        && range_low === 1'b0 && det_en === 1'b0 && cal_done === 1'b0;
   endfunction
 
   function automatic string output_text();
-    return $sformatf("trim_sign %b trim_mag %b search %b awake %b det_en %b cal_done %b",
-                     trim_sign, trim_mag, search, awake, det_en, cal_done);
+    return $sformatf("trim_sign %b trim_mag %b search %b awake %b range_low %b det_en %b cal_done %b",
+                     trim_sign, trim_mag, search, awake, range_low, det_en, cal_done);
   endfunction
 
   // CALIBRATION RUN
@@ -171,7 +190,7 @@ module tb_lodtrim_cal;
   bit  run_done_with_det;
   bit  run_timed_out;
 
-  task automatic calibrate(input realtime enable_time);
+  task automatic calibrate(input realtime enable_time, input bit timed = 1'b1);
     bit search_previous;
     bit done_cleared;
     int code_history [0:WAIT_LIMIT];
@@ -212,12 +231,13 @@ module tb_lodtrim_cal;
       end
     end
 
-    if (!run_timed_out && run_clocks > cal_clocks_max) cal_clocks_max = run_clocks;
-    if (!run_timed_out && run_ns > cal_ns_max) cal_ns_max = run_ns;
+    if (timed && !run_timed_out && run_clocks > cal_clocks_max) cal_clocks_max = run_clocks;
+    if (timed && !run_timed_out && run_ns > cal_ns_max) cal_ns_max = run_ns;
   endtask
 
   // Checks one finished run against the stand-in's answer; returns an empty string on a pass.
-  function automatic string run_problem(input int b_expected, input int thr_value, input bit det_expected);
+  function automatic string run_problem(input int b_expected, input int thr_value, input bit det_expected,
+                                        input int clock_limit = CLOCK_LIMIT);
     if (run_timed_out)
       return $sformatf("cal_done not seen within %0d clocks", WAIT_LIMIT);
     if (run_b_cal != b_expected)
@@ -237,7 +257,7 @@ module tb_lodtrim_cal;
       return "awake low during the search";
     if (run_done_with_det != det_expected)
       return $sformatf("det_en %b when cal_done rose, expected %b", run_done_with_det, det_expected);
-    if (run_clocks > CLOCK_LIMIT || run_ns > TIME_LIMIT)
+    if (run_clocks > clock_limit || run_ns > clock_limit * PERIOD_NS)
       return $sformatf("calibration took %0d clocks (%.1f ns)", run_clocks, run_ns);
     return "";
   endfunction
@@ -262,22 +282,29 @@ module tb_lodtrim_cal;
     #1;
   endtask
 
-  task automatic search_case(input real offset);
+  // The range must already be selected. The residual stays within half an LSB of the
+  // range's DAC wherever the offset is within its reach.
+  task automatic search_case(input real offset, input bit low_range = 1'b0);
     string name;
     string problem;
     real   residual;
+    real   half_lsb;
 
     name      = $sformatf("search_%+.2fua", offset);
+    if (low_range) name = {"low_", name};
+    half_lsb  = channel.mean_lsb_ua(low_range) / 2.0;
     offset_ua = offset;
     thr       = 5'd8;
     start_and_calibrate();
-    problem   = run_problem(expected_b_cal(offset, NONE_UNKNOWN), 8, 1'b1);
-    residual  = channel.trip_light_ua(run_b_cal, 1'b0, offset);
+    problem   = run_problem(expected_b_cal(offset, NONE_UNKNOWN, low_range), 8, 1'b1);
+    residual  = channel.trip_light_ua(run_b_cal, 1'b0, offset, low_range);
 
-    if (problem == "" && offset > channel.trip_light_ua(0, 1'b1, 0.0) + 0.25
-                      && offset < channel.trip_light_ua(63, 1'b1, 0.0)
-                      && (residual < -0.125 || residual >= 0.125))
-      problem = $sformatf("residual %.3f uA outside [-0.125, 0.125)", residual);
+    if (problem == "" && range_low !== low_range)
+      problem = $sformatf("range_low %b during the search", range_low);
+    if (problem == "" && offset > channel.trip_light_ua(0, 1'b1, 0.0, low_range) + 2.0 * half_lsb
+                      && offset < channel.trip_light_ua(63, 1'b1, 0.0, low_range)
+                      && (residual < -half_lsb || residual >= half_lsb))
+      problem = $sformatf("residual %.3f uA outside [%.3f, %.3f)", residual, -half_lsb, half_lsb);
     report(name, problem == "", problem);
     drop_enable();
   endtask
@@ -550,6 +577,171 @@ module tb_lodtrim_cal;
         if (det === 1'b1) seen = 1'b1;
       end
     join
+  endtask
+
+  // RANGE CHANGES
+  // Records the outputs at each clock after a pin change. Index 0 holds the values just
+  // after the change, before the next rising edge.
+  localparam int RECORD_LIMIT = 120;
+
+  int   record_clocks;
+  logic record_range  [0:RECORD_LIMIT];
+  logic record_det    [0:RECORD_LIMIT];
+  logic record_search [0:RECORD_LIMIT];
+  logic record_done   [0:RECORD_LIMIT];
+  logic record_awake  [0:RECORD_LIMIT];
+  int   record_code   [0:RECORD_LIMIT];
+
+  task automatic record_sample(input int n);
+    record_range[n]  = range_low;
+    record_det[n]    = det_en;
+    record_search[n] = search;
+    record_done[n]   = cal_done;
+    record_awake[n]  = awake;
+    record_code[n]   = applied_code();
+  endtask
+
+  task automatic record(input int clocks);
+    record_clocks = clocks;
+    record_sample(0);
+    for (int n = 1; n <= clocks; n++) begin
+      @(posedge clk);
+      #1;
+      record_sample(n);
+    end
+  endtask
+
+  // Moves low_gain, and thr with it, 20 ns after a rising edge.
+  task automatic set_range(input logic value, input logic [4:0] thr_value);
+    @(posedge clk);
+    #20;
+    low_gain = value;
+    thr      = thr_value;
+  endtask
+
+  function automatic int range_change_clock();
+    for (int n = 1; n <= record_clocks; n++)
+      if (record_range[n] !== record_range[0]) return n;
+    return -1;
+  endfunction
+
+  function automatic int range_toggles();
+    int count;
+    count = 0;
+    for (int n = 1; n <= record_clocks; n++)
+      if (record_range[n] !== record_range[n - 1]) count++;
+    return count;
+  endfunction
+
+  function automatic int search_rises();
+    int count;
+    count = 0;
+    for (int n = 1; n <= record_clocks; n++)
+      if (record_search[n] === 1'b1 && record_search[n - 1] !== 1'b1) count++;
+    return count;
+  endfunction
+
+  // Clock at which the given search, counted from 1, ended; -1 if it did not.
+  function automatic int search_end(input int which);
+    int count;
+    count = 0;
+    for (int n = 1; n <= record_clocks; n++)
+      if (record_search[n] !== 1'b1 && record_search[n - 1] === 1'b1) begin
+        count++;
+        if (count == which) return n;
+      end
+    return -1;
+  endfunction
+
+  function automatic int done_rises();
+    int count;
+    count = 0;
+    for (int n = 1; n <= record_clocks; n++)
+      if (record_done[n] === 1'b1 && record_done[n - 1] !== 1'b1) count++;
+    return count;
+  endfunction
+
+  function automatic bit det_seen(input int from, input int to);
+    for (int n = from; n <= to && n <= record_clocks; n++)
+      if (record_det[n] !== 1'b0) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // A change to a range already searched: det_en falls as the pin value loads, range_low
+  // moves on the next clock, det_en returns two clocks after that, and the code goes
+  // straight from the old code to the new one with no search and cal_done kept.
+  function automatic string switch_problem(input int code_before, input int code_after,
+                                           input bit detecting);
+    int change;
+    change = range_change_clock();
+    if (change != RANGE_LATENCY)
+      return $sformatf("range_low moved at clock %0d, expected %0d", change, RANGE_LATENCY);
+    if (range_toggles() != 1)
+      return $sformatf("range_low moved %0d times", range_toggles());
+    if (search_rises() != 0)
+      return "a search followed the change";
+    for (int n = 0; n <= record_clocks; n++) begin
+      if (record_done[n] !== record_done[0])
+        return $sformatf("cal_done moved at clock %0d", n);
+      if (record_code[n] != ((n < change) ? code_before : code_after))
+        return $sformatf("code %0d at clock %0d, expected %0d before clock %0d and %0d after",
+                         record_code[n], n, code_before, change, code_after);
+    end
+    if (!detecting) begin
+      if (det_seen(0, record_clocks)) return "det_en rose";
+    end else begin
+      if (record_det[change - 2] !== 1'b1 || record_det[change - 1] !== 1'b0)
+        return $sformatf("det_en %b, %b at clocks %0d and %0d, expected 1 then 0",
+                         record_det[change - 2], record_det[change - 1], change - 2, change - 1);
+      if (det_seen(change, change + 1))
+        return "det_en high within two clocks of the change";
+      if (record_det[change + 2] !== 1'b1)
+        return $sformatf("det_en still low at clock %0d", change + 2);
+    end
+    return "";
+  endfunction
+
+  // A change to a range not yet searched, with the channel detecting: det_en falls as the
+  // pin value loads, range_low moves on the next clock with cal_done, and the search of
+  // the new range runs with det_en low until cal_done returns.
+  function automatic string range_search_problem(input int b_expected);
+    string problem;
+    int    change;
+    change  = range_change_clock();
+    problem = run_problem(b_expected, 8, 1'b1, RANGE_LIMIT);
+    if (problem != "")
+      return problem;
+    if (change != RANGE_LATENCY)
+      return $sformatf("range_low moved at clock %0d, expected %0d", change, RANGE_LATENCY);
+    if (range_toggles() != 1)
+      return $sformatf("range_low moved %0d times", range_toggles());
+    if (record_det[change - 2] !== 1'b1 || record_det[change - 1] !== 1'b0)
+      return "det_en did not fall as the change loaded";
+    if (record_done[change] !== 1'b0)
+      return "cal_done still high after the change";
+    if (det_seen(change, run_clocks - 1))
+      return "det_en rose before cal_done";
+    return "";
+  endfunction
+
+  // The code the channel must hold in a calibrated range.
+  function automatic int range_code(input real offset, input bit low_range, input int thr_value);
+    return expected_code(expected_b_cal(offset, NONE_UNKNOWN, low_range), thr_value);
+  endfunction
+
+  // Resets the logic with low_gain set, and leaves it 10 clocks after the release.
+  task automatic reset_logic(input logic low_gain_value);
+    @(posedge clk);
+    #13;
+    rst_n    = 1'b0;
+    cal_en   = 1'b0;
+    sleep    = 1'b0;
+    low_gain = low_gain_value;
+    repeat (3) @(posedge clk);
+    #12;
+    rst_n = 1'b1;
+    repeat (10) @(posedge clk);
+    #1;
   endtask
 
   // CLOCK BUDGET
@@ -844,10 +1036,328 @@ module tb_lodtrim_cal;
     end
     drop_enable();
 
+    // GAIN RANGES
+    // Each group starts from reset, so a range counts as not searched until the group
+    // searches it. Offsets are placed so that both ranges' searches decide clearly.
+    begin : gain_ranges
+      string problem;
+      int    code_high;
+      int    code_low;
+      int    b_high;
+      int    b_low;
+      int    first_end;
+      int    change;
+      bit    woke;
+
+      // before any cal_en a change only switches the range
+      offset_ua = offset_for_both(33);
+      thr       = 5'd8;
+      reset_logic(1'b0);
+      report("range_reset_values", at_reset_values(), output_text());
+
+      set_range(1'b1, 5'd8);
+      record(12);
+      problem = switch_problem(32, 32, 1'b0);
+      if (problem == "" && record_done[0] !== 1'b0)
+        problem = "cal_done high before any cal_en";
+      report("range_to_low_before_calibration", problem == "", problem);
+
+      set_range(1'b0, 5'd8);
+      record(12);
+      problem = switch_problem(32, 32, 1'b0);
+      report("range_to_high_before_calibration", problem == "", problem);
+
+      // high range searched, then a first change to the low range searches it
+      b_high    = expected_b_cal(offset_ua, NONE_UNKNOWN);
+      b_low     = expected_b_cal(offset_ua, NONE_UNKNOWN, 1'b1);
+      code_high = expected_code(b_high, 8);
+      code_low  = expected_code(b_low, 8);
+      start_and_calibrate();
+      problem = run_problem(b_high, 8, 1'b1);
+      report("range_high_calibrated", problem == "", problem);
+      drop_enable();
+
+      set_range(1'b1, 5'd8);
+      enable_time = $realtime;
+      fork
+        record(40);
+        calibrate(enable_time, 1'b0);
+      join
+      problem = range_search_problem(b_low);
+      report("range_to_unsearched_low_searches", problem == "", problem);
+
+      // back and forth between searched ranges
+      set_range(1'b0, 5'd8);
+      record(12);
+      problem = switch_problem(code_low, code_high, 1'b1);
+      report("range_back_to_high_no_search", problem == "", problem);
+
+      set_range(1'b1, 5'd8);
+      record(12);
+      problem = switch_problem(code_high, code_low, 1'b1);
+      report("range_back_to_low_no_search", problem == "", problem);
+
+      // an unknown low_gain is never loaded
+      @(posedge clk);
+      #20;
+      low_gain = 1'bx;
+      fork
+        record(14);
+        begin
+          repeat (6) @(posedge clk);
+          #20;
+          low_gain = 1'b1;
+        end
+      join
+      problem = "";
+      for (int n = 0; n <= record_clocks && problem == ""; n++)
+        if (record_range[n] !== 1'b1 || record_det[n] !== 1'b1 || record_code[n] != code_low)
+          problem = $sformatf("range_low %b, det_en %b and code %0d at clock %0d",
+                              record_range[n], record_det[n], record_code[n], n);
+      report("low_gain_unknown_ignored", problem == "", problem);
+
+      // searches in the low range over both signs and past the coarse DAC's reach
+      search_case(-70.0, 1'b1);
+      search_case(offset_for(1, 1'b1), 1'b1);
+      search_case(offset_for(20, 1'b1), 1'b1);
+      search_case(offset_for(31, 1'b1), 1'b1);
+      search_case(offset_for(33, 1'b1), 1'b1);
+      search_case(offset_for(45, 1'b1), 1'b1);
+      search_case(offset_for(62, 1'b1), 1'b1);
+      search_case(70.0, 1'b1);
+
+      // light in the low range at thr = 8, a 16 uA threshold
+      begin
+        int dark_hits;
+        bit strong_seen;
+        bit weak_seen;
+        offset_ua = offset_for(26, 1'b1);
+        start_and_calibrate();
+        problem   = run_problem(26, 8, 1'b1);
+        dark_hits = 0;
+        repeat (10) begin
+          @(posedge clk);
+          if (det !== 1'b0) dark_hits++;
+        end
+        shine(30.0, strong_seen);
+        shine(10.0, weak_seen);
+        if (problem == "" && range_low !== 1'b1)
+          problem = "range_low low";
+        if (problem == "" && dark_hits != 0)
+          problem = $sformatf("det not low in the dark at %0d of 10 clocks", dark_hits);
+        if (problem == "" && !strong_seen)
+          problem = "a 30 uA, 5 ns pulse was missed";
+        if (problem == "" && weak_seen)
+          problem = "a 10 uA, 5 ns pulse was detected";
+        report("low_range_light", problem == "", problem);
+        drop_enable();
+      end
+
+      // the low range's searches left the high range's code alone
+      set_range(1'b0, 5'd8);
+      record(12);
+      problem = switch_problem(expected_code(26, 8), code_high, 1'b1);
+      report("range_high_code_kept", problem == "", problem);
+
+      set_range(1'b1, 5'd8);
+      record(12);
+      problem = switch_problem(code_high, expected_code(26, 8), 1'b1);
+      report("range_low_code_kept", problem == "", problem);
+
+      // reset in the low range
+      offset_ua = offset_for_both(35);
+      b_high    = expected_b_cal(offset_ua, NONE_UNKNOWN);
+      b_low     = expected_b_cal(offset_ua, NONE_UNKNOWN, 1'b1);
+      code_high = expected_code(b_high, 8);
+      code_low  = expected_code(b_low, 8);
+      problem   = (range_low === 1'b1) ? "" : "range_low not high before the reset";
+      @(posedge clk);
+      #13;
+      rst_n    = 1'b0;
+      low_gain = 1'b0;
+      #1;
+      if (problem == "" && !at_reset_values())
+        problem = output_text();
+      report("reset_async_assert_low_range", problem == "", problem);
+      repeat (3) @(posedge clk);
+      #12;
+      rst_n = 1'b1;
+      repeat (10) @(posedge clk);
+
+      // a change and its return, both loaded within a search, leave the range alone
+      raise_enable(enable_time);
+      fork
+        record(40);
+        begin
+          repeat (6) @(posedge clk);
+          #20;
+          low_gain = 1'b1;
+          repeat (6) @(posedge clk);
+          low_gain = 1'b0;
+        end
+      join
+      problem = "";
+      if (range_toggles() != 0)
+        problem = "range_low moved";
+      else if (search_rises() != 1 || done_rises() != 1)
+        problem = $sformatf("%0d searches and %0d cal_done rises, expected one each", search_rises(), done_rises());
+      else if (record_code[search_end(1)] != b_high)
+        problem = $sformatf("b_cal %0d, expected %0d", record_code[search_end(1)], b_high);
+      else if (record_code[record_clocks] != code_high || record_det[record_clocks] !== 1'b1)
+        problem = $sformatf("code %0d and det_en %b at the end, expected %0d and 1",
+                            record_code[record_clocks], record_det[record_clocks], code_high);
+      report("range_change_back_in_search", problem == "", problem);
+      drop_enable();
+
+      // a change during a search waits for its end, then searches the new range
+      raise_enable(enable_time);
+      fork
+        record(70);
+        begin
+          repeat (8) @(posedge clk);
+          #20;
+          low_gain = 1'b1;
+        end
+      join
+      problem   = "";
+      first_end = search_end(1);
+      change    = range_change_clock();
+      if (search_rises() != 2 || first_end < 0 || search_end(2) < 0)
+        problem = $sformatf("%0d searches, expected the high range's and then the low range's", search_rises());
+      else if (change <= first_end || change > first_end + 2)
+        problem = $sformatf("range_low moved at clock %0d, the first search ended at clock %0d", change, first_end);
+      else if (record_code[first_end] != b_high || record_code[search_end(2)] != b_low)
+        problem = $sformatf("b_cal %0d then %0d, expected %0d then %0d",
+                            record_code[first_end], record_code[search_end(2)], b_high, b_low);
+      else if (done_rises() != 1 || record_done[search_end(2)] !== 1'b0 || record_done[record_clocks] !== 1'b1)
+        problem = "cal_done did not stay low until the low range's search ended";
+      else if (det_seen(first_end, search_end(2)))
+        problem = "det_en rose between the searches";
+      else if (record_code[record_clocks] != code_low || record_det[record_clocks] !== 1'b1)
+        problem = $sformatf("code %0d and det_en %b at the end, expected %0d and 1",
+                            record_code[record_clocks], record_det[record_clocks], code_low);
+      report("range_change_in_search_waits", problem == "", problem);
+      drop_enable();
+
+      // low_gain held high through reset selects the low range before cal_en
+      offset_ua = offset_for_both(29);
+      b_high    = expected_b_cal(offset_ua, NONE_UNKNOWN);
+      b_low     = expected_b_cal(offset_ua, NONE_UNKNOWN, 1'b1);
+      code_high = expected_code(b_high, 8);
+      code_low  = expected_code(b_low, 8);
+      reset_logic(1'b1);
+      report("range_low_after_reset_release",
+             range_low === 1'b1 && applied_code() == 32 && !search && !cal_done && !det_en, output_text());
+      start_and_calibrate();
+      problem = run_problem(b_low, 8, 1'b1);
+      report("range_low_calibrated", problem == "", problem);
+      drop_enable();
+
+      set_range(1'b0, 5'd8);
+      enable_time = $realtime;
+      fork
+        record(40);
+        calibrate(enable_time, 1'b0);
+      join
+      problem = range_search_problem(b_high);
+      report("range_to_unsearched_high_searches", problem == "", problem);
+
+      // sleep in the low range, and a change to the high range while asleep
+      set_range(1'b1, 5'd8);
+      record(12);
+      problem = switch_problem(code_high, code_low, 1'b1);
+      report("range_to_searched_low", problem == "", problem);
+
+      @(posedge clk);
+      #13;
+      sleep = 1'b1;
+      watch(8, code_low);
+      report("low_range_sleep_order", watch_det_change > 0 && watch_awake_change == watch_det_change + 1,
+             $sformatf("det_en fell at clock %0d, awake at clock %0d", watch_det_change, watch_awake_change));
+
+      set_range(1'b0, 5'd8);
+      record(12);
+      problem = switch_problem(code_low, code_high, 1'b0);
+      for (int n = 0; n <= record_clocks && problem == ""; n++)
+        if (record_awake[n] !== 1'b0) problem = $sformatf("awake high at clock %0d", n);
+      report("range_change_asleep", problem == "", problem);
+
+      sleep = 1'b0;
+      watch(8, code_high);
+      report("wake_after_range_change_order", watch_awake_change > 0 && watch_det_change == watch_awake_change + 1,
+             $sformatf("awake rose at clock %0d, det_en at clock %0d", watch_awake_change, watch_det_change));
+
+      // a change while asleep to a range not yet searched searches it, then sleeps again
+      offset_ua = offset_for_both(30);
+      b_high    = expected_b_cal(offset_ua, NONE_UNKNOWN);
+      b_low     = expected_b_cal(offset_ua, NONE_UNKNOWN, 1'b1);
+      code_high = expected_code(b_high, 8);
+      code_low  = expected_code(b_low, 8);
+      reset_logic(1'b0);
+      start_and_calibrate();
+      problem = run_problem(b_high, 8, 1'b1);
+      report("range_high_calibrated_again", problem == "", problem);
+      drop_enable();
+
+      @(posedge clk);
+      #13;
+      sleep = 1'b1;
+      repeat (4) @(posedge clk);
+      set_range(1'b1, 5'd8);
+      record(45);
+      problem = "";
+      woke    = 1'b0;
+      for (int n = 0; n <= record_clocks; n++)
+        if (record_awake[n] === 1'b1) woke = 1'b1;
+      if (range_change_clock() != RANGE_LATENCY || range_toggles() != 1)
+        problem = $sformatf("range_low moved at clock %0d, %0d times", range_change_clock(), range_toggles());
+      else if (det_seen(0, record_clocks))
+        problem = "det_en rose while sleep was requested";
+      else if (search_rises() != 1 || record_code[search_end(1)] != b_low)
+        problem = $sformatf("%0d searches, b_cal %0d, expected one search to %0d",
+                            search_rises(), (search_end(1) < 0) ? -1 : record_code[search_end(1)], b_low);
+      else if (record_awake[0] !== 1'b0 || !woke || record_awake[record_clocks] !== 1'b0)
+        problem = "awake not raised for the search and dropped after it";
+      else if (record_code[record_clocks] != code_low || record_done[record_clocks] !== 1'b1)
+        problem = $sformatf("code %0d and cal_done %b at the end, expected %0d and 1",
+                            record_code[record_clocks], record_done[record_clocks], code_low);
+      report("range_change_asleep_searches", problem == "", problem);
+
+      sleep = 1'b0;
+      watch(8, code_low);
+      report("wake_after_asleep_search_order", watch_awake_change > 0 && watch_det_change == watch_awake_change + 1,
+             $sformatf("awake rose at clock %0d, det_en at clock %0d", watch_awake_change, watch_det_change));
+
+      // thr and low_gain on the same clock: the code moves once, between the two pairs
+      begin
+        int low_8;
+        int high_3;
+        int low_3;
+        int high_8;
+        low_8  = expected_code(b_low, 8);
+        high_3 = expected_code(b_high, 3);
+        low_3  = expected_code(b_low, 3);
+        high_8 = expected_code(b_high, 8);
+
+        set_range(1'b0, 5'd3);
+        record(12);
+        problem = switch_problem(low_8, high_3, 1'b1);
+        if (problem == "" && (low_3 == low_8 || low_3 == high_3 || high_8 == low_8 || high_8 == high_3))
+          problem = $sformatf("codes %0d and %0d of the mixed pairs can't be told apart", low_3, high_8);
+        report("range_and_thr_together_to_high", problem == "", problem);
+
+        set_range(1'b1, 5'd8);
+        record(12);
+        problem = switch_problem(high_3, low_8, 1'b1);
+        report("range_and_thr_together_to_low", problem == "", problem);
+      end
+    end
+
     report("no_unknown_outputs", unknown_outputs == 0,
            $sformatf("%0d unknown output samples after reset", unknown_outputs));
 
     $display("clocks_run = %0d", clocks_run);
+    $display("model_steps = %0d", channel.step_count);
     $display("cal_clocks = %0d", cal_clocks_max);
     $display("cal_ns = %.1f", cal_ns_max);
     $display("failures = %0d", failures);

@@ -14,7 +14,7 @@ iiref 0 iref pwl(0 0 {ramp} 10u)
 riref iref 0 10meg
 
 * STATIC LOGIC INPUTS, FOLLOWING DVDD
-* reset code b = 32, awake, det masked
+* reset code b = 32, awake, high range, det masked
 bsign trim_sign 0 v = v(dvdd)
 vmag4 trim_mag4 0 0
 vmag3 trim_mag3 0 0
@@ -23,6 +23,7 @@ vmag1 trim_mag1 0 0
 vmag0 trim_mag0 0 0
 vsearch search 0 0
 bawake awake 0 v = v(dvdd)
+vlowgain low_gain 0 0
 vdeten det_en 0 0
 
 * PHOTODIODE, DARK
@@ -30,7 +31,7 @@ iph 0 pd 0
 xpd in pd photodiode
 
 xdut avdd 0 dvdd 0 in out ref iref trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
-+ search awake det_en cmp det lodtrim_channel
++ search awake low_gain det_en cmp det lodtrim_channel
 
 .control
 set num_threads=1

@@ -11,7 +11,8 @@ waveforms (R14 to R18), and so was the plan for the drawn core and the model (R1
 The landed drawn core, model and flow were read as a review with the kit's antenna deck,
 a measurement of the rail widths and via cuts, and short transients on the extracted core
 (R24 to R27). The plan for the gain ranges, the input clamp and supply rejection was read
-by hand calculation (R28 to R30).
+by hand calculation (R28 to R30). The landed clamp was run at a point of the
+specification's range that no corner covered (R33, R34).
 
 .. list-table::
    :header-rows: 1
@@ -226,9 +227,14 @@ by hand calculation (R28 to R30).
      - In the low gain range the offsets at `out` are referred to input through 2.3 kOhm
        instead of 18.2 kOhm, beyond the reach of the 0.25 uA DAC.
      - major
-     - Open: the low range is not built yet. Its plan scales the range by 8 in current,
-       with a coarse DAC of 2 uA LSB and rows at 8 times the specification's limits.
-     - not yet run
+     - The low range is the high range scaled by 8 in current: a coarse DAC with a 2 uA
+       LSB (the fine DAC's 2 uA cell as its unit) takes the same code, the threshold is
+       thr x 2 uA, and each range keeps its own calibrated code. In the low range A3's
+       diode load is cut, so A3 can carry the coarse DAC's standing current (see
+       doc/failures.md, low range's 5 ns threshold).
+     - low_offset (mc, 20 samples a corner, both ranges calibrated in one sample),
+       low_pulse_threshold_8 and low_pulse_threshold_24 (pulse bench), rtl bench cases
+       for each range's search
    * - R29
      - The first clamp rows asked for 5.3 decades of current within 0.49 V at fast, more
        than the subthreshold slope allows, with the leakage point inside the low range's
@@ -245,3 +251,20 @@ by hand calculation (R28 to R30).
        capacitance supplies the photodiode's charge as avdd moves. The bandwidth, noise
        and phase margin rows were rerun with it.
      - psrr rows psrr_1mhz, psrr_10mhz, psrr_30mhz, psrr_100mhz
+   * - R33
+     - At ss, 1.08 V, 105 C with wcs passives the clamp's bias sink, gated from avdd,
+       fell to about 26 uA, and `in` rose 31 mV above avdd for a 2 mA return awake and
+       40 mV in sleep.
+     - major
+     - The clamp diode takes a 60 uA sink from the bias block, a copy of iref mirrored 30
+       times (55 to 69 uA over the corners). The crossings ss, 1.08 V, 105 C and ss,
+       1.32 V, 105 C were added to bench/crossings.toml.
+     - overload and overload_low at the two new crossings (make crossings, recorded in
+       doc/crossings.md); overload_in_peak and low_overload_in_peak at every corner
+   * - R34
+     - The clamp's comments and design notes gave its bias and onset as if they held at
+       every corner.
+     - minor
+     - The notes quote the bias current and the onset at each corner and crossing with
+       the run that made them (make clamp-curves and make crossings).
+     - doc/design_notes.md, Input clamp; doc/crossings.md

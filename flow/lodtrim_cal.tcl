@@ -45,19 +45,20 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# rst_n, cal_en, sleep, thr and cmp change at any phase of clk and each enters
-# a synchroniser, so no hold relation exists. The 10 ns input delay only keeps
-# the wire to the first stage short, and hold is not checked on these paths.
-set asynchronous [get_ports {rst_n cal_en sleep thr[*] cmp}]
+# rst_n, cal_en, sleep, low_gain, thr and cmp change at any phase of clk and
+# each enters a synchroniser, so no hold relation exists. The 10 ns input delay
+# only keeps the wire to the first stage short, and hold is not checked on
+# these paths.
+set asynchronous [get_ports {rst_n cal_en sleep low_gain thr[*] cmp}]
 set_input_delay -clock clk -max 10.0 $asynchronous
 set_input_delay -clock clk -min 0.0 $asynchronous
 set_false_path -hold -from $asynchronous
 
 # OUTPUTS
-# The trim code, search, awake, det_en and cal_done drive the DAC switches, the
-# sleep driver and the det gate, none of them clocked. The 10 ns output delay
-# bounds the skew between the trim bits, which the DAC then settles on for the
-# rest of the trial.
+# The trim code, search, awake, range_low, det_en and cal_done drive the DAC
+# switches, the sleep and range drivers and the det gate, none of them clocked.
+# The 10 ns output delay bounds the skew between the trim bits, which the DAC
+# then settles on for the rest of the trial.
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 }

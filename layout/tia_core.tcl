@@ -151,9 +151,10 @@ proc sleep_pull {channel net} {
 }
 
 # Draws the devices of a row and their local wiring. dir is -1 for NMOS
-# (source and drain strips go down, gates up) and +1 for PMOS.
+# (source and drain strips go down, gates up) and +1 for PMOS. The strips of
+# a device and net named in diverted go to that channel, not the row's own.
 proc draw_row {name placed base} {
-    global bare
+    global bare diverted
     set first [lindex $placed 0 0]
     set type [lindex $first 1]
     set dir [expr {$type eq "n" ? -1 : 1}]
@@ -176,8 +177,9 @@ proc draw_row {name placed base} {
                 set rail $net
             }
         }
-        # Where the pitch allows, the stub is 0.45 um wide, 0.9 mA at the kit's 2 mA/um.
-        set stub [expr {$pitch >= 680 ? 450 : 200}]
+        # Where the pitch allows, the stub is 0.45 um wide, 0.9 mA at the kit's
+        # 2 mA/um. A bare device keeps 0.2 um, for less coupling between its strips.
+        set stub [expr {$pitch >= 680 && $device ni $bare ? 450 : 200}]
         for {set index 0} {$index <= $nf} {incr index} {
             set x [expr {$strip0 + $index * $pitch}]
             set net [expr {$index % 2 ? $odd : $even}]
@@ -188,7 +190,11 @@ proc draw_row {name placed base} {
             if {$device ni $bare} {
                 rect metal2 [expr {$x - $stub / 2}] $centre [expr {$x + $stub / 2}] $end
             }
-            add_stub ${name}sd $net $x $end $stub [expr {(($index > 0) + ($index < $nf)) * $w}] $rail
+            set channel ${name}sd
+            if {[dict exists $diverted "$device $net"]} {
+                set channel [dict get $diverted "$device $net"]
+            }
+            add_stub $channel $net $x $end $stub [expr {(($index > 0) + ($index < $nf)) * $w}] $rail
         }
 
         # gates: Metal1 bar over the gate contacts, riser, via1, Metal2 stub
@@ -272,9 +278,10 @@ proc track_centres {near dir slots widths} {
 # tracks collects {centre height} of every track for the spines. A slot whose
 # net has no stub here is left empty. drawn collects the widths and cuts of
 # the supplies for doc/rail_currents.md. own gives spines of the channel's
-# own for some nets, whose tracks go to local instead.
+# own for some nets, whose tracks go to local instead. A track named in joins
+# also reaches a column spine and goes to local as well.
 proc draw_channel {name near dir slots widths {own {}}} {
-    global stubs tracks ends drawn wide rail_width via2_cuts local
+    global stubs tracks ends drawn wide rail_width via2_cuts local joins column_width
     set centres [track_centres $near $dir $slots $widths]
     set by_net [dict create]
     foreach stub [dict get $stubs $name] {
@@ -309,9 +316,17 @@ proc draw_channel {name near dir slots widths {own {}}} {
             } elseif {[dict exists $ends $net]} {
                 set reach [dict get $ends $net]
             }
-            foreach x $reach {
-                set left [expr {min($left, $x - [spine_half $net] - 100)}]
-                set right [expr {max($right, $x + [spine_half $net] + 100)}]
+            set join {}
+            if {[dict exists $joins "$name $net"]} {
+                set join [dict get $joins "$name $net"]
+            }
+            set half [spine_half $net]
+            if {[info exists column_width($net)]} {
+                set half [expr {max($half, $column_width($net) / 2)}]
+            }
+            foreach x [concat $reach $join] {
+                set left [expr {min($left, $x - $half - 100)}]
+                set right [expr {max($right, $x + $half + 100)}]
             }
 
             # tracks that carry supply current
@@ -326,6 +341,9 @@ proc draw_channel {name near dir slots widths {own {}}} {
                 dict lappend local $net [list $centre $height $left $right]
             } else {
                 dict lappend tracks $net [list $centre $height $carries]
+            }
+            if {$join ne ""} {
+                dict lappend local $net [list $centre $height $left $right]
             }
             foreach span $spans {
                 lassign $span other a b
@@ -354,25 +372,40 @@ set stage(n3) {
     {xmk1 n 1000 130 1 pwr_b vdd1 avss}
     {xmk2 n 1000 130 1 pwr_b vdd2 avss}
 }
+# A3's loads sit with their gate switches and pull-offs: the NMOS load by the
+# gn3 spine right of the stage, the PMOS load beside A3's input in the inner
+# PMOS row, which leaves A2's PMOS in p2 beside its own load. The other half
+# of each transmission gate goes to the inner row of the other polarity, so
+# gn3 and gp3 each cross the middle of the core once. The bypass switches
+# come first in p1, which keeps in's track there short.
 set stage(n2) {
     {xmn2l n 3500 300 1 n2 n2 vss2}
-    {xmn3l n 3000 300 1 out out vss3}
+}
+set a3_load {
+    {xmn3l n 3000 300 1 gn3 out vss3}
+    {xmn3o n 500 130 1 lg gn3 avss}
+    {xmn3g n 3000 130 2 lg_b gn3 out}
 }
 set stage(n1) {
     {xmn2 n 4000 300 3 n1 n2 vss2}
+    {xmp3g n 3000 130 2 lg_b gp3 out}
     {xmn3 n 3000 300 2 n2 vss3 out}
     {xms1n n 500 130 1 byp in n1}
     {xms2n n 500 130 1 byp n1 n2}
+    {xms3 n 2000 130 6 lg n2 in}
 }
 set stage(p1) {
-    {xmp2 p 4800 300 5 n1 vdd2 n2}
-    {xmp3 p 4000 300 3 n2 vdd3 out}
     {xms1p p 1000 130 1 byp_b in n1}
     {xms2p p 1000 130 1 byp_b n1 n2}
+    {xmp3 p 4000 300 3 n2 vdd3 out}
+    {xmp3l p 3000 300 2 gp3 vdd3 out}
+    {xmp3gp p 3000 130 2 lg gp3 out}
+    {xmp3o p 1000 130 1 lg_b gp3 avdd}
+    {xmn3gp p 3000 130 2 lg gn3 out}
 }
 set stage(p2) {
     {xmp2l p 3500 300 2 n2 vdd2 n2}
-    {xmp3l p 3000 300 2 out vdd3 out}
+    {xmp2 p 4800 300 5 n1 vdd2 n2}
 }
 set stage(p3) {
     {xmh2 p 4000 130 8 pwr_b avdd vdd2}
@@ -381,10 +414,12 @@ set stage(p3) {
     {xmk2p p 2000 130 1 pwr vss2 avdd}
 }
 
-# switch driver, NMOS and PMOS of each gate in one column: input buffer, delay
-# line and NOR in the inner rows, the rail drivers and the NAND in the next ones
+# switch driver, NMOS and PMOS of each gate in one column: input NAND, buffer,
+# delay line and NOR in the inner rows, the range select inverters, the rail
+# drivers and the bypass NAND in the next ones
 set driver(1) {
-    {xni0 n 500 130 1 awake aw_b avss}     {xpi0 p 1000 130 1 awake aw_b avdd}
+    {xni0 n 1000 130 1 awake aw_b nand_i}  {xpi0 p 1000 130 1 awake aw_b avdd}
+    {xni0r n 1000 130 1 lg_b nand_i avss}  {xpi0r p 1000 130 1 lg_b avdd aw_b}
     {xni1 n 500 130 1 aw_b aw avss}        {xpi1 p 1000 130 1 aw_b aw avdd}
     {xnd1 n 300 1000 1 aw d1 avss}         {xpd1 p 600 1000 1 aw d1 avdd}
     {xnd2 n 300 1000 1 d1 d2 avss}         {xpd2 p 600 1000 1 d1 d2 avdd}
@@ -394,6 +429,8 @@ set driver(1) {
     {xnor2 n 500 130 1 aw_d avss off}      {xpor2 p 2000 130 1 aw_d nor_m avdd}
 }
 set driver(2) {
+    {xnl0 n 2000 130 1 low_gain lg_b avss} {xpl0 p 4000 130 1 low_gain lg_b avdd}
+    {xnl1 n 2000 130 1 lg_b lg avss}       {xpl1 p 4000 130 1 lg_b lg avdd}
     {xnh1 n 1000 130 1 off off_b avss}     {xph1 p 2000 130 1 off off_b avdd}
     {xnt n 1000 130 1 avdd off_t off}      {xpt p 2000 130 1 avss off_t off}
     {xnp1 n 2000 130 1 off_t pwr avss}     {xpp1 p 4000 130 1 off_t pwr avdd}
@@ -403,37 +440,67 @@ set driver(2) {
     {xnb1 n 500 130 1 byp byp_b avss}      {xpb1 p 1000 130 1 byp byp_b avdd}
 }
 
-# INPUT CLAMP
-# The recovery NMOS sits with the bypass switches, whose nets it shares. The
-# clamp, its bias and both MIM capacitors fill a column left of the core
-# inside the same rings: the clamp PMOS level with A1's PMOS row and its bias
-# NMOS level with A1's NMOS row, the gate capacitor over the NMOS half and
-# the cancellation capacitor over the clamp.
+# INPUT CLAMP AND RANGE SWITCHES
+# The recovery NMOS and the low range path xms3 sit with the bypass switches,
+# whose nets they share. The clamp, the cancellation switch and both MIM
+# capacitors fill a column left of the core inside the same rings: the clamp
+# PMOS and the cancellation switch level with A1's PMOS row, the gate capacitor
+# over the NMOS half and the cancellation capacitor over the clamp. The range
+# switch sits in A1's NMOS row under the in spine.
 lappend stage(n1) {xmcr n 3000 130 2 n2 out in}
 set clamp_row {
+    {xmcan p 2500 130 4 lg avdd canb}
     {xmcd p 2000 130 1 clg clg avdd}
     {xmcl p 5000 130 20 clg avss in}
 }
-set bias_row {
-    {xmcs n 1000 2500 1 avdd clg avss}
-}
+set range_switch {xmrs n 3000 300 4 lg fb2 in}
+set rf2_width 1000
+set rf2_length 13000
 set column_span 27600  ;# column width: the gate capacitor's 26.2 um plate and the ring
 set clamp_track 1200   ;# in and avss at the clamp: 2.4 mA against its 2 mA peak
+set cancel_track 1600  ;# canb and avdd at the cancellation switch: 3.2 mA for the plate's edge current of a few mA
 
 # The clamp's in and avss strips alternate, so they are drawn without the
 # Metal2 strap over the diffusion to spare the coupling on in. Each strip
-# carries at most 0.2 mA on its Metal1 at the clamp's 2 mA.
-set bare {xmcl}
+# carries at most 0.2 mA on its Metal1 at the clamp's 2 mA. The same goes for
+# xms3 (in beside n2), the range switch (in beside fb2) and the gate switches
+# and pull-offs of A3's loads (gn3 and gp3 beside out), whose currents are
+# smaller still.
+set bare {xmcl xms3 xmrs xmn3g xmn3gp xmp3g xmp3gp xmn3o xmp3o}
 
-# column spines under the capacitors, the clamp at the right end by the in spine
+# xms3 and xmcr drop in onto a short track by the row, so their in strips do
+# not run beside n2 and out down to in's own track, and a Metal4 link joins
+# the two tracks. The range switch drops in onto a short track of its own
+# under the in spine.
+set diverted [dict create {xms3 in} s1sd {xmcr in} s1sd {xmrs in} rsd]
+
+# column spines under the capacitors, the clamp at the right end by the in
+# spine, and canb beside the cancellation capacitor's plate
+set cancel_w 14000
+set cancel_x [expr {-600 - $cancel_w - 1200}]
 set column_x(clg) [expr {-$column_span + 1400}]
 set column_x(avdd) [expr {-$column_span + 2400}]
 set column_x(avss) [expr {-$column_span + 4000}]
-array set column_width [list clg 500 avdd 1000 avss $clamp_track]
+set column_x(lg) [expr {-$column_span + 7600}]
+set column_x(canb) [expr {$cancel_x - 1200}]
+array set column_width [list clg 500 avdd 1000 avss $clamp_track lg 300 canb $cancel_track]
+
+# The range switch has its second in strip under the in spine, so in gains
+# only a short track. Rf2 lies left of Rf in line with Rf's input leg, its fb2
+# head 1.5 um left of the switch to keep the fb2 spine away from in, and its
+# fb end returns to Rf's output head on Metal2 along the free output line.
+set spine_x(in) 2400
+set rf_x 1200
+set rf_leg 38500       ;# each of Rf's two legs
+set rf_ends 860        ;# both heads of an rppd leg, beyond its length
+set rf_head 190        ;# centre of a head's Metal2 from the leg's end
+lassign $range_switch - - - range_l range_nf
+set range_x [expr {$spine_x(in) - [pitch $range_l]}]
+set spine_x(fb2) [expr {$range_x - $range_nf * [pitch $range_l] / 2 - 1500}]
+set rf2_x [expr {$spine_x(fb2) + $rf_head - $rf2_length - $rf_ends}]
 
 # FLOORPLAN IN X
 # Left of the rows: the clamp column, then the in and supply spines.
-set spine_x(in) 2400
 set spine_x(avss) {3500}
 set spine_x(avdd) {5000}
 
@@ -456,6 +523,14 @@ foreach row {n3 n2 n1 p1 p2 p3} {
     set stage_right [expr {max($stage_right, [packed_right $tail])}]
 }
 
+# A3's NMOS load, pull-off and gate switch around the gn3 spine, right of the
+# supply spines. The load's gate riser lies left of the spine and the switch's
+# right of it, so gn3 and lg_b share a gate slot.
+set spine_x(gn3) [expr {$stage_left + 11000}]
+set tail [pack $a3_load [expr {$spine_x(gn3) - 2100}]]
+lappend row_items(n2) {*}$tail
+set stage_right [expr {max($stage_right, [packed_right $tail])}]
+
 # driver columns, one NMOS and one PMOS each
 set driver_left [expr {$stage_right + 1600}]
 set driver_right 0
@@ -473,6 +548,25 @@ foreach {half nrow prow} {1 n1 p1 2 n2 p2} {
     set driver_right [expr {max($driver_right, $x)}]
     set half_right($half) $x
 }
+lappend row_items(n1) [list $range_switch $range_x]
+
+# Returns the left and right diffusion edges of a placed device.
+proc device_edges {row name} {
+    global row_items
+    foreach pair $row_items($row) {
+        lassign $pair item xc
+        if {[lindex $item 0] eq $name} {
+            set half [expr {[diffusion_width $item] / 2}]
+            return [list [expr {$xc - $half}] [expr {$xc + $half}]]
+        }
+    }
+    error "row $row holds no $name"
+}
+
+# in link between xms3 and xmcr, clear of the strips on either side
+set column_x(in) [expr {([lindex [device_edges n1 xms3] 1] + [lindex [device_edges n1 xmcr] 0]) / 2}]
+set column_x(in) [expr {$column_x(in) - $column_x(in) % 10}]
+set column_width(in) 300
 lappend spine_x(avss) [expr {$driver_right + 800}]
 lappend spine_x(avdd) [expr {$driver_right + 2300}]
 set ring_right [expr {$driver_right + 3500}]
@@ -486,14 +580,17 @@ set spine_x(vddr) [expr {$cc_centre + 3300}]
 set spine_x(n1) [expr {$stage_left - 1100}]
 set spine_x(n2) [expr {$stage_left + 800}]
 set spine_x(out) [expr {$stage_left + 2100}]
-set spine_x(vss2) [expr {$stage_left + 3500}]
-set spine_x(vdd2) [expr {$stage_left + 5500}]
-set spine_x(vss3) [expr {$stage_left + 7200}]
-set spine_x(vdd3) [expr {$stage_left + 8300}]
+
+# gp3 runs midway between out and vss2 from the inner NMOS row up to p1.
+set spine_x(gp3) [expr {$stage_left + 3530}]
+set spine_x(vss2) [expr {$stage_left + 5300}]
+set spine_x(vdd2) [expr {$stage_left + 7300}]
+set spine_x(vss3) [expr {$stage_left + 9000}]
+set spine_x(vdd3) [expr {$stage_left + 10100}]
 
 # driver spines: the first half's over its columns, the second half's between them
 foreach {net device} {
-    awake xni0 aw_b xni1 aw xnd1 d1 xnd2 d2 xnd3 d3 xnd4 aw_d xnor1 off xnor2
+    awake xni0 lg_b xni0r aw_b xni1 aw xnd1 d1 xnd2 d2 xnd3 d3 xnd4 aw_d xnor1 off xnor2
 } {
     set spine_x($net) $column($device)
 }
@@ -502,24 +599,30 @@ proc between {left right share} {
     set x [expr {round($column($left) + ($column($right) - $column($left)) * $share)}]
     return [expr {$x - $x % 10}]
 }
-set spine_x(off_b) [between xni0 xni1 0.5]
+set spine_x(low_gain) [between xni0 xni0r 0.5]
+set spine_x(off_b) [between xni0r xni1 0.5]
 set spine_x(off_t) [between xni1 xnd1 0.5]
 set spine_x(pwr) [between xnd1 xnd2 0.33]
 set spine_x(pwr_b) [between xnd1 xnd2 0.67]
-set spine_x(byp) [between xnd2 xnd3 0.5]
-set spine_x(byp_b) [between xnd3 xnd4 0.5]
+set spine_x(byp) [between xnd2 xnd3 0.6]
+set spine_x(byp_b) [between xnd4 xnor1 0.4]
+
+# lg leaves the driver to the left, for xms3 and the column's switches
+set spine_x(lg) [expr {$column(xni0) - 700}]
 
 # TRACK SLOTS, FROM THE ROW OUTWARD
+# lg_b takes a slot of its own in n1g, as it runs from xmp3g past awake, and
+# leaves awake's slot in p1g for the same reason.
 set slots(n3sd) {{vss1 vss2} {vssr vss3} {vdd1} {vdd2} {avss}}
 set slots(n3g) {{pwr} {avdd} {pwr_b} {avss}}
-set slots(n2sd) {{n1 n2 off_b pwr byp byp_b} {vss1 vss2 off_t pwr_b nand_m} {ref out off} {vssr vss3} {avss}}
-set slots(n2g) {{n1 n2 aw} {ref out off_t aw_d} {off_b byp} {off} {avss} {avdd}}
-set slots(n1sd) {{n1 aw_b d2 off} {vss1 vss2 aw d3} {ref n2 d1 aw_d} {vssr out} {in} {vss3} {avss}}
-set slots(n1g) {{in n1 awake d1 d3} {ref n2 aw_b d2 aw_d} {byp} {aw} {avss}}
-set slots(p1g) {{in n1 awake d1 d3} {ref n2 aw_b d2 aw_d} {byp_b} {aw} {avdd}}
-set slots(p1sd) {{n1 aw_b d2 off} {vdd1 vdd2 aw d3 nor_m} {ref n2 d1 aw_d} {vddr out} {in} {vdd3} {avdd}}
-set slots(p2g) {{n1 n2 aw} {ref out off_t aw_d} {off_b byp} {off} {avdd} {avss}}
-set slots(p2sd) {{n1 n2 off_b pwr byp byp_b} {vdd1 vdd2 off_t pwr_b} {ref out off} {vddr vdd3} {avdd}}
+set slots(n2sd) {{n1 n2 off_b pwr byp byp_b lg gn3} {vss1 vss2 off_t pwr_b nand_m lg_b} {ref out off} {vssr vss3} {avss}}
+set slots(n2g) {{n1 n2 aw lg_b gn3} {ref out off_t aw_d low_gain} {off_b byp lg} {off} {avss} {avdd}}
+set slots(n1sd) {{gp3} {n1 aw_b d2 off fb2} {vss1 vss2 aw d3 nand_i} {ref n2 d1 aw_d} {vssr out} {in} {vss3} {avss}}
+set slots(n1g) {{in n1 awake d1 d3} {ref n2 aw_b d2 aw_d} {byp} {aw lg} {lg_b} {avss}}
+set slots(p1g) {{in awake d1 d3 gp3} {ref n2 aw_b d2 aw_d lg_b} {byp_b} {aw lg} {avdd}}
+set slots(p1sd) {{n1 aw_b d2 off gn3 gp3} {vdd1 aw d3 nor_m} {ref n2 d1 aw_d} {vddr out} {in} {vdd3} {avdd}}
+set slots(p2g) {{n1 aw lg_b} {ref off_t aw_d low_gain n2} {off_b byp} {off} {avdd} {avss}}
+set slots(p2sd) {{n1 n2 off_b pwr byp byp_b lg} {vdd1 vdd2 off_t pwr_b lg_b} {ref off} {vddr} {avdd}}
 set slots(p3g) {{pwr_b} {avss} {pwr} {avdd}}
 set slots(p3sd) {{vdd1 vdd2} {vddr vdd3} {vss1} {vss2} {avdd}}
 
@@ -539,12 +642,9 @@ dict set widths(n3sd) avss $wide
 dict set widths(p3sd) avdd $wide
 
 # clamp column
-set slots(csd) {{clg in} {avss} {avdd}}
-set slots(cg) {{clg}}
-set slots(cnsd) {{clg} {avss}}
-set slots(cng) {{avdd}}
-set widths(csd) [dict create in $clamp_track avss $clamp_track]
-set widths(cnsd) {}
+set slots(csd) {{clg in} {avss} {avdd} {canb}}
+set slots(cg) {{clg} {lg}}
+set widths(csd) [dict create in $clamp_track avss $clamp_track avdd $cancel_track canb $cancel_track]
 
 # FLOORPLAN IN Y
 # NMOS rows sit below the middle with their channels, PMOS rows above it in
@@ -600,6 +700,8 @@ set tracks [dict create]
 set ends [dict create]
 set drawn [dict create]
 set via2_cuts [dict create]
+set local [dict create]
+set joins [dict create {n1g lg} $column_x(lg) {n1sd in} $column_x(in)]
 foreach net [array names spine_x] {
     dict set ends $net $spine_x($net)
 }
@@ -616,9 +718,8 @@ foreach row {p1 p2 p3} {
 }
 
 # clamp column, its tracks on the column spines but in on the in spine
-set local [dict create]
 set own [dict create]
-foreach net {clg avdd avss} {
+foreach net {clg avdd avss lg canb} {
     dict set own $net $column_x($net)
 }
 set clamp_width [packed_right [pack $clamp_row 0]]
@@ -626,9 +727,10 @@ draw_row c [pack $clamp_row [expr {-$clamp_width - 1500}]] $base(p1)
 draw_channel csd [expr {$base(p1) + 550}] 1 $slots(csd) $widths(csd) $own
 draw_channel cg [expr {$base(p1) - 5000 - 950}] -1 $slots(cg) {} $own
 set clamp_in [lindex [dict get $tracks in] end 0]
-draw_row cn [pack $bias_row [expr {-$column_span + 5000}]] $base(n1)
-draw_channel cnsd [expr {$base(n1) - 550}] -1 $slots(cnsd) $widths(cnsd) $own
-draw_channel cng [expr {$base(n1) + 1000 + 950}] 1 $slots(cng) {} $own
+
+# in of xms3 and xmcr, on the track of its link, and in of the range switch
+draw_channel s1sd $near(n1) -1 {{in}} {} [dict create in $column_x(in)]
+draw_channel rsd $near(n1) -1 {{in}} {}
 
 # STRIP SHARES
 # The header or footer carries a virtual rail's whole current, and so do the
@@ -656,37 +758,62 @@ dict for {name list} $stubs {
     }
 }
 
-# RF
-# Two legs of 38.5 um in series, 77 um as drawn in the schematic. The input
-# end is the upper leg's left head, between A1's NMOS and PMOS gate tracks,
-# and the bend at the far right end is a Metal2 bridge.
-set rf_x 1200
-set rf_length 39360
-set rf_head 190
-foreach {name y} [list xrf_fb $rf_bottom xrf_in $rf_top] {
+# RF AND RF2
+# Rf is two legs of 38.5 um in series, 77 um as drawn in the schematic. Its
+# input end is the upper leg's left head, between A1's NMOS and PMOS gate
+# tracks, and the bend at the far right end is a Metal2 bridge. Rf2 is one
+# leg in line with the upper one, fb2 at its right head.
+proc resistor {name w l x y} {
+    global rf_ends
     box 0 0 0 0
-    magic::gencell sg13g2::rppd $name w 1 l 38.5 bar 0 guard 0
+    magic::gencell sg13g2::rppd $name w [um $w] l [um $l] bar 0 guard 0
     select cell $name
     clockwise 90
-    move to [um $rf_x] [um $y]
+    move to [um $x] [um $y]
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    if {abs($x1 * 1000 - $rf_x) > 1 || abs($x2 * 1000 - $rf_x - $rf_length) > 1} {
+    if {abs($x1 * 1000 - $x) > 1 || abs($x2 * 1000 - $x - $l - $rf_ends) > 1} {
         error "$name landed at $x1 $y1 $x2 $y2"
     }
     select clear
-    set head_y($name) [expr {$y + 500}]
+    return [expr {$y + $w / 2}]
+}
+
+proc head_pad {x y} {
+    rect metal2 [expr {$x - 185}] [expr {$y - 430}] [expr {$x + 185}] [expr {$y + 430}]
+}
+
+# a Metal2 head onto a spine: via2, a Metal3 pad and a track entry for via3
+proc head_drop {net x y} {
+    global tracks
+    via via2 $x $y
+    rect metal3 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
+    dict lappend tracks $net [list $y 300]
+}
+
+set rf_length [expr {$rf_leg + $rf_ends}]
+foreach {name y} [list xrf_fb $rf_bottom xrf_in $rf_top] {
+    set head_y($name) [resistor $name 1000 $rf_leg $rf_x $y]
 }
 set bridge [expr {$rf_x + $rf_length - $rf_head}]
 rect metal2 [expr {$bridge - 185}] [expr {$head_y(xrf_fb) - 430}] [expr {$bridge + 185}] [expr {$head_y(xrf_in) + 430}]
 set head [expr {$rf_x + $rf_head}]
-rect metal2 [expr {$head - 185}] [expr {$head_y(xrf_in) - 430}] [expr {$head + 185}] [expr {$head_y(xrf_in) + 430}]
+set rf2_y [expr {$rf_top + 500 - $rf2_width / 2}]
+set rf2_head_y [resistor xrf2 $rf2_width $rf2_length $rf2_x $rf2_y]
+set rf2_fb [expr {$rf2_x + $rf_head}]
+
+# Rf's input head to the in spine
+head_pad $head $head_y(xrf_in)
 rect metal2 $head [expr {$head_y(xrf_in) - 150}] [expr {$spine_x(in) + 150}] [expr {$head_y(xrf_in) + 150}]
-via via2 $spine_x(in) $head_y(xrf_in)
-rect metal3 [expr {$spine_x(in) - 200}] [expr {$head_y(xrf_in) - 200}] [expr {$spine_x(in) + 200}] [expr {$head_y(xrf_in) + 200}]
-dict lappend tracks in [list $head_y(xrf_in) 300]
-rect metal2 [expr {$head - 185}] [expr {$head_y(xrf_fb) - 430}] [expr {$head + 185}] [expr {$head_y(xrf_fb) + 430}]
-rect metal2 0 [expr {$head_y(xrf_fb) - 150}] $head [expr {$head_y(xrf_fb) + 150}]
+head_drop in $spine_x(in) $head_y(xrf_in)
+
+# fb2 drops to the range switch, and fb runs down from Rf2 and along to Rf's output head
+head_pad $spine_x(fb2) $rf2_head_y
+head_drop fb2 $spine_x(fb2) $rf2_head_y
+head_pad $rf2_fb $rf2_head_y
+head_pad $head $head_y(xrf_fb)
+rect metal2 [expr {$rf2_fb - 150}] [expr {$head_y(xrf_fb) - 150}] [expr {$rf2_fb + 150}] $rf2_head_y
+rect metal2 [expr {$rf2_fb - 150}] [expr {$head_y(xrf_fb) - 150}] $head [expr {$head_y(xrf_fb) + 150}]
 
 # SPINES
 # Metal4 joins a net's tracks in every channel; the supplies are wider.
@@ -711,7 +838,7 @@ foreach net [array names spine_x] {
         dict lappend drawn "$net spine" [expr {2 * $half}]
     }
 }
-set edges {}
+set edges [list [list [expr {$column_x(in) - 150}] [expr {$column_x(in) + 150}] in]]
 foreach net [array names spine_x] {
     foreach x $spine_x($net) {
         lappend edges [list [expr {$x - [spine_half $net]}] [expr {$x + [spine_half $net]}] $net]
@@ -808,14 +935,13 @@ island $x [expr {$gate_y - 1300}]
 set column_ends(clg) [list [expr {$gate_top + 500}]]
 set column_ends(avdd) [list [expr {$gate_y - 1300}]]
 
-# cancellation capacitor, in on top and avdd below, over the clamp
-set cancel_w 14000
-set cancel_x [expr {-600 - $cancel_w - 1200}]
+# cancellation capacitor, in on top and canb below, over the clamp
 set cancel_y [expr {$clamp_in - ($cancel_w + 1200) / 2}]
 set plate [mim xccan $cancel_w $cancel_x $cancel_y]
-rect metal5 [expr {$column_x(avdd) - 500}] [expr {$clamp_in - 500}] [expr {$cancel_x + 600}] [expr {$clamp_in + 500}]
-via via4 $column_x(avdd) $clamp_in 700 700
-lappend column_ends(avdd) $clamp_in
+set half [expr {$cancel_track / 2}]
+rect metal5 [expr {$column_x(canb) - $half}] [expr {$clamp_in - $half}] [expr {$cancel_x + 600}] [expr {$clamp_in + $half}]
+via via4 $column_x(canb) $clamp_in [expr {$cancel_track - 100}] [expr {$cancel_track - 100}]
+set column_ends(canb) [list [expr {$clamp_in - $half}] [expr {$clamp_in + $half}]]
 set in_island 1200
 rect metal6 [expr {$cancel_x + $plate - 2000}] [expr {$clamp_in - 900}] [expr {$in_island + 900}] [expr {$clamp_in + 900}]
 island $in_island $clamp_in
@@ -824,9 +950,12 @@ via via3 $in_island $clamp_in 700 700
 
 # COLUMN SPINES
 # Each joins its net's column tracks, and avss and avdd their outer tracks.
+# The in link by xmcr is drawn the same way.
 set column_ends(avss) [list $avss_y]
 lappend column_ends(avdd) $avdd_y
-foreach net {clg avdd avss} {
+set column_ends(lg) {}
+set column_ends(in) {}
+foreach net {clg avdd avss lg canb in} {
     set x $column_x($net)
     set half [expr {$column_width($net) / 2}]
     set ys $column_ends($net)
@@ -856,9 +985,11 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin avss metal3 300 [expr {$avss_y - 600}] 1300 [expr {$avss_y + 600}]
 pin avdd metal3 300 [expr {$avdd_y - 600}] 1300 [expr {$avdd_y + 600}]
-pin fb metal2 0 [expr {$head_y(xrf_fb) - 150}] 400 [expr {$head_y(xrf_fb) + 150}]
+pin fb metal2 [expr {$rf2_fb - 150}] [expr {$head_y(xrf_fb) - 150}] [expr {$rf2_fb + 250}] [expr {$head_y(xrf_fb) + 150}]
 pin in metal3 -1000 [expr {$clamp_in - 500}] 0 [expr {$clamp_in + 500}]
-foreach net {out ref awake} {
+set y [lindex [dict get $local clg] 0 0]
+pin clg metal4 [expr {$column_x(clg) - 250}] [expr {$y - 150}] [expr {$column_x(clg) + 250}] [expr {$y + 150}]
+foreach net {out ref awake low_gain} {
     set x [lindex $spine_x($net) 0]
     set y [lindex [dict get $tracks $net] 0 0]
     pin $net metal4 [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$y + 150}]
@@ -890,5 +1021,7 @@ puts $channel [list clamp spine [um $column_width(avss)]]
 puts $channel [list clamp via3 [expr {min([cuts [expr {2 * $half - 100}] [expr {$clamp_track - 100}]], \
     [cuts [expr {2 * $half - 100}] [expr {$wide - 100}]])}]]
 close $channel
+set width [expr {$cancel_track - 100}]
+puts "tia_core: canb [um $cancel_track] um on Metal3 to Metal5, [cuts $width $width] cuts a Via3 and Via4 array"
 gds write build/layout/tia_core_raw.gds
 quit -noprompt

@@ -179,6 +179,119 @@ proc fit::pole {exponent} {
     expr {10.0 ** max(5.0, min(11.0, $exponent))}
 }
 
+# DOUBLE INJECTION
+# Middlebrook's combination of a voltage and a current injection at the same break,
+# T = (Tv Ti - 1) / (Tv + Ti + 2), point by point. Tv is -v(driver side) / v(load side)
+# and Ti the current returned into the driver over the current sent into the load.
+# Returns the lists of real and imaginary parts of T.
+proc fit::double_injection {tv_reals tv_imaginaries ti_reals ti_imaginaries} {
+    set count [llength $tv_reals]
+    if {$count == 0 || [llength $tv_imaginaries] != $count || [llength $ti_reals] != $count
+            || [llength $ti_imaginaries] != $count} {
+        error "the double injection needs Tv and Ti at the same points"
+    }
+    set reals {}
+    set imaginaries {}
+    foreach v_re $tv_reals v_im $tv_imaginaries i_re $ti_reals i_im $ti_imaginaries {
+        foreach value [list $v_re $v_im $i_re $i_im] {
+            if {![string is double -strict $value]} {
+                error "the double injection holds '$value', not a number"
+            }
+        }
+        set n_re [expr {$v_re * $i_re - $v_im * $i_im - 1.0}]
+        set n_im [expr {$v_re * $i_im + $v_im * $i_re}]
+        set d_re [expr {$v_re + $i_re + 2.0}]
+        set d_im [expr {$v_im + $i_im}]
+        set size [expr {$d_re * $d_re + $d_im * $d_im}]
+        if {$size == 0.0} {
+            error "Tv + Ti + 2 is zero, so the injections do not fix T"
+        }
+        lappend reals [expr {($n_re * $d_re + $n_im * $d_im) / $size}]
+        lappend imaginaries [expr {($n_im * $d_re - $n_re * $d_im) / $size}]
+    }
+    list $reals $imaginaries
+}
+
+# OUTPUT STAGE ALONE
+# In the low range A3 alone closes the loop: a transconductance of gain a0 into an
+# output resistance Ro, with one pole at its output node, driving Rf_lo into Cin. The
+# loop gain is then
+#   T = a0 / ((1 + j f / pole)(1 + j w Rf Cin) + j w Ro Cin),  w = 2 pi f,
+# and with k = Ro / Rf the same closed loop comes from an ideal source of gain
+# (a0 - k) / (1 + k) and pole (1 + k) x pole, which is the form the model takes.
+# T comes from the double injection and a0 from its lowest frequency. The gain of the
+# closed-loop levels fixes k, and the pole is fitted in log magnitude and phase over the
+# points where |T| is 0.1 or more, so a gain that the loop does not bear out shows as a
+# large error. Returns a dict of a0, pole, output_resistance, loaded_gain, loaded_pole
+# and error (as for fit::loop_gain).
+proc fit::output_stage_loop {frequencies tv_reals tv_imaginaries ti_reals ti_imaginaries resistance capacitance gain} {
+    variable pi
+    if {[llength $frequencies] < 5 || [llength $tv_reals] != [llength $frequencies]} {
+        error "the loop gain needs five or more points of frequency and injection"
+    }
+    if {$resistance <= 0 || $capacitance <= 0} {
+        error "the feedback resistance and input capacitance must be positive"
+    }
+    lassign [fit::double_injection $tv_reals $tv_imaginaries $ti_reals $ti_imaginaries] reals imaginaries
+    if {[lindex $reals 0] <= 0} {
+        error "the loop gain at the lowest frequency is not positive"
+    }
+    set a0 [expr {hypot([lindex $reals 0], [lindex $imaginaries 0])}]
+    if {$a0 <= 1} {
+        error "the loop gain at the lowest frequency is [format %.3g $a0], not above 1"
+    }
+    if {!($gain > 0 && $gain < $a0)} {
+        error [format "the gain of the levels, %.4g, does not lie between 0 and the loop gain %.4g" $gain $a0]
+    }
+    set k [expr {($a0 - $gain) / (1.0 + $gain)}]
+
+    set points {}
+    set previous_phase 0.0
+    foreach frequency $frequencies re $reals im $imaginaries {
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude < 0.1} {
+            break
+        }
+        set raw [expr {atan2($im, $re)}]
+        set phase [expr {$raw + 2.0 * $pi * round(($previous_phase - $raw) / (2.0 * $pi))}]
+        set previous_phase $phase
+        lappend points [expr {2.0 * $pi * $frequency * $resistance * $capacitance}] $frequency \
+            [expr {log($magnitude)}] $phase
+    }
+    if {[llength $points] < 20} {
+        error "the loop gain stays above 0.1 for fewer than five points"
+    }
+
+    # start from the -3 dB frequency of T with the input pole divided out
+    set corner [lindex $points end-2]
+    foreach {w frequency magnitude phase} $points {
+        if {$magnitude + 0.5 * log(1.0 + $w * $w) < log($a0 / sqrt(2.0))} {
+            set corner $frequency
+            break
+        }
+    }
+    lassign [fit::minimize [list fit::output_stage_cost $points $a0 $k] [list [expr {log10($corner)}]] {0.3} 300] \
+        best cost
+    set pole [fit::pole [lindex $best 0]]
+    dict create a0 $a0 pole $pole output_resistance [expr {$k * $resistance}] \
+        loaded_gain $gain loaded_pole [expr {(1.0 + $k) * $pole}] \
+        error [expr {sqrt($cost / ([llength $points] / 4))}]
+}
+
+proc fit::output_stage_cost {points a0 k exponents} {
+    set pole [fit::pole [lindex $exponents 0]]
+    set cost 0.0
+    foreach {w frequency magnitude phase} $points {
+        set x [expr {$frequency / $pole}]
+        set d_re [expr {1.0 - $x * $w}]
+        set d_im [expr {$x + (1.0 + $k) * $w}]
+        set model_magnitude [expr {log($a0) - 0.5 * log($d_re * $d_re + $d_im * $d_im)}]
+        set model_phase [expr {-atan2($d_im, $d_re)}]
+        set cost [expr {$cost + ($model_magnitude - $magnitude) ** 2 + ($model_phase - $phase) ** 2}]
+    }
+    return $cost
+}
+
 # LEVELS
 # out - in = Rf x (current drawn from in), and in + (out - in) / (1 + gain) is the
 # level that in and out share with no net current. Currents in uA. Returns a dict
@@ -201,6 +314,64 @@ proc fit::levels {ins outs currents gain} {
         set sum [expr {$sum + $in + ($out - $in) / (1.0 + $gain)}]
     }
     dict create resistance $resistance trip [expr {$sum / [llength $ins]}]
+}
+
+# The low range's levels give the gain as well: the slope of out against the current
+# is the transimpedance Z = Rf gain / (1 + gain), so gain = Z / (Rf - Z). Currents in uA.
+# Returns a dict of resistance, transimpedance, gain and trip.
+proc fit::closed_loop_levels {ins outs currents} {
+    if {[llength $ins] != [llength $outs] || [llength $ins] != [llength $currents]} {
+        error "levels and currents differ in count"
+    }
+    set amperes [lmap current $currents {expr {$current * 1e-6}}]
+    lassign [fit::line $amperes [lmap in $ins out $outs {expr {$out - $in}}]] resistance
+    lassign [fit::line $amperes $outs] transimpedance
+    if {$resistance <= 0} {
+        error "out falls against in as the DAC draws more current from in"
+    }
+    if {$transimpedance <= 0 || $transimpedance >= $resistance} {
+        error [format "the transimpedance %.4g ohm does not lie between 0 and the feedback resistance %.4g ohm" \
+            $transimpedance $resistance]
+    }
+    set gain [expr {$transimpedance / ($resistance - $transimpedance)}]
+    set trip [fit::levels $ins $outs $currents $gain]
+    dict create resistance $resistance transimpedance $transimpedance gain $gain trip [dict get $trip trip]
+}
+
+# DAC TABLE
+# Levels in uA of codes 0 to 63, in order. Returns a dict of lsb (the mean step), and
+# the smallest and largest of the 63 steps.
+proc fit::dac_table {codes levels} {
+    if {[llength $codes] != 64 || [llength $levels] != 64} {
+        error "the DAC table does not hold the 64 codes"
+    }
+    for {set code 0} {$code < 64} {incr code} {
+        set value [lindex $codes $code]
+        if {![string is double -strict $value] || abs($value - $code) > 1e-6} {
+            error "the DAC table holds code $value in place of $code"
+        }
+        if {![string is double -strict [lindex $levels $code]]} {
+            error "the DAC table holds '[lindex $levels $code]' at code $code, not a number"
+        }
+    }
+    set steps {}
+    for {set code 1} {$code < 64} {incr code} {
+        lappend steps [expr {[lindex $levels $code] - [lindex $levels $code-1]}]
+    }
+    set lsb [expr {([lindex $levels 63] - [lindex $levels 0]) / 63.0}]
+    if {$lsb <= 0} {
+        error "the DAC's levels do not rise with the code"
+    }
+    dict create lsb $lsb smallest_step [tcl::mathfunc::min {*}$steps] largest_step [tcl::mathfunc::max {*}$steps]
+}
+
+# SENSE
+# A fitted value outside the range that the circuit can give stops the fit.
+proc fit::sensible {name value low high {unit ""}} {
+    if {![string is double -strict $value] || !($value >= $low && $value <= $high)} {
+        error [string trimright [format "%s = %.4g lies outside %.4g to %.4g %s" $name $value $low $high $unit]]
+    }
+    return $value
 }
 
 # CROSSINGS

@@ -1,4 +1,4 @@
-// Real-number model of the lodtrim analog channel: TIA, replica, trim DAC and comparator.
+// Real-number model of the lodtrim analog channel: TIA in both gain ranges, replica, trim DACs and comparator.
 `timescale 1ns/1ps
 
 module lodtrim_model (
@@ -8,6 +8,7 @@ module lodtrim_model (
   input  logic [4:0] trim_mag,
   input  logic       search,
   input  logic       awake,
+  input  logic       low_gain,     // the core's range, 1 the low range
   input  logic       det_en,
   output real        in_v,
   output real        out_v,
@@ -41,11 +42,23 @@ module lodtrim_model (
   real wake_time_constant_s        = 1.2e-9;     // gated stages powering up
   real dac_current_ua [0:63];                    // drawn out of in, offset-binary code
 
+  // low range
+  real low_feedback_resistance_ohm = 3.11e3;     // Rf parallel Rf2 and its switch
+  real low_input_capacitance_f     = 1.06e-12;   // read at 100 MHz, no cancellation capacitor
+  real low_loop_gain               = 3.65;       // effective gain of A3, its diode load off
+  real low_pole_hz                 = 331.0e6;    // A3's output into its own resistance
+  real low_trip_point_v            = 0.528;
+  real coarse_search_current_ua    = 1.0;
+  real coarse_dac_current_ua [0:63];             // fine DAC at code 32 included
+
   real step_s = 10.0e-12;
+  int  step_count = 0;                           // steps taken, the cost of a run
 
   initial begin
-    for (int index = 0; index < 64; index++)
-      dac_current_ua[index] = (index - 31.5) * 0.25;
+    for (int index = 0; index < 64; index++) begin
+      dac_current_ua[index]        = (index - 31.5) * 0.25;
+      coarse_dac_current_ua[index] = (index - 31.5) * 2.0 + 0.125;
+    end
   end
 
   // PARAMETER FILE
@@ -70,9 +83,18 @@ module lodtrim_model (
     else if (name == "comparator_slew_s")         comparator_slew_s         = value;
     else if (name == "comparator_steer_v")        comparator_steer_v        = value;
     else if (name == "wake_time_constant_s")      wake_time_constant_s      = value;
+    else if (name == "low_feedback_resistance_ohm") low_feedback_resistance_ohm = value;
+    else if (name == "low_input_capacitance_f")   low_input_capacitance_f   = value;
+    else if (name == "low_loop_gain")             low_loop_gain             = value;
+    else if (name == "low_pole_hz")               low_pole_hz               = value;
+    else if (name == "low_trip_point_v")          low_trip_point_v          = value;
+    else if (name == "coarse_search_current_ua")  coarse_search_current_ua  = value;
     else if ($sscanf(name, "dac_current_ua_%d", code) == 1 && code >= 0 && code < 64
              && name == $sformatf("dac_current_ua_%0d", code))
       dac_current_ua[code] = value;
+    else if ($sscanf(name, "coarse_dac_current_ua_%d", code) == 1 && code >= 0 && code < 64
+             && name == $sformatf("coarse_dac_current_ua_%0d", code))
+      coarse_dac_current_ua[code] = value;
     else
       $fatal(1, "lodtrim_model: unknown parameter %s", name);
   endfunction
@@ -108,64 +130,87 @@ module lodtrim_model (
         || loop_gain <= 0 || output_stage_gain <= 0 || output_stage_gain >= loop_gain
         || pole1_hz <= 0 || pole2_hz <= 0 || pole3_hz <= 0 || sleep_pole_hz <= 0
         || comparator_lag_s <= 0 || comparator_slew_s <= 0 || comparator_steer_v <= 0
-        || wake_time_constant_s <= 0 || step_s <= 0)
+        || wake_time_constant_s <= 0 || step_s <= 0
+        || low_feedback_resistance_ohm <= 0 || low_input_capacitance_f <= 0 || low_loop_gain <= 0
+        || low_pole_hz <= 0 || coarse_search_current_ua <= 0)
       $fatal(1, "lodtrim_model: a gain, pole, capacitance, time or step is not positive");
+    if (low_feedback_resistance_ohm >= feedback_resistance_ohm || low_loop_gain >= loop_gain)
+      $fatal(1, "lodtrim_model: the low range's feedback resistance and loop gain must lie below the high range's");
+    if (mean_lsb_ua(1'b1) <= mean_lsb_ua())
+      $fatal(1, "lodtrim_model: the coarse DAC's LSB must exceed the fine DAC's");
     if (step_s < 0.999e-12 || magnitude(step_s * 1.0e12 - $rtoi(step_s * 1.0e12 + 0.5)) > 1.0e-6)
       $fatal(1, "lodtrim_model: the step must be a whole number of ps, the time precision");
   endfunction
 
   // CLOSED-LOOP TRANSIMPEDANCE
   // Z = Rf A / (1 + A + s Rf Cin), A = A0 / ((1 + s/p1)(1 + s/p2)(1 + s/p3)), awake.
-  function automatic real transimpedance_ohm(real frequency_hz);
-    real a_re, a_im, x, re, im, d_re, d_im, n_re, n_im;
-    a_re = loop_gain;
+  // In the low range Rf, Cin and A are the low range's, with A3's one pole.
+  function automatic real transimpedance_ohm(real frequency_hz, bit low_range = 1'b0);
+    real a_re, a_im, x, re, im, d_re, d_im, n_re, n_im, resistance, capacitance;
+    resistance  = low_range ? low_feedback_resistance_ohm : feedback_resistance_ohm;
+    capacitance = low_range ? low_input_capacitance_f : input_capacitance_f;
+    a_re = low_range ? low_loop_gain : loop_gain;
     a_im = 0.0;
-    for (int k = 0; k < 3; k++) begin
-      x = frequency_hz / ((k == 0) ? pole1_hz : (k == 1) ? pole2_hz : pole3_hz);
+    for (int k = 0; k < (low_range ? 1 : 3); k++) begin
+      x = frequency_hz / (low_range ? low_pole_hz : (k == 0) ? pole1_hz : (k == 1) ? pole2_hz : pole3_hz);
       re = (a_re + a_im * x) / (1.0 + x * x);
       im = (a_im - a_re * x) / (1.0 + x * x);
       a_re = re;
       a_im = im;
     end
-    n_re = feedback_resistance_ohm * a_re;
-    n_im = feedback_resistance_ohm * a_im;
+    n_re = resistance * a_re;
+    n_im = resistance * a_im;
     d_re = 1.0 + a_re;
-    d_im = a_im + 2.0 * PI * frequency_hz * feedback_resistance_ohm * input_capacitance_f;
+    d_im = a_im + 2.0 * PI * frequency_hz * resistance * capacitance;
     return $sqrt((n_re * n_re + n_im * n_im) / (d_re * d_re + d_im * d_im));
   endfunction
 
-  function automatic real transimpedance_dbohm();
-    return 20.0 * $log10(feedback_resistance_ohm * loop_gain / (1.0 + loop_gain));
+  function automatic real dc_transimpedance_ohm(bit low_range = 1'b0);
+    if (low_range) return low_feedback_resistance_ohm * low_loop_gain / (1.0 + low_loop_gain);
+    return feedback_resistance_ohm * loop_gain / (1.0 + loop_gain);
+  endfunction
+
+  function automatic real transimpedance_dbohm(bit low_range = 1'b0);
+    return 20.0 * $log10(dc_transimpedance_ohm(low_range));
   endfunction
 
   // Lowest frequency where |Z| falls to the low-frequency level / sqrt(2), 0 if none below 100 GHz.
-  function automatic real bandwidth_hz();
+  function automatic real bandwidth_hz(bit low_range = 1'b0);
     real level, low, high, middle;
-    level = feedback_resistance_ohm * loop_gain / (1.0 + loop_gain) / $sqrt(2.0);
+    level = dc_transimpedance_ohm(low_range) / $sqrt(2.0);
     low = 1.0e3;
     high = low;
-    while (transimpedance_ohm(high) >= level) begin
+    while (transimpedance_ohm(high, low_range) >= level) begin
       low = high;
       high = high * 1.05;
       if (high > 100.0e9) return 0.0;
     end
     for (int halving = 0; halving < 40; halving++) begin
       middle = $sqrt(low * high);
-      if (transimpedance_ohm(middle) >= level) low = middle;
-      else                                     high = middle;
+      if (transimpedance_ohm(middle, low_range) >= level) low = middle;
+      else                                                high = middle;
     end
     return $sqrt(low * high);
   endfunction
 
-  function automatic real mean_lsb_ua();
+  function automatic real mean_lsb_ua(bit low_range = 1'b0);
+    if (low_range) return (coarse_dac_current_ua[63] - coarse_dac_current_ua[0]) / 63.0;
     return (dac_current_ua[63] - dac_current_ua[0]) / 63.0;
   endfunction
 
   // DC TRIP
   // The steady photocurrent at which cmp switches, awake, from the equations below at
   // rest: out = Vt - Rf A0 / (1 + A0) i_net, and cmp is high while out < ref + Vos.
-  function automatic real trip_light_ua(input int code, input bit search_on, input real mismatch);
+  // The low range has its own DAC, search cell, Rf, gain and trip point.
+  function automatic real trip_light_ua(input int code, input bit search_on, input real mismatch,
+                                        input bit low_range = 1'b0);
     real i_dac_ua;
+    if (low_range) begin
+      i_dac_ua = coarse_dac_current_ua[code] - (search_on ? coarse_search_current_ua : 0.0);
+      return i_dac_ua - mismatch
+           + (low_trip_point_v - replica_level_v - comparator_offset_v) * (1.0 + low_loop_gain)
+             / (low_loop_gain * low_feedback_resistance_ohm) * 1.0e6;
+    end
     i_dac_ua = dac_current_ua[code] - (search_on ? search_current_ua : 0.0);
     return i_dac_ua - mismatch
          + (trip_point_v - replica_level_v - comparator_offset_v) * (1.0 + loop_gain)
@@ -182,12 +227,15 @@ module lodtrim_model (
   real i_net_a;
   real in_target, n1_target, n2_target, out_target;
   real decay_in, decay_in_sleep, decay_1, decay_2, decay_3, decay_sleep, decay_wake, decay_pair;
+  real decay_in_low, decay_low;
   real stage_gain;
   real decay_step_s = -1.0;  // step the decays were computed for
   real change_v;             // largest node move in the last step
   bit  held_awake;           // awake as latched for the next step
+  bit  held_low = 1'b0;      // low range as latched for the next step
   real net_before;           // latched inputs of the step just taken
   bit  awake_before;
+  bit  low_before;
   bit  settled = 1'b0;       // every node at its operating point, no step until an input moves
   int  code = 32;
 
@@ -230,13 +278,13 @@ module lodtrim_model (
       // An input that moves within one base step is taken at its end, which spares
       // Icarus a fork on every base step.
       if (settled) begin
-        @(light_ua or mismatch_ua or trim_sign or trim_mag or search or awake);
+        @(light_ua or mismatch_ua or trim_sign or trim_mag or search or awake or low_gain);
       end else if (wait_s == step_s) begin
         #(step_s * 1.0e9);
       end else begin
         fork
           #(wait_s * 1.0e9);
-          @(light_ua or mismatch_ua or trim_sign or trim_mag or search or awake);
+          @(light_ua or mismatch_ua or trim_sign or trim_mag or search or awake or low_gain);
         join_any
         disable fork;
       end
@@ -246,9 +294,10 @@ module lodtrim_model (
       if (elapsed_s > 0.0) advance(elapsed_s);
       net_before   = i_net_a;
       awake_before = held_awake;
+      low_before   = held_low;
       take_inputs();
       settled = 1'b0;
-      if (i_net_a != net_before || held_awake != awake_before) begin
+      if (i_net_a != net_before || held_awake != awake_before || held_low != low_before) begin
         wait_s = step_s;
       end else if (elapsed_s > 0.999 * wait_s && change_v < 1.0e-6 && (steering == 1.0 || steering == -1.0)) begin
         settled = wait_s >= 1.0e-9;
@@ -269,16 +318,20 @@ module lodtrim_model (
     decay_sleep    = $exp(-elapsed_s * 2.0 * PI * sleep_pole_hz);
     decay_wake     = $exp(-elapsed_s / wake_time_constant_s);
     decay_pair     = $exp(-elapsed_s / comparator_lag_s);
+    decay_in_low   = $exp(-elapsed_s / (low_feedback_resistance_ohm * low_input_capacitance_f));
+    decay_low      = $exp(-elapsed_s * 2.0 * PI * low_pole_hz);
   endfunction
 
   // INPUTS
   // Inputs are latched after each step, so a step taken up to an input change still
   // sees the values that held over it.
   function void take_inputs();
-    // An unknown code, as before the logic's reset, keeps the last one. Icarus 13
+    // An unknown code or range, as before the logic's reset, keeps the last one. Icarus 13
     // reads $isunknown of a port concatenation as always 1, so the XOR reduction is used.
     if ((^{trim_sign, trim_mag}) !== 1'bx) code = {trim_sign, trim_sign ? trim_mag : ~trim_mag};
-    i_dac_ua   = dac_current_ua[code] - ((search === 1'b1) ? search_current_ua : 0.0);
+    if (low_gain === 1'b0 || low_gain === 1'b1) held_low = low_gain;
+    if (held_low) i_dac_ua = coarse_dac_current_ua[code] - ((search === 1'b1) ? coarse_search_current_ua : 0.0);
+    else          i_dac_ua = dac_current_ua[code] - ((search === 1'b1) ? search_current_ua : 0.0);
     i_net_a    = (light_ua + mismatch_ua - i_dac_ua) * 1.0e-6;
     held_awake = (awake === 1'b1);
   endfunction
@@ -288,6 +341,7 @@ module lodtrim_model (
   // over the step. The base step must stay well under the fastest pole's time constant.
   function void advance(real elapsed_s);
     real in_before, out_before, n1_before, n2_before, pair_before;
+    step_count++;
     if (elapsed_s != decay_step_s) set_decays(elapsed_s);
     in_before   = in_v;
     out_before  = out_v;
@@ -297,9 +351,18 @@ module lodtrim_model (
 
     // input node
     // Cin dv_in/dt = i_net - (v_in - v_out) / Rf
-    in_target = out_v + i_net_a * feedback_resistance_ohm;
+    in_target = out_v + i_net_a * (held_low ? low_feedback_resistance_ohm : feedback_resistance_ohm);
 
-    if (held_awake) begin
+    if (held_low) begin
+      in_v = in_target + (in_v - in_target) * decay_in_low;
+
+      // A3 alone through Rf parallel Rf2, awake or not
+      stage_enable = 0.0;
+      n1_dev = in_v - trip_point_v;
+      n2_dev = n1_dev;
+      out_target = low_trip_point_v - low_loop_gain * (in_v - low_trip_point_v);
+      out_v      = out_target + (out_v - out_target) * decay_low;
+    end else if (held_awake) begin
       in_v = in_target + (in_v - in_target) * decay_in;
 
       // amplifier, three inverting stages, A1 and A2 ramp up after a wake

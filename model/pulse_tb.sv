@@ -1,4 +1,4 @@
-// Model response to one 5 uA, 5 ns light pulse at a fixed trim code.
+// Model response to one 5 ns light pulse at a fixed trim code and range.
 `timescale 1ns/1ps
 
 module pulse_tb;
@@ -6,13 +6,14 @@ module pulse_tb;
   real        light_ua;
   logic [5:0] code;
   logic       awake;
+  logic       low_gain;
   real        in_v, out_v, ref_v;
   logic       cmp, det;
 
   lodtrim_model dut (
     .light_ua(light_ua), .mismatch_ua(0.0),
     .trim_sign(code[5]), .trim_mag(code[5] ? code[4:0] : ~code[4:0]),
-    .search(1'b0), .awake(awake), .det_en(1'b1),
+    .search(1'b0), .awake(awake), .low_gain(low_gain), .det_en(1'b1),
     .in_v(in_v), .out_v(out_v), .ref_v(ref_v), .cmp(cmp), .det(det));
 
   // PULSE SHAPE
@@ -34,12 +35,16 @@ module pulse_tb;
     string path;
     int    file;
     int    code_value;
+    int    low_gain_value;
     real   local_ns;
     if (!$value$plusargs("out=%s", path)) $fatal(1, "pulse_tb: +out=FILE is missing");
     if (!$value$plusargs("code=%d", code_value) || code_value < 0 || code_value > 63)
       $fatal(1, "pulse_tb: +code=0..63 is missing");
     void'($value$plusargs("amplitude_ua=%f", amplitude_ua));
+    low_gain_value = 0;
+    void'($value$plusargs("low_gain=%d", low_gain_value));
     code     = code_value;
+    low_gain = low_gain_value != 0;
     awake    = 1'b1;
     light_ua = 0.0;
     #(settle_ns);

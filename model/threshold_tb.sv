@@ -1,4 +1,4 @@
-// Model figures, then a calibration by the logic and the smallest 5 ns pulse that sets cmp.
+// Model figures in both ranges, then a calibration by the logic and the smallest 5 ns pulse that sets cmp.
 `timescale 1ns/1ps
 
 module threshold_tb;
@@ -9,7 +9,7 @@ module threshold_tb;
   logic       rst_n = 1'b1;
   logic       cal_en = 1'b0;
   logic [4:0] thr;
-  logic       trim_sign, search, awake, det_en, cal_done;
+  logic       trim_sign, search, awake, range_low, det_en, cal_done;
   logic [4:0] trim_mag;
   real        light_ua = 0.0;
   real        mismatch_ua = 0.0;
@@ -17,14 +17,14 @@ module threshold_tb;
   logic       cmp, det;
 
   lodtrim_cal logic_block (
-    .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .sleep(1'b0), .thr(thr), .cmp(cmp),
+    .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .sleep(1'b0), .low_gain(1'b0), .thr(thr), .cmp(cmp),
     .trim_sign(trim_sign), .trim_mag(trim_mag), .search(search), .awake(awake),
-    .det_en(det_en), .cal_done(cal_done));
+    .range_low(range_low), .det_en(det_en), .cal_done(cal_done));
 
   lodtrim_model dut (
     .light_ua(light_ua), .mismatch_ua(mismatch_ua),
     .trim_sign(trim_sign), .trim_mag(trim_mag), .search(search), .awake(awake),
-    .det_en(det_en), .in_v(in_v), .out_v(out_v), .ref_v(ref_v), .cmp(cmp), .det(det));
+    .low_gain(range_low), .det_en(det_en), .in_v(in_v), .out_v(out_v), .ref_v(ref_v), .cmp(cmp), .det(det));
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
@@ -64,6 +64,9 @@ module threshold_tb;
     $display("tz_dbohm = %.4f", dut.transimpedance_dbohm());
     $display("bw_mhz = %.3f", dut.bandwidth_hz() / 1.0e6);
     $display("lsb_ua = %.5f", dut.mean_lsb_ua());
+    $display("low_tz_dbohm = %.4f", dut.transimpedance_dbohm(1'b1));
+    $display("low_bw_mhz = %.3f", dut.bandwidth_hz(1'b1) / 1.0e6);
+    $display("low_lsb_ua = %.5f", dut.mean_lsb_ua(1'b1));
 
     // CALIBRATION
     #5 rst_n = 1'b0;

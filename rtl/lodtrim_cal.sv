@@ -1,4 +1,4 @@
-// Start-up offset search and threshold code of one lodtrim channel.
+// Start-up offset search and threshold code of one lodtrim channel, in two gain ranges.
 `timescale 1ns/1ps
 
 module lodtrim_cal (
@@ -6,12 +6,14 @@ module lodtrim_cal (
   input  logic       rst_n,
   input  logic       cal_en,
   input  logic       sleep,
+  input  logic       low_gain,
   input  logic [4:0] thr,
   input  logic       cmp,
   output logic       trim_sign,
   output logic [4:0] trim_mag,
   output logic       search,
   output logic       awake,
+  output logic       range_low,
   output logic       det_en,
   output logic       cal_done
 );
@@ -44,27 +46,32 @@ module lodtrim_cal (
   logic [1:0] enable_sync;
   logic [1:0] cmp_sync;
   logic [1:0] sleep_sync;
+  logic [1:0] range_sync;
   logic [1:0][4:0] thr_sync;
   logic       cmp_synced;
   logic       sleep_synced;
+  logic       range_synced;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       enable_sync <= '0;
       cmp_sync    <= '0;
       sleep_sync  <= '0;
+      range_sync  <= '0;
       thr_sync[0] <= '0;
       thr_sync[1] <= '0;
     end else begin
       enable_sync <= {enable_sync[0], cal_en};
       cmp_sync    <= {cmp_sync[0], cmp};
       sleep_sync  <= {sleep_sync[0], sleep};
+      range_sync  <= {range_sync[0], low_gain};
       thr_sync[0] <= thr;
       thr_sync[1] <= thr_sync[0];
     end
 
   assign cmp_synced   = cmp_sync[1];
   assign sleep_synced = sleep_sync[1];
+  assign range_synced = range_sync[1];
 
   // SECOND CMP SAMPLE
   // cmp is also sampled on the falling edge and re-timed on the next rising edge,
@@ -83,18 +90,39 @@ module lodtrim_cal (
     else        cmp_fall_synced <= cmp_fall;
 
   // CORE REGISTERS
-  state_t     state, state_next;
-  logic [5:0] sar, sar_next;           // b_cal once the search is over
-  logic [5:0] trial, trial_next;       // one-hot bit under test
-  logic [1:0] phase, phase_next;
-  logic [4:0] thr_held;                // last synchronised sample
-  logic [4:0] thr_loaded;
-  logic       enable_previous;
-  logic       search_next;
-  logic       awake_next;
-  logic       det_en_next;
-  logic       cal_done_next;
-  logic [5:0] code_next;
+  state_t          state, state_next;
+  logic [1:0][5:0] b_cal;              // one code a range, index 1 the low range
+  logic [1:0]      searched;           // range searched since reset
+  logic [5:0]      sar, sar_next;      // b_cal of the selected range
+  logic [5:0]      trial, trial_next;  // one-hot bit under test
+  logic [1:0]      phase, phase_next;
+  logic [4:0]      thr_held;           // last synchronised sample
+  logic [4:0]      thr_loaded;
+  logic            range_held;
+  logic            range_loaded;
+  logic            range_loaded_next;
+  logic            range_low_next;
+  logic            range_settling;     // first clock after a range change
+  logic            enable_previous;
+  logic            search_next;
+  logic            awake_next;
+  logic            det_en_next;
+  logic            cal_done_next;
+  logic [5:0]      code_next;
+
+  assign sar = b_cal[range_low];
+
+  // RANGE SELECTION
+  // A loaded range change waits for the end of a running search. A request
+  // that returns to the selected range before then leaves no trace.
+  logic search_running;
+
+  assign search_running = (state == START || state == TRIAL || state == ADD);
+  assign range_low_next = search_running ? range_low : range_loaded;
+
+  always_comb
+    if (range_synced == range_held) range_loaded_next = range_held;
+    else                            range_loaded_next = range_loaded;
 
   // THRESHOLD
   logic [4:0] thr_effective;
@@ -102,13 +130,18 @@ module lodtrim_cal (
   logic [5:0] code_with_threshold;
 
   assign thr_effective       = (thr_loaded > THR_MAX) ? THR_MAX : thr_loaded;
-  assign threshold_sum       = {1'b0, sar} + {2'b00, thr_effective};
+  assign threshold_sum       = {1'b0, b_cal[range_low_next]} + {2'b00, thr_effective};
   assign code_with_threshold = (threshold_sum > {1'b0, CODE_MAX}) ? CODE_MAX : threshold_sum[5:0];
 
   // SEARCH SEQUENCE
+  // cal_en searches the selected range. After the first cal_en since reset, a
+  // change to a range not yet searched starts its search as well. cal_done stays
+  // high across a change to a range already searched.
   logic enable_rise;
+  logic range_unsearched;
 
-  assign enable_rise = enable_sync[1] & ~enable_previous;
+  assign enable_rise      = enable_sync[1] & ~enable_previous;
+  assign range_unsearched = (range_low_next != range_low) && !searched[range_low_next];
 
   always_comb begin
     state_next    = state;
@@ -120,7 +153,7 @@ module lodtrim_cal (
 
     case (state)
       IDLE, READY:
-        if (enable_rise) begin
+        if (enable_rise || (state == READY && range_unsearched)) begin
           state_next    = START;
           cal_done_next = 1'b0;
         end else if (state == READY) begin
@@ -169,11 +202,15 @@ module lodtrim_cal (
 
   // POWER SEQUENCE
   // det_en leaves one clock before awake falls and returns one clock after
-  // awake rises, so the core's make-before-break switching is masked.
+  // awake rises, so the core's make-before-break switching is masked. A range
+  // change masks det the same way: det_en falls as the change is loaded, the
+  // range switches on the next clock and det_en returns two clocks later.
   logic hold_awake;
+  logic range_hold;
 
-  assign hold_awake = (state == START || state == TRIAL || state == ADD)
+  assign hold_awake = search_running
                    || (state_next == START || state_next == TRIAL || state_next == ADD);
+  assign range_hold = (range_loaded_next != range_low) || range_settling;
 
   always_comb begin
     awake_next  = awake;
@@ -185,20 +222,29 @@ module lodtrim_cal (
     end else if (sleep_synced) begin
       if (det_en) det_en_next = 1'b0;
       else        awake_next  = 1'b0;
-    end else begin
-      if (!awake)              awake_next  = 1'b1;
-      else if (state == READY) det_en_next = 1'b1;
+    end else if (!awake) begin
+      awake_next = 1'b1;
+    end else if (range_hold) begin
+      det_en_next = 1'b0;
+    end else if (state == READY) begin
+      det_en_next = 1'b1;
     end
   end
 
   always_ff @(posedge clk or negedge core_rst_n)
     if (!core_rst_n) begin
       state                 <= IDLE;
-      sar                   <= CODE_RESET;
+      b_cal[0]              <= CODE_RESET;
+      b_cal[1]              <= CODE_RESET;
+      searched              <= '0;
       trial                 <= '0;
       phase                 <= '0;
       thr_held              <= '0;
       thr_loaded            <= '0;
+      range_held            <= 1'b0;
+      range_loaded          <= 1'b0;
+      range_low             <= 1'b0;
+      range_settling        <= 1'b0;
       enable_previous       <= 1'b0;
       {trim_sign, trim_mag} <= sign_magnitude(CODE_RESET);
       search                <= 1'b0;
@@ -207,14 +253,19 @@ module lodtrim_cal (
       cal_done              <= 1'b0;
     end else begin
       state                 <= state_next;
-      sar                   <= sar_next;
+      b_cal[range_low]      <= sar_next;
       trial                 <= trial_next;
       phase                 <= phase_next;
       enable_previous       <= enable_sync[1];
+      if (state == ADD) searched[range_low] <= 1'b1;
 
       // A pin value is loaded only once two samples in a row agree.
       thr_held <= thr_sync[1];
       if (thr_sync[1] == thr_held) thr_loaded <= thr_held;
+      range_held     <= range_synced;
+      range_loaded   <= range_loaded_next;
+      range_low      <= range_low_next;
+      range_settling <= (range_low_next != range_low);
 
       if (state != IDLE) {trim_sign, trim_mag} <= sign_magnitude(code_next);
       search                <= search_next;

@@ -1,4 +1,4 @@
-.subckt bias avdd avss iref vbn vbp
+.subckt bias avdd avss iref vbn vbp clb
 
 * Both diodes are 80-finger copies of the trim DAC's 0.125 uA unit with five
 * 2 uA degeneration segments in parallel, so the DAC's LSB is iref / 40 on
@@ -25,6 +25,15 @@ xpd_rb pds avdd avss rppd w=0.5u l=240u b=0 ; segment
 xpd_rc pds avdd avss rppd w=0.5u l=240u b=0 ; segment
 xpd_rd pds avdd avss rppd w=0.5u l=240u b=0 ; segment
 xpd_re pds avdd avss rppd w=0.5u l=240u b=0 ; segment
+
+* CLAMP BIAS
+* The core's clamp diode takes this sink from its gate node. It copies iref through a
+* DAC source, as the comparator's tail does, and holds over process and temperature,
+* where a sink gated from avdd lost 40 % of its current at ss, 1.08 V, 105 C.
+xcr cbd vbp crs avdd sg13_lv_pmos w=4.8u l=1u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u ; 16 DAC units, 2 uA
+xcr_r crs avdd avss rppd w=0.5u l=240u b=0 ; one 2 uA DAC segment
+xcd cbd cbd avss avss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2 uA diode, long for an exact ratio
+xcb clb cbd avss avss sg13_lv_nmos w=25u l=2u ng=25 ad=4.76p as=5.1p pd=35.04u ps=35.64u ; 25 diode units, 50 uA, where 40 uA let in pass avdd at 2 mA in sleep at slow
 
 * LINE FILTERS
 * The diodes' noise reaches the DAC output scaled by the DAC's share of their

@@ -1,4 +1,4 @@
-.subckt tia_core avdd avss in out fb ref awake
+.subckt tia_core avdd avss in out fb ref awake low_gain clg
 
 * A1, INPUT STAGE
 xmn1 n1 in vss1 avss sg13_lv_nmos w=16u l=0.3u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; four A1 units of 4u, gm for noise at Cin under 1 pF
@@ -25,8 +25,19 @@ xmk2p vss2 pwr avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 * A3, HOLDS THE INPUT IN SLEEP
 xmn3 out n2 vss3 avss sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; a3 = 2, drives Rf and the comparator
 xmp3 out n2 vdd3 avdd sg13_lv_pmos w=12u l=0.3u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u ; P/N = 2
-xmn3l out out vss3 avss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; diode load, half the input
-xmp3l out out vdd3 avdd sg13_lv_pmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; diode load, P/N = 2
+* A3's diode load is cut off in the low range, where A3 alone closes the loop. Its loop
+* gain there rises from 1.8 to 20 or more, and A3 carries the coarse DAC's standing current
+* through Rf2 with in 56 mV below the trip point at thr = 24 at slow. With the load on, in
+* fell 90 mV there, and a 5 ns pulse needed 7.6 uA more than thr x 2 uA to slew it back.
+* The gates are switched, not the sources, so no switch carries the load's current.
+xmn3l out gn3 vss3 avss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; diode load in the high range, half the input
+xmp3l out gp3 vdd3 avdd sg13_lv_pmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; diode load in the high range, P/N = 2
+xmn3g out lg_b gn3 avss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; gate switch, carries only the gate's charge
+xmn3gp out lg gn3 avdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; PMOS half, at 2u each the gates lagged out at slow and the 5 ns threshold rose 0.25 uA
+xmp3g out lg_b gp3 avss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; gate switch, as xmn3g
+xmp3gp out lg gp3 avdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; PMOS half, as xmn3gp
+xmn3o gn3 lg avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds the NMOS load off in the low range
+xmp3o gp3 lg_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the PMOS load off in the low range
 xmh3 vdd3 avss avdd avdd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u ; always on, copies A1 drop so Vm3 = Vm1
 xmf3 vss3 avdd avss avss sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u ; always on, as above
 
@@ -50,9 +61,10 @@ xrf fb in avss rppd w=1u l=77u b=0 ; 20 kOhm at 260 ohm/sq, w = 1u for matching
 * The gate is one diode Vgs below avdd, so at in = avdd the clamp copies the diode
 * current about 60 times. A gate at a fixed shift below Vm does not hold the onset: for
 * Vm + 0.3 V it must sit 0.13 V below Vm at slow and 0.19 V above it at fast.
+* The diode's 40 uA comes from the bias block, a copy of iref, because a sink gated
+* from avdd fell to 26 uA at ss, 1.08 V, 105 C and let in pass avdd at 2 mA.
 xmcl in clg avss avdd sg13_lv_pmos w=100u l=0.13u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 2.4 mA at in = avdd at slow, 56 fF on in, in on the 10 inner diffusions
 xmcd clg clg avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the clamp's L so both track, 2u holds the onset's Vt mismatch near 8 mV
-xmcs clg avdd avss avss sg13_lv_nmos w=1u l=2.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 42 to 54 uA over the corners, mobility offsets the rise of Vgs - Vt
 xccl avdd clg cap_cmim w=25u l=25u ; 0.94 pF, the swing of in lifts clg by under 30 mV through Cgs
 
 * overload recovery
@@ -71,8 +83,13 @@ xms2p n1 byp_b n2 avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 * SWITCH DRIVER
 * pwr turns on at once and off late, byp turns on at once and off late, so the
 * stages are powered before the bypass opens and bypassed before they lose power.
-xni0 aw_b awake avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; input buffer, one kit-buffer load
-xpi0 aw_b awake avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; P/N = 2 for a mid-rail trip
+* input NAND, awake and the high range
+* The low range is the sleep configuration, so the stages are powered only when
+* awake is high and low_gain is low.
+xni0 aw_b awake nand_i avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series NMOS doubled, one kit-buffer load
+xni0r nand_i lg_b avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xni0
+xpi0 aw_b awake avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; parallel PMOS, one unit
+xpi0r aw_b lg_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xpi0
 xni1 aw aw_b avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; second buffer stage, drives the delay line and both gates
 xpi1 aw aw_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; P/N = 2
 
@@ -112,6 +129,25 @@ xpan2 byp aw_d avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 xnb1 byp_b byp avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; four minimum switch gates
 xpb1 byp_b byp avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; P/N = 2
 
+* RANGE SELECT
+xnl0 lg_b low_gain avss avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives lg_b, about 60 fF of switch gates and wire
+xpl0 lg_b low_gain avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; P/N = 2
+xnl1 lg lg_b avss avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives lg, about 120 fF of switch gates and wire
+xpl1 lg lg_b avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; P/N = 2
+
+* LOW RANGE FEEDBACK
+* Rf2 in parallel with Rf sets the low range's transimpedance. The switch sits at the in end,
+* where the voltage stays at the trip point: at the fb end out rises up to 0.15 V above it
+* with the threshold's standing imbalance, and there a 16u NMOS reached 15 kOhm at slow.
+* Its 12u add about 8 fF at in in the high range.
+xmrs in lg fb2 avss sg13_lv_nmos w=12u l=0.3u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u ; W/L 40, 300 to 600 ohm at the trip point, in on the inner strips
+xrf2 fb fb2 avss rppd w=1u l=13u b=0 ; 3.3 kOhm, 66.5 to 67.9 dBOhm with A3's loop gain of 20 or more
+
+* low range signal path
+* In the low range A3's gate is driven from in directly. The sleep bypasses, two minimum
+* switches in series through n1, are too slow for the low range's bandwidth.
+xms3 in lg n2 avss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; its thermal noise on Cin sets most of the noise at slow: 46 nA with 12u, 49 nA with 8u, in on the inner strips
+
 * SUPPLY CANCELLATION
 * in follows the trip point, about 0.43 of any avdd move, so the photodiode's charge
 * would flow through Rf. This capacitor supplies most of it from avdd. PLUS is the MIM
@@ -119,6 +155,11 @@ xpb1 byp_b byp avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 * because the bottom plate carries the larger parasitic to the substrate.
 * It adds 0.3 pF to the input capacitance. With A2 at a gain of 3, 0.32 pF here took the
 * 5 ns pulse threshold at thr = 24 to 0.7 uA above thr x 0.25 uA, so A2 runs at 3.4.
-xccan in avdd cap_cmim w=14u l=14u ; 0.30 pF, k / (1 - k) of the grounded charge at in with its extracted wiring, 0.17 V/V at 30 MHz at fast
+xccan in canb cap_cmim w=14u l=14u ; 0.30 pF, k / (1 - k) of the grounded charge at in with its extracted wiring, 0.17 V/V at 30 MHz at fast
+
+* The capacitor is switched out in the low range, where Rf2 already divides the supply
+* error and the 0.3 pF would set the input pole near 70 MHz. Its bottom plate then floats
+* with the switch off.
+xmcan canb lg avdd avdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=13.8u ps=20.1u ; about 150 ohm, keeps the plate's pole above 3 GHz
 
 .ends tia_core

@@ -5,13 +5,16 @@ source [file join $root tests testlib.tcl]
 set deck_source [file join $root tests cosim smoke.sp]
 set supplies {1.2 1.08}
 set run_limit_s 300
-set stop_time 1.6e-6
+set stop_time 3.0e-6
 set period 50e-9
 set clock_limit 25
 set search_clocks 18
-set deck_offset {.param offset_ua=1.2}
+set range_latency 5      ;# clock edges from a mid-period low_gain edge to range_low
+set deck_offsets {{.param offset_ua=1.2} {.param offset_low_ua=-9.0}}
 set expected_b_cal 36    ;# largest b with (b - 31.5) x 0.25 uA below 1.2 + 0.125 uA
 set expected_code 44     ;# b_cal + thr 8
+set expected_b_low 27    ;# largest b with (b - 31.5) x 2 + 0.125 uA below -9 + 1 uA
+set expected_code_low 35
 
 # WAVEFORM TABLE
 # Reads wrdata output with one time column and a header line; any gap is an error.
@@ -98,9 +101,11 @@ proc code_at {table at half} {
 }
 
 # CHECKS
-# Returns a list of name, pass flag and reason for every check of one run.
+# Returns a list of name, pass flag and reason for every check of one run: the high
+# range's calibration after cal_en, then the change to the low range and its search.
 proc judge_run {table dvdd} {
-    global stop_time period clock_limit search_clocks expected_b_cal expected_code
+    global stop_time period clock_limit search_clocks range_latency
+    global expected_b_cal expected_code expected_b_low expected_code_low
     set half [expr {$dvdd / 2.0}]
     set times [column $table time]
     set results {}
@@ -121,51 +126,80 @@ proc judge_run {table dvdd} {
     lappend results awake_high [expr {!$low_after_reset}] "awake below 90 % of dvdd after reset"
 
     set enable [crossings $times [column $table v(cal_en)] $half rise]
+    set low_gain [crossings $times [column $table v(low_gain)] $half rise]
     set done [crossings $times [column $table v(cal_done)] $half rise]
     set done_fall [crossings $times [column $table v(cal_done)] $half fall]
-    if {[llength $enable] != 1 || [llength $done] != 1 || [llength $done_fall] != 0} {
-        lappend results cal_done_rises 0 "[llength $enable] cal_en rises, [llength $done] cal_done rises, [llength $done_fall] falls"
+    set range_rise [crossings $times [column $table v(range_low)] $half rise]
+    set range_fall [crossings $times [column $table v(range_low)] $half fall]
+    if {[llength $enable] != 1 || [llength $low_gain] != 1} {
+        lappend results controls 0 "[llength $enable] cal_en rises, [llength $low_gain] low_gain rises"
+        return $results
+    }
+    set enable_time [lindex $enable 0]
+    set low_gain_time [lindex $low_gain 0]
+    if {[llength $done] != 2 || [llength $done_fall] != 1 || [llength $range_rise] != 1 || [llength $range_fall] != 0
+        || [lindex $done 0] > $low_gain_time || [lindex $done_fall 0] < $low_gain_time} {
+        lappend results cal_done_rises 0 \
+            "[llength $done] cal_done rises and [llength $done_fall] falls, [llength $range_rise] range_low rises and [llength $range_fall] falls"
         return $results
     }
     lappend results cal_done_rises 1 ""
-    set enable_time [lindex $enable 0]
     set done_time [lindex $done 0]
+    set range_time [lindex $range_rise 0]
+    set low_done_time [lindex $done 1]
 
     set clocks 0
+    set latency 0
     foreach edge [crossings $times [column $table v(clk)] $half rise] {
         if {$edge > $enable_time && $edge <= $done_time} {
             incr clocks
+        }
+        if {$edge > $low_gain_time && $edge <= $range_time + 0.1e-9} {
+            incr latency
         }
     }
     set elapsed [expr {$done_time - $enable_time}]
     lappend results cal_time [expr {$clocks >= 1 && $clocks <= $clock_limit && $elapsed <= $clock_limit * $period}] \
         [format "%d clocks, %.1f ns" $clocks [expr {$elapsed * 1e9}]]
     lappend results cal_clocks $clocks ""
+    lappend results range_latency [expr {$latency == $range_latency}] \
+        "range_low rose $latency clock edges after low_gain, expected $range_latency"
 
     set search_rise [crossings $times [column $table v(search)] $half rise]
     set search_fall [crossings $times [column $table v(search)] $half fall]
-    if {[llength $search_rise] != 1 || [llength $search_fall] != 1} {
+    if {[llength $search_rise] != 2 || [llength $search_fall] != 2} {
         lappend results search_window 0 "[llength $search_rise] search rises, [llength $search_fall] falls"
-        lappend results b_cal 0 "no single search window"
+        lappend results b_cal 0 "no search windows"
+        lappend results b_cal_low 0 "no search windows"
     } else {
-        set start [lindex $search_rise 0]
-        set stop [lindex $search_fall 0]
-        set width [expr {($stop - $start) / $period}]
-        lappend results search_window \
-            [expr {$start > $enable_time && $stop < $done_time && abs($width - $search_clocks) < 0.05}] \
-            [format "search from %.1f to %.1f ns (%.2f clocks), cal_en %.1f, cal_done %.1f ns" \
-                 [expr {$start * 1e9}] [expr {$stop * 1e9}] $width [expr {$enable_time * 1e9}] [expr {$done_time * 1e9}]]
-        set b_cal [code_at $table [expr {$stop + 1e-9}] $half]
-        lappend results b_cal [expr {$b_cal == $expected_b_cal}] "b_cal $b_cal, expected $expected_b_cal"
+        foreach name {search_window low_search_window} check {b_cal b_cal_low} start $search_rise stop $search_fall \
+                after [list $enable_time $range_time] before [list $done_time $low_done_time] \
+                expected [list $expected_b_cal $expected_b_low] {
+            set width [expr {($stop - $start) / $period}]
+            lappend results $name \
+                [expr {$start > $after && $stop < $before && abs($width - $search_clocks) < 0.05}] \
+                [format "search from %.1f to %.1f ns (%.2f clocks), window %.1f to %.1f ns" \
+                     [expr {$start * 1e9}] [expr {$stop * 1e9}] $width [expr {$after * 1e9}] [expr {$before * 1e9}]]
+            set b [code_at $table [expr {$stop + 1e-9}] $half]
+            lappend results $check [expr {$b == $expected}] "b_cal $b, expected $expected"
+        }
     }
 
+    set code [code_at $table $low_gain_time $half]
+    lappend results final_code [expr {$code == $expected_code}] "code $code before low_gain, expected $expected_code"
     set code [code_at $table $end_time $half]
-    lappend results final_code [expr {$code == $expected_code}] "code $code, expected $expected_code"
+    lappend results final_code_low [expr {$code == $expected_code_low}] "code $code, expected $expected_code_low"
 
     set detect [crossings $times [column $table v(det_en)] $half rise]
+    set detect_fall [crossings $times [column $table v(det_en)] $half fall]
     lappend results det_en_with_cal_done \
-        [expr {[llength $detect] == 1 && abs([lindex $detect 0] - $done_time) < 0.5e-9}] \
-        "det_en rises at [join $detect {, }] s, cal_done at $done_time s"
+        [expr {[llength $detect] == 2 && abs([lindex $detect 0] - $done_time) < 0.5e-9
+               && abs([lindex $detect 1] - $low_done_time) < 0.5e-9}] \
+        "det_en rises at [join $detect {, }] s, cal_done at $done_time and $low_done_time s"
+    lappend results det_en_before_range \
+        [expr {[llength $detect_fall] == 1 && abs($range_time - [lindex $detect_fall 0] - $period) < 0.5e-9
+               && abs([lindex $done_fall 0] - $range_time) < 0.5e-9}] \
+        "det_en falls at [join $detect_fall {, }] s, cal_done at [lindex $done_fall 0] s, range_low rises at $range_time s"
     return $results
 }
 
@@ -180,7 +214,8 @@ proc report_run {suffix results} {
 }
 
 # CHECKS ON A SYNTHETIC RUN
-# Step waveforms on a 0.5 ns grid for a search that ends at b_cal 36 and code 44.
+# Step waveforms on a 0.5 ns grid for a search that ends at b_cal 36 and code 44, then
+# low_gain at 1600 ns and a low range search that ends at b_cal 27 and code 35.
 proc step_level {steps time} {
     set level 0
     foreach {at value} $steps {
@@ -194,30 +229,33 @@ proc step_level {steps time} {
 proc synthetic_text {overrides} {
     set v 1.2
     set clock {}
-    for {set edge 0} {$edge < 32} {incr edge} {
+    for {set edge 0} {$edge < 60} {incr edge} {
         lappend clock [expr {(25 + 50 * $edge) * 1e-9}] $v [expr {(50 + 50 * $edge) * 1e-9}] 0
     }
-    # b 32 from reset, 36 at the last decision, 44 at the add
+    # b 32 from reset, 36 at the last decision, 44 at the add; 40 as the range changes,
+    # 32 for the first trial, 27 at the last decision and 35 at the add
     set signals [dict create \
         v(clk) $clock \
         v(cal_en) [list 150e-9 $v] \
-        v(trim_sign) [list 5e-9 $v] \
+        v(low_gain) [list 1600e-9 $v] \
+        v(trim_sign) [list 5e-9 $v 2775e-9 0 2825e-9 $v] \
         v(trim_mag4) {} \
-        v(trim_mag3) [list 1275e-9 $v] \
-        v(trim_mag2) [list 1225e-9 $v] \
-        v(trim_mag1) {} \
-        v(trim_mag0) {} \
-        v(search) [list 325e-9 $v 1225e-9 0] \
+        v(trim_mag3) [list 1275e-9 $v 1875e-9 0] \
+        v(trim_mag2) [list 1225e-9 $v 1825e-9 0 2775e-9 $v 2825e-9 0] \
+        v(trim_mag1) [list 2825e-9 $v] \
+        v(trim_mag0) [list 2825e-9 $v] \
+        v(search) [list 325e-9 $v 1225e-9 0 1875e-9 $v 2775e-9 0] \
         v(awake) [list 5e-9 $v] \
-        v(det_en) [list 1325e-9 $v] \
-        v(cal_done) [list 1325e-9 $v] \
+        v(range_low) [list 1825e-9 $v] \
+        v(det_en) [list 1325e-9 $v 1775e-9 0 2875e-9 $v] \
+        v(cal_done) [list 1325e-9 $v 1825e-9 0 2875e-9 $v] \
         v(cmp) {}]
     dict for {name steps} $overrides {
         dict set signals $name $steps
     }
 
     set text "time [dict keys $signals]\n"
-    for {set index 0} {$index <= 3200} {incr index} {
+    for {set index 0} {$index <= 6000} {incr index} {
         set time [expr {$index * 0.5e-9}]
         set row [format %.9e $time]
         dict for {name steps} $signals {
@@ -268,12 +306,19 @@ check judge_accepts_known_run [all_pass $results] "failed [failing_names $result
 
 set v 1.2
 set variants [list \
-    judge_rejects_falling_cal_done cal_done_rises [dict create v(cal_done) [list 0 $v 1325e-9 0]] \
-    judge_rejects_swapped_sign     final_code     [dict create v(trim_sign) {}] \
-    judge_rejects_double_search    search_window  [dict create v(search) [list 325e-9 $v 1225e-9 0 1250e-9 $v 1300e-9 0]] \
-    judge_rejects_half_search      search_window  [dict create v(search) [list 775e-9 $v 1225e-9 0]] \
-    judge_rejects_late_cal_done    cal_time       [dict create v(cal_done) [list 1425e-9 $v] v(det_en) [list 1425e-9 $v]] \
-    judge_rejects_early_det_en     det_en_with_cal_done [dict create v(det_en) [list 1275e-9 $v]] \
+    judge_rejects_falling_cal_done cal_done_rises [dict create v(cal_done) [list 1325e-9 $v 1400e-9 0 1450e-9 $v 1825e-9 0 2875e-9 $v]] \
+    judge_rejects_kept_cal_done    cal_done_rises [dict create v(cal_done) [list 1325e-9 $v]] \
+    judge_rejects_swapped_sign     final_code     [dict create v(trim_sign) [list 2825e-9 $v]] \
+    judge_rejects_double_search    search_window  [dict create v(search) [list 325e-9 $v 1225e-9 0 1250e-9 $v 1300e-9 0 1875e-9 $v 2775e-9 0]] \
+    judge_rejects_half_search      search_window  [dict create v(search) [list 775e-9 $v 1225e-9 0 1875e-9 $v 2775e-9 0]] \
+    judge_rejects_short_low_search low_search_window [dict create v(search) [list 325e-9 $v 1225e-9 0 2325e-9 $v 2775e-9 0]] \
+    judge_rejects_late_cal_done    cal_time       [dict create v(cal_done) [list 1425e-9 $v 1825e-9 0 2875e-9 $v] \
+                                                      v(det_en) [list 1425e-9 $v 1775e-9 0 2875e-9 $v]] \
+    judge_rejects_early_det_en     det_en_with_cal_done [dict create v(det_en) [list 1275e-9 $v 1775e-9 0 2875e-9 $v]] \
+    judge_rejects_kept_det_en      det_en_before_range [dict create v(det_en) [list 1325e-9 $v 1825e-9 0 2875e-9 $v]] \
+    judge_rejects_early_range      range_latency  [dict create v(range_low) [list 1775e-9 $v]] \
+    judge_rejects_high_code_kept   final_code_low [dict create v(trim_sign) [list 5e-9 $v] v(trim_mag2) [list 1225e-9 $v] \
+                                                      v(trim_mag1) {} v(trim_mag0) {}] \
     judge_rejects_low_output       output_high    [dict create v(awake) [list 5e-9 1.08]] \
     judge_rejects_sleeping         awake_high     [dict create v(awake) [list 5e-9 $v 600e-9 0 650e-9 $v]] \
 ]
@@ -319,9 +364,11 @@ check build 1
 set channel [open $deck_source r]
 set deck [read $channel]
 close $channel
-if {[string first $deck_offset $deck] < 0} {
-    check deck 0 "smoke.sp lacks '$deck_offset', which the expected codes assume"
-    finish
+foreach deck_offset $deck_offsets {
+    if {[string first $deck_offset $deck] < 0} {
+        check deck 0 "smoke.sp lacks '$deck_offset', which the expected codes assume"
+        finish
+    }
 }
 
 # RUNS

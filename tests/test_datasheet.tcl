@@ -184,6 +184,14 @@ check views_text [expr {[datasheet::describe_views tia_core {bias sg13g2_buf_1}]
 file mkdir [file join $work bare netlists]
 fails_with views_empty_fails {datasheet::netlist_views [file join $work bare]} "view is unknown"
 
+proc has_line {text line} {
+    expr {$line in [split $text \n]}
+}
+
+proc has_line_of {lines line} {
+    expr {$line in $lines}
+}
+
 # PLOT DATA
 # The columns handed to gnuplot, read back from the generator's scratch folder.
 set channel_run [datasheet::load_run [file join $cases runs demo_channel]]
@@ -210,8 +218,9 @@ proc plot_rows {plot file} {
     list 1 $rows
 }
 
-# ac.dat holds one pole at the bandwidth, so 0.1 MHz is flat at the row's gain.
-lassign [plot_rows transimpedance tt.dat] ok rows
+# ac.dat and ac_low.dat hold one pole at the bandwidth, so 0.1 MHz is flat at the
+# row's gain: 85 dBOhm and 180 MHz high, 67 dBOhm and 150 MHz low at tt.
+lassign [plot_rows transimpedance tt_high.dat] ok rows
 check plot_gain_runs $ok $rows
 if {$ok} {
     lassign [lindex $rows 0] frequency gain
@@ -220,24 +229,79 @@ if {$ok} {
     lassign [lindex $rows 3] frequency gain
     check plot_gain_at_100_mhz [within $gain [expr {85.0 - 10 * log10(1 + (100.0 / 180) ** 2)}] 0.01] $gain
 }
-# The fast spectrum is 0.85, 1.02 and 1.7 pA/sqrt(Hz) at 1, 10 and 80 MHz, which
-# integrates to 12.06 nA rms, the figure of its run.log.
-lassign [plot_rows noise fast.dat] ok rows
-check plot_noise_picoamps [expr {$ok && [within [lindex $rows 2 1] 1.7 1e-6] && [within [lindex $rows 2 0] 80 1e-6]}] $rows
+lassign [plot_rows transimpedance tt_low.dat] ok rows
+check plot_low_gain_runs $ok $rows
+if {$ok} {
+    check plot_low_gain_decibels [within [lindex $rows 0 1] 67.0 0.01] [lindex $rows 0]
+    check plot_low_gain_at_100_mhz [within [lindex $rows 3 1] [expr {67.0 - 10 * log10(1 + (100.0 / 150) ** 2)}] 0.01] [lindex $rows 3]
+}
+lassign [plot_rows transimpedance slow_low.dat] ok rows
+check plot_low_gain_slow [expr {$ok && [within [lindex $rows 0 1] 68.5 0.01]}] $rows
 
-# The same spectrum against a printed figure squared, or halved.
-set noise_copy [file join $work noise_copy]
-file mkdir $noise_copy
-file copy [file join $cases runs demo_channel spec] $noise_copy
+# The fast spectrum is 0.85, 1.02 and 1.7 pA/sqrt(Hz) at 1, 10 and 80 MHz, which
+# integrates to 12.06 nA rms, the figure of its run.log. The low range's is 3.5 times that.
+lassign [plot_rows noise fast_high.dat] ok rows
+check plot_noise_picoamps [expr {$ok && [within [lindex $rows 2 1] 1.7 1e-6] && [within [lindex $rows 2 0] 80 1e-6]}] $rows
+lassign [plot_rows noise fast_low.dat] ok rows
+check plot_low_noise_picoamps [expr {$ok && [within [lindex $rows 2 1] 5.95 1e-6] && [within [lindex $rows 0 1] 2.975 1e-6]}] $rows
+
+# A copy of the run whose files are changed one at a time.
+set run_copy [file join $work run_copy]
+file mkdir $run_copy
+file copy [file join $cases runs demo_channel spec] $run_copy
 set saved_context $context
-dict set context channel folder $noise_copy
-set noise_log [file join $noise_copy spec noise tt run.log]
+dict set context channel folder $run_copy
+proc change_file {path old new} {
+    set text [read_file $path]
+    if {[string first $old $text] < 0} {
+        error "$path holds no '$old'"
+    }
+    write_file $path [string map [list $old $new] $text]
+}
+proc swap_files {first second} {
+    file rename $first $first.swap
+    file rename $second $first
+    file rename $first.swap $second
+}
+
+# The same spectrum against a printed figure squared, or halved, and the two ranges' spectra swapped.
+set noise_log [file join $run_copy spec noise tt run.log]
 set saved_log [read_file $noise_log]
 foreach {name total} {noise_power_for_rms 98.67 noise_half_figure 4.967} {
     write_file $noise_log [string map [list 9.93359 $total] $saved_log]
-    lassign [plot_rows noise tt.dat] ok rows
+    lassign [plot_rows noise tt_high.dat] ok rows
     check ${name}_fails [expr {!$ok && [string match "*integrates to 9.93*" $rows]}] $rows
 }
+write_file $noise_log $saved_log
+set noise_folder [file join $run_copy spec noise slow]
+swap_files [file join $noise_folder noise.dat] [file join $noise_folder noise_low.dat]
+lassign [plot_rows noise slow_high.dat] ok rows
+check noise_ranges_swapped_fails [expr {!$ok && [string match "*integrates to 35.76 nA rms*in_rms_na = 8.51451*" $rows]}] $rows
+swap_files [file join $noise_folder noise.dat] [file join $noise_folder noise_low.dat]
+change_file $noise_log "in_low_rms_na = 39.7344" "in_low_rms_na = 39.7344e"
+lassign [plot_rows noise tt_low.dat] ok rows
+check noise_low_figure_garbled_fails [expr {!$ok && [string match "*gives no in_low_rms_na*" $rows]}] $rows
+write_file $noise_log $saved_log
+file delete [file join $noise_folder noise_low.dat]
+lassign [plot_rows noise slow_low.dat] ok rows
+check noise_low_spectrum_missing_fails [expr {!$ok && [string match "*cannot open*noise_low.dat*" $rows]}] $rows
+
+# Each range's curve must meet its own figure at 1 MHz.
+set ac_folder [file join $run_copy spec ac fast]
+swap_files [file join $ac_folder ac.dat] [file join $ac_folder ac_low.dat]
+lassign [plot_rows transimpedance fast_high.dat] ok rows
+check ac_ranges_swapped_fails [expr {!$ok && [string match "*ac.dat is at 66 dBOhm at 1 MHz, and the ac run printed tz_dbohm = 84.0*" $rows]}] $rows
+swap_files [file join $ac_folder ac.dat] [file join $ac_folder ac_low.dat]
+change_file [file join $ac_folder post.log] "low_tz_dbohm = 66" "low_tz_dbohm = 84"
+lassign [plot_rows transimpedance fast_low.dat] ok rows
+check ac_low_figure_differs_fails [expr {!$ok && [string match "*ac_low.dat is at 66 dBOhm*low_tz_dbohm = 84*" $rows]}] $rows
+change_file [file join $ac_folder post.log] "low_tz_dbohm = 84" "low_tz_dbohm = 66 dB"
+lassign [plot_rows transimpedance fast_low.dat] ok rows
+check ac_low_figure_garbled_fails [expr {!$ok && [string match "*gives low_tz_dbohm as '66 dB', which is not a number*" $rows]}] $rows
+change_file [file join $ac_folder post.log] "low_tz_dbohm = 66 dB" "low_tz_dbohm = 66"
+file delete [file join $ac_folder ac_low.dat]
+lassign [plot_rows transimpedance fast_low.dat] ok rows
+check ac_low_table_missing_fails [expr {!$ok && [string match "*cannot open*fast/ac_low.dat*" $rows]}] $rows
 set context $saved_context
 lassign [plot_rows offset slow.dat] ok rows
 check plot_offset_columns [expr {$ok && [lindex $rows 0] eq {1 0.45 0.3} && [lindex $rows 1] eq {2 -0.55 -0.1}}] $rows
@@ -265,7 +329,73 @@ if {$ok} {
     check plot_channel_awake [expr {$awake eq {1 1 1 1 1 1 1 1 0 1 1 1}}] $awake
     set detections [lmap row $rows {lindex $row 4}]
     check plot_channel_det [expr {$detections eq {0 0 0 0 0 1 0 0 0 0 0 0}}] $detections
+    set enables [lmap row $rows {lindex $row 7}]
+    check plot_channel_det_en [expr {$enables eq {0 0 0 0 1 1 1 0 0 0 1 1}}] $enables
+    set ranges [lmap row $rows {lindex $row 8}]
+    check plot_channel_range_low [expr {$ranges eq {0 0 0 0 0 0 0 0 0 1 1 0}}] $ranges
 }
+
+# BOTH RANGES SIDE BY SIDE
+# The high and low rows differ in every field, and the low row comes first in the
+# second list, so a row in the wrong column shows in the line.
+proc table_row {name value unit limit where view} {
+    dict create name $name label $name value $value unit $unit limit $limit where $where \
+        status pass worst "$value $unit" view $view run demo spread ""
+}
+set pair_rows [list [table_row peaking 0.5 dB "at most 2" slow extracted] [table_row low_peaking 1.2 dB "at most 2" fast extracted] \
+    [table_row low_phase_margin 110 deg "at least 45" fast schematic] [table_row phase_margin 62 deg "at least 45" slow extracted]]
+set saved_problems $datasheet::problems
+set datasheet::problems {}
+set lines [datasheet::range_table $pair_rows]
+set side_problems $datasheet::problems
+set datasheet::problems $saved_problems
+check range_table_high_left [has_line_of $lines "| peaking | peaking | at most 2 | 0.5 dB at slow | pass | low_peaking | at most 2 | 1.2 dB at fast | pass | extracted | demo |"] $lines
+check range_table_low_first_in_rows [has_line_of $lines "| phase margin | phase_margin | at least 45 | 62 deg at slow | pass | low_phase_margin | at least 45 | 110 deg at fast | pass | extracted (high), schematic (low) | demo |"] $lines
+check range_table_missing_shown [has_line_of $lines "| transimpedance | transimpedance | missing | missing | missing | low_transimpedance | missing | missing | missing | missing | missing |"] $lines
+check range_table_every_quantity [expr {[llength $lines] == 2 + [llength $datasheet::range_rows] / 3}] [llength $lines]
+check range_table_missing_reported [expr {"no run gives row low_transimpedance" in $side_problems && "no run gives row peaking" ni $side_problems}] $side_problems
+set bad_pairs {}
+foreach {quantity high low} $datasheet::range_rows {
+    if {$low ne "low_$high"} {
+        lappend bad_pairs "$high, $low"
+    }
+}
+verdict range_rows_pair_names $bad_pairs
+
+# One bench that prints both ranges, the low one under low_, and two benches of one range each.
+proc write_logs {folder corners texts} {
+    foreach corner $corners text $texts {
+        write_file [file join $folder $corner post.log] $text
+    }
+}
+write_logs [file join $work pair_psrr] {tt slow} [list "psrr_1mhz = 0.01\nlow_psrr_1mhz = 0.02\npsrr_worst = 0.3\n" \
+    "psrr_1mhz = 0.015\nlow_psrr_1mhz = 0.025\npsrr_worst = 0.35\n"]
+set folders [dict create tt [file join $work pair_psrr tt] slow [file join $work pair_psrr slow]]
+set datasheet::problems {}
+set lines [datasheet::range_figure_table $folders $folders low_ psrr_1mhz extracted]
+set found_problems $datasheet::problems
+check range_figures_header [has_line_of $lines "| figure | view | high, tt | high, slow | low, tt | low, slow |"] $lines
+check range_figures_prefix [has_line_of $lines "| psrr_1mhz | extracted | 0.01 | 0.015 | 0.02 | 0.025 |"] $lines
+check range_figures_one_side [has_line_of $lines "| psrr_worst | extracted | 0.3 | 0.35 | - | - |"] $lines
+check range_figures_quiet [expr {[llength $found_problems] == 0}] $found_problems
+
+write_logs [file join $work pair_high] {tt slow} [list "in_peak_v = -0.1\ndet_count_20ua = 1\n" "in_peak_v = -0.05\ndet_count_20ua = 1\n"]
+write_logs [file join $work pair_low] {tt slow} [list "in_peak_v = -0.3\ndet_count_2ma_sleep = 0\n" "det_count_2ma_sleep = 0\n"]
+set high_folders [dict create tt [file join $work pair_high tt] slow [file join $work pair_high slow]]
+set low_folders [dict create tt [file join $work pair_low tt] slow [file join $work pair_low slow]]
+set datasheet::problems {}
+set lines [datasheet::range_figure_table $high_folders $low_folders "" in_peak_v extracted]
+set found_problems $datasheet::problems
+check range_figures_two_benches [has_line_of $lines "| in_peak_v | extracted | -0.1 | -0.05 | -0.3 | missing |"] $lines
+check range_figures_low_only [has_line_of $lines "| det_count_2ma_sleep | extracted | - | - | 0 | 0 |"] $lines
+check range_figures_missing_reported [expr {$found_problems eq [list "[file join $work pair_low slow] gives no in_peak_v"]}] $found_problems
+write_file [file join $work pair_psrr slow post.log] "psrr_1mhz = 0.015\nlow_psrr_1mhz = high\n"
+set datasheet::problems {}
+set lines [datasheet::range_figure_table $folders $folders low_ psrr_1mhz extracted]
+set found_problems $datasheet::problems
+check range_figures_garbled_reported [expr {[string match "*low_psrr_1mhz as 'high', which is not a number*" $found_problems]
+    && [has_line_of $lines "| psrr_1mhz | extracted | 0.01 | missing | 0.02 | missing |"]}] [concat $found_problems $lines]
+set datasheet::problems $saved_problems
 
 # WHOLE DATASHEET
 # The layout picture needs a GDS, which is drawn here so that none is kept in the project.
@@ -302,9 +432,6 @@ proc generate {folder args} {
     list $status $out $errors $datasheet [read_file [file join $folder README.md]]
 }
 
-proc has_line {text line} {
-    expr {$line in [split $text \n]}
-}
 
 set folder [copy_case complete]
 lassign [generate $folder] status out errors datasheet readme
@@ -324,19 +451,53 @@ foreach {name line} {
     model_beside_transistors "| ac.tz_dbohm, transistors (extracted) | 85 | 86 | 84 |"
     flow_table "| slack_fast_ns | routed logic | 3.25 |"
     rtl_table "| unknown_outputs | model | 0 |"
-    overload_table "| recovery_ns | extracted | 9.5 | 12.25 | 8 |"
-    psrr_table "| psrr_100mhz | extracted | 0.4 | 0.4 | 0.4 |"
+    overload_table "| recovery_ns | extracted | 9.5 | 12.25 | 8 | 7.5 | 10.5 | 6 |"
+    overload_high_only "| det_count_20ua | extracted | 1 | 1 | 1 | - | - | - |"
+    overload_low_only "| det_count_2ma_sleep | extracted | - | - | - | 0 | 0 | 0 |"
+    psrr_table "| psrr_100mhz | extracted | 0.4 | 0.35 | 0.38 | 0.3 | 0.25 | 0.33 |"
+    psrr_worst "| psrr_worst | extracted | 0.12 | 0.11 | 0.15 | 0.1 | 0.09 | 0.13 |"
+    loop_table "| a0 | extracted | 12.5 | 14 | 11 | 24.5 | 28 | 21 |"
+    loop_high_only "| loaded_pm_deg | extracted | 60 | 52 | 66 | - | - | - |"
+    channel_table "| range_error_mv | extracted | 3.5 | 6.25 | 4.75 |"
+    channel_counts "| low_search_faults | extracted | 0 | 0 | 0 |"
+    low_power_mode "| low range | range_low high | gated and bypassed | A3 without its diode load, Rf parallel Rf2 | low during each range change and search | the low range's own, through the coarse DAC | 1.1 mW at fast, dark |"
+    range_error_timing "| after a range change | out within 6.25 mV at slow of its dark level 50 ns after the change |"
+    low_port "| low_gain | digital in | 1 low range, 0 high range, from the logic's range_low |"
+    logic_range_port "| range_low | out | selected range, 1 low, to the channel's low_gain |"
+    low_model_table "| low_lsb_ua | model | 2 | 1.95 | 2.05 |"
+    low_model_beside_transistors "| ac.low_tz_dbohm, transistors (extracted) | 67 | 68.5 | 66 |"
+    low_parameter "| low_feedback_resistance_ohm | 2870 | 3090 | 2650 |"
+    low_parameter_series "| coarse_dac_current_ua_N, N = 0 to 5 | -63 to -53 | -61.11 to -51.41 | -64.89 to -54.59 |"
+    low_row "| low_transimpedance | at least 64, at most 70 | 68.5 dBOhm | slow | 66 to 68.5, 3 values | pass | extracted | demo_channel |"
+    side_gain "| transimpedance | transimpedance | at least 83 | 84 dBOhm at fast | pass | low_transimpedance | at least 64, at most 70 | 68.5 dBOhm at slow | pass | extracted | demo_channel |"
+    side_noise "| noise | noise | at most 30 | 12.06 nA rms at fast | pass | low_noise | at most 60 | 42.22 nA rms at fast | pass | extracted | demo_channel |"
+    side_offset "| offset | offset | at least -0.6, at most 0.6 | 0.3 uA at slow sample 1 | pass | low_offset | at least -4.8, at most 4.8 | -2.5 uA at tt sample 2 | pass | extracted | demo_channel |"
+    side_psrr "| psrr at 10 MHz | psrr_10mhz | at most 0.3 | 0.06 V/V at fast | pass | low_psrr_10mhz | at most 0.3 | 0.05 V/V at fast | pass | extracted | demo_channel |"
+    side_overload "| overload, recovery | overload_recovery | at most 15 | 12.25 ns at slow | pass | low_overload_recovery | at most 15 | 10.5 ns at slow | pass | extracted | demo_channel |"
+    side_model "| model, LSB | model_lsb | at least 0.225, at most 0.275 | 0.25 uA at tt | pass | low_model_lsb | at least 1.8, at most 2.2 | 2.05 uA at fast | pass | model | demo_channel |"
     pending_reason "- slack_slow: the flow is a stand-in here"
     fault_row "| gate_fault | demo_core | pass, caught by lvs:tia_core |"
     area_row "| area | 4346 um2 |"
 } {
     check complete_$name [has_line $datasheet $line] "no line '$line'"
 }
+set datasheet_lines [split $datasheet \n]
+set low_start [lsearch -glob $datasheet_lines "The low range's parameters*"]
+check complete_low_parameters_apart [expr {$low_start > [lsearch -glob $datasheet_lines "| dac_current_ua_N,*"]
+    && $low_start < [lsearch -glob $datasheet_lines "| coarse_dac_current_ua_N,*"]
+    && $low_start < [lsearch -glob $datasheet_lines "| coarse_search_current_ua |*"]
+    && $low_start < [lsearch -glob $datasheet_lines "| low_loop_gain |*"]}] $low_start
 check complete_parameter_series [string match "*\n| dac_current_ua_N, N = 0 to 5 | -7.875 to -6.625 | *" $datasheet] "no row for the DAC levels"
 check complete_timing_from_run [string match "*at most 1.16 us at tt in the channel run*" $datasheet] "cal_time not in the timing table"
 check complete_nothing_missing [expr {[string first missing $datasheet] < 0 && [string first "## Missing" $datasheet] < 0}] "datasheet says missing"
 check complete_readme_table [has_line $readme "| offset | at least -0.6, at most 0.6 | 0.3 uA | slow sample 1 | -0.2 to 0.3, 6 values | pass | extracted | demo_channel |"] $readme
 check complete_readme_kept [expr {[string first "Text after the table." $readme] > 0 && [string first "an old table" $readme] < 0}] $readme
+set readme_lines [split $readme \n]
+set sentence [lsearch -exact $readme_lines [datasheet::range_sentence]]
+set side_header [lsearch -glob $readme_lines "| quantity | high range |*"]
+check complete_readme_side_table [expr {$sentence > [lsearch -glob $readme_lines "| core_bandwidth |*"] && $side_header == $sentence + 2
+    && [has_line $readme "| pulse threshold, thr = 24 | pulse_threshold_24 | at least -0.6, at most 0.6 | 0.35 uA at fast | pass | low_pulse_threshold_24 | at least -4.8, at most 4.8 | 2.4 uA at fast | pass | extracted | demo_channel |"]
+    && [lsearch -exact $readme_lines $datasheet::readme_end] == $side_header + 2 + [llength $datasheet::range_rows] / 3}] $readme
 foreach picture {transimpedance noise offset channel pulse overload model tia_core_layout} {
     set path [file join $folder doc $picture.png]
     set ok [file isfile $path]
@@ -425,6 +586,66 @@ broken pulse_threshold_differs {
     set path [file join $folder runs demo_channel spec pulse slow post.log]
     write_file $path [string map {pulse_thr16_ua pulse_thr24_ua excess_thr16_ua excess_thr24_ua} [read_file $path]]
 } "plot pulse"
+
+# LOW RANGE INPUTS
+proc drop_lines {path pattern} {
+    set kept [lsearch -all -inline -not -regexp [split [read_file $path] \n] $pattern]
+    write_file $path [join $kept \n]
+}
+broken low_row_missing {
+    edit_report $folder demo_channel "  \"spec.low_noise\": 42.2178,\n" ""
+    edit_report $folder demo_channel "    \{\n     \"name\": \"low_noise\",\n     \"status\": \"pass\",\n     \"text\": \"42.2178 nA rms (at most 60) at fast; 3 values from 35.761 to 42.218\"\n    \},\n" ""
+} "no run gives row low_noise" \
+    "| noise | noise | at most 30 | 12.06 nA rms at fast | pass | low_noise | missing | missing | missing | extracted | demo_channel |"
+broken ac_low_missing {
+    file delete [file join $folder runs demo_channel spec ac slow ac_low.dat]
+} "ac_low_missing/runs/demo_channel/spec/ac/slow/ac_low.dat"
+broken ac_low_figure_garbled {
+    set path [file join $folder runs demo_channel spec ac tt post.log]
+    write_file $path [string map {"low_bw_mhz = 150" "low_bw_mhz = 150 MHz"} [read_file $path]]
+} "gives low_bw_mhz as '150 MHz', which is not a number" "| ac.low_bw_mhz, transistors (extracted) | missing | 140 | 160 |"
+broken ac_files_swapped {
+    set ac_folder [file join $folder runs demo_channel spec ac tt]
+    file rename [file join $ac_folder ac.dat] [file join $ac_folder high.dat]
+    file rename [file join $ac_folder ac_low.dat] [file join $ac_folder ac.dat]
+    file rename [file join $ac_folder high.dat] [file join $ac_folder ac_low.dat]
+} "ac.dat is at 67 dBOhm at 1 MHz, and the ac run printed tz_dbohm = 85.0"
+broken noise_low_missing {
+    file delete [file join $folder runs demo_channel spec noise fast noise_low.dat]
+} "plot noise: cannot open"
+broken psrr_low_figure_garbled {
+    set path [file join $folder runs demo_channel spec psrr fast post.log]
+    write_file $path [string map {"low_psrr_30mhz = 0.13" "low_psrr_30mhz = 0.13 V/V"} [read_file $path]]
+} "gives low_psrr_30mhz as '0.13 V/V', which is not a number" \
+    "| psrr_30mhz | extracted | 0.12 | 0.11 | missing | 0.1 | 0.09 | missing |"
+broken psrr_low_figure_missing {
+    drop_lines [file join $folder runs demo_channel spec psrr slow post.log] {^low_psrr_100mhz }
+} "psrr/slow gives no low_psrr_100mhz" "| psrr_100mhz | extracted | 0.4 | 0.35 | 0.38 | 0.3 | missing | 0.33 |"
+broken overload_low_missing {
+    file delete -force [file join $folder runs demo_channel spec overload_low slow]
+} "overload_low/slow holds neither" "| recovery_ns | extracted | 9.5 | 12.25 | 8 | 7.5 | missing | 6 |"
+broken loop_low_figure_missing {
+    drop_lines [file join $folder runs demo_channel spec loop tt post.log] {^low_pm_deg }
+} "loop/tt gives no low_pm_deg" "| pm_deg | extracted | 70 | 62 | 75 | missing | 121 | 110 |"
+broken channel_low_power_missing {
+    drop_lines [file join $folder runs demo_channel spec channel slow post.log] {^low_mw }
+} "channel/slow gives no low_mw" "| low range | range_low high | gated and bypassed | A3 without its diode load, Rf parallel Rf2 | low during each range change and search | the low range's own, through the coarse DAC | missing, dark |"
+broken channel_range_column_missing {
+    set path [file join $folder runs demo_channel spec channel tt channel.dat]
+    write_file $path [string map {range_low range_lo} [read_file $path]]
+} "column range_low is missing"
+broken model_low_figure_missing {
+    drop_lines [file join $folder runs demo_channel spec model fast command.log] {^low_lsb_ua }
+} "model/fast gives no low_lsb_ua" "| low_lsb_ua | model | 2 | 1.95 | missing |"
+broken model_low_parameters_missing {
+    foreach corner {tt slow fast} {
+        drop_lines [file join $folder runs demo_channel spec model $corner params.txt] {^(low|coarse)_}
+    }
+} "params.txt gives no low-range parameter" "| missing | missing | missing | missing |"
+broken model_low_parameter_one_corner {
+    drop_lines [file join $folder runs demo_channel spec model slow params.txt] {^low_loop_gain }
+} "model/slow/params.txt gives no low_loop_gain" "| low_loop_gain | 24.5 | missing | 21 |"
+
 broken readme_without_markers {
     write_file [file join $folder README.md] "# demo\n\nno markers here\n"
 } "must each stand once"

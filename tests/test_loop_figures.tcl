@@ -25,8 +25,9 @@ proc write_loop {path a0 poles {cin 0.8e-12} {sign 1}} {
     close $channel
 }
 
-# The loaded run defaults to the awake loop with one more pole at 200 MHz.
-proc loop_case {name awake sleep {loaded ""}} {
+# The loaded run defaults to the awake loop with one more pole at 200 MHz, and the low
+# range to one pole at 60 MHz with a0 = 1.8 and 1.1 pF.
+proc loop_case {name awake sleep {loaded ""} {low {1.8 {60e6} 1.1e-12}}} {
     global work
     set folder [file join $work $name]
     file mkdir $folder
@@ -36,6 +37,7 @@ proc loop_case {name awake sleep {loaded ""}} {
     write_loop [file join $folder loop_awake.dat] {*}$awake
     write_loop [file join $folder loop_sleep.dat] {*}$sleep
     write_loop [file join $folder loop_loaded.dat] {*}$loaded
+    write_loop [file join $folder loop_low.dat] {*}$low
     return [run_figures [list $folder]]
 }
 
@@ -51,6 +53,25 @@ if {$status eq "ok"} {
     check two_pole_margin [within [dict get $figures sleep_pm_deg] 28.96 0.3] [dict get $figures sleep_pm_deg]
     check two_pole_crossover [within [dict get $figures sleep_crossover_mhz] 77.46 0.8] [dict get $figures sleep_crossover_mhz]
     check input_capacitance [within [dict get $figures cin_pf] 0.8 0.001] [dict get $figures cin_pf]
+}
+
+# Low range, one pole at 60 MHz, a0 = 1.8: crossover 60 sqrt(1.8^2 - 1) = 89.80 MHz,
+# margin 180 - atan(1.4967) = 123.75 deg, and its own 1.1 pF.
+if {$status eq "ok"} {
+    check low_margin [within [dict get $figures low_pm_deg] 123.75 0.3] [dict get $figures low_pm_deg]
+    check low_crossover [within [dict get $figures low_crossover_mhz] 89.80 0.9] [dict get $figures low_crossover_mhz]
+    check low_a0 [within [dict get $figures low_a0] 1.8 0.01] [dict get $figures low_a0]
+    check low_input_capacitance [within [dict get $figures low_cin_pf] 1.1 0.001] [dict get $figures low_cin_pf]
+}
+
+# The low range's file takes a two-pole loop while the others keep one pole: its
+# figures must follow its own file. Two poles at 20 MHz, a0 = 16 as above.
+lassign [loop_case low_own_file {10 {10e6}} {10 {10e6}} {10 {10e6}} {16 {20e6 20e6}}] status figures
+if {$status eq "ok"} {
+    check low_own_margin [within [dict get $figures low_pm_deg] 28.96 0.3] [dict get $figures low_pm_deg]
+    check low_leaves_awake [within [dict get $figures pm_deg] 95.74 0.3] [dict get $figures pm_deg]
+} else {
+    check low_own_runs 0 $figures
 }
 
 # The loaded run has its own file. Poles at 20 and 60 MHz, a0 = 16: with u = f^2 in
@@ -103,6 +124,7 @@ foreach {name row} {
     file mkdir $folder
     write_loop [file join $folder loop_awake.dat] 10 {10e6}
     write_loop [file join $folder loop_loaded.dat] 10 {10e6}
+    write_loop [file join $folder loop_low.dat] 1.8 {60e6}
     if {$row ne ""} {
         write_loop [file join $folder loop_sleep.dat] 10 {10e6}
         set channel [open [file join $folder loop_sleep.dat] a]
@@ -118,7 +140,17 @@ set folder [file join $work loaded_missing]
 file mkdir $folder
 write_loop [file join $folder loop_awake.dat] 10 {10e6}
 write_loop [file join $folder loop_sleep.dat] 10 {10e6}
+write_loop [file join $folder loop_low.dat] 1.8 {60e6}
 lassign [run_figures [list $folder]] status figures
 check loaded_missing_fails [expr {$status eq "error"}] "printed $figures"
+
+# The low range's file missing.
+set folder [file join $work low_missing]
+file mkdir $folder
+foreach run {awake sleep loaded} {
+    write_loop [file join $folder loop_$run.dat] 10 {10e6}
+}
+lassign [run_figures [list $folder]] status figures
+check low_missing_fails [expr {$status eq "error"}] "printed $figures"
 
 finish

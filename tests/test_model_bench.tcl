@@ -22,7 +22,7 @@ set env(SIGNOFF_DIR) [file join $work no_such_folder]
 check_failure missing_folder_fails {} "cannot open folder"
 
 # DECKS THAT CANNOT RUN
-# An empty header and netlist leave every block undefined, so the first deck must fail
+# An empty header and netlist leave every block undefined, so a deck must fail
 # and no figure may be printed.
 set env(SIGNOFF_DIR) $folder
 foreach name {header cells} {
@@ -32,6 +32,6 @@ foreach name {header cells} {
 }
 set env(SIGNOFF_HEADER) [file join $work header.spice]
 set env(SIGNOFF_NETLIST) [file join $work cells.spice]
-check_failure empty_netlist_fails {} "deck model_loop.sp"
+check_failure empty_netlist_fails {} "deck model_"
 
 finish

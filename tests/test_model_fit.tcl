@@ -92,6 +92,216 @@ check levels_swapped_nodes_fail [fails {fit::levels $outs $ins $currents 11.5}]
 check levels_negated_currents_fail [fails {fit::levels $ins $outs [lmap c $currents {expr {-$c}}] 11.5}]
 check levels_count_mismatch_fails [fails {fit::levels $ins [lrange $outs 1 end] $currents 11.5}]
 
+# DOUBLE INJECTION
+# Tv = T (1 + r) + r and Ti = T (1 + 1 / r) + 1 / r for an impedance ratio r, complex
+# numbers as {re im}.
+proc c_mul {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]
+}
+proc c_div {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    set size [expr {$b_re * $b_re + $b_im * $b_im}]
+    list [expr {($a_re * $b_re + $a_im * $b_im) / $size}] [expr {($a_im * $b_re - $a_re * $b_im) / $size}]
+}
+proc c_add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+proc c_abs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+set loop {1.5 -0.8}
+set ratio {0.3 0.1}
+set tv [c_add [c_mul $loop [c_add {1 0} $ratio]] $ratio]
+set inverse [c_div {1 0} $ratio]
+set ti [c_add [c_mul $loop [c_add {1 0} $inverse]] $inverse]
+lassign [fit::double_injection [list [lindex $tv 0]] [list [lindex $tv 1]] [list [lindex $ti 0]] [list [lindex $ti 1]]] re im
+check injection_known_loop [expr {[within $re 1.5 1e-12] && [within $im -0.8 1e-12]}] "$re $im"
+lassign [fit::double_injection [list [lindex $tv 0]] [list [lindex $tv 1]] \
+    [list [expr {-[lindex $ti 0]}]] [list [expr {-[lindex $ti 1]}]]] re im
+check injection_current_sign_matters [expr {abs($re - 1.5) + abs($im + 0.8) > 0.1}] "$re $im"
+check injection_count_mismatch_fails [fails {fit::double_injection {1 2} {0 0} {1} {0}}]
+check injection_empty_fails [fails {fit::double_injection {} {} {} {}}]
+check injection_garbled_fails [fails {fit::double_injection {1.2} {nan} {3} {0}}]
+check injection_degenerate_fails [fails {fit::double_injection {-1} {0.5} {-1} {-0.5}}]
+
+# OUTPUT STAGE ALONE
+# A transconductance a0 / Ro into Ro, with its pole at the output node, drives Rf into
+# Cin. Broken at the resistor, Zo = Ro / (1 + j f / pole), h = 1 / (1 + j w Rf Cin) and
+# Zl = Rf + 1 / (j w Cin): Tv = a0 h / (1 + j f / pole) + Zo / Zl and
+# Ti = Zl / Zo + a0 / (j w Ro Cin).
+proc synthetic_stage {a0 pole output_resistance resistance capacitance} {
+    global pi
+    set lists {{} {} {} {} {}}
+    for {set index 0} {$index <= 300} {incr index} {
+        set frequency [expr {1e4 * 10.0 ** ($index / 50.0)}]
+        set w [expr {2.0 * $pi * $frequency}]
+        set stage [c_div {1 0} [list 1.0 [expr {$frequency / $pole}]]]
+        set h [c_div {1 0} [list 1.0 [expr {$w * $resistance * $capacitance}]]]
+        set zo [c_mul [list $output_resistance 0] $stage]
+        set zl [list $resistance [expr {-1.0 / ($w * $capacitance)}]]
+        set tv [c_add [c_mul [c_mul [list $a0 0] $h] $stage] [c_div $zo $zl]]
+        set ti [c_add [c_div $zl $zo] [list 0 [expr {-$a0 / ($w * $output_resistance * $capacitance)}]]]
+        foreach slot {0 1 2 3 4} value [list $frequency {*}$tv {*}$ti] {
+            lset lists $slot [concat [lindex $lists $slot] $value]
+        }
+    }
+    return $lists
+}
+
+lassign [synthetic_stage 1.8 300e6 1000.0 3700.0 1e-12] frequencies tv_re tv_im ti_re ti_im
+lassign [fit::double_injection $tv_re $tv_im $ti_re $ti_im] re im
+set index 150
+set frequency [lindex $frequencies $index]
+set w [expr {2.0 * $pi * $frequency * 3700.0 * 1e-12}]
+set x [expr {$frequency / 300e6}]
+set expected [c_div {1.8 0} [list [expr {1.0 - $x * $w}] [expr {$x + $w + $w * 1000.0 / 3700.0}]]]
+check stage_injections_give_loop [expr {[within [lindex $re $index] [lindex $expected 0] 1e-9]
+    && [within [lindex $im $index] [lindex $expected 1] 1e-9]}] "[lindex $re $index] [lindex $im $index] against $expected"
+
+set k [expr {1000.0 / 3700.0}]
+set gain [expr {(1.8 - $k) / (1.0 + $k)}]
+set fitted [fit::output_stage_loop $frequencies $tv_re $tv_im $ti_re $ti_im 3700.0 1e-12 $gain]
+check stage_a0 [within [dict get $fitted a0] 1.8 {relative 0.001}] $fitted
+check stage_output_resistance [within [dict get $fitted output_resistance] 1000.0 {relative 0.01}] $fitted
+check stage_pole [within [dict get $fitted pole] 300e6 {relative 0.02}] $fitted
+check stage_loaded_gain [within [dict get $fitted loaded_gain] $gain {relative 1e-9}] $fitted
+check stage_loaded_pole [within [dict get $fitted loaded_pole] [expr {(1.0 + $k) * 300e6}] {relative 0.02}] $fitted
+check stage_fit_error_small [expr {[dict get $fitted error] < 0.01}] $fitted
+
+# A gain from the levels that the loop does not bear out leaves a large error, whether
+# it reads high or low.
+foreach {name share} {stage_gain_high_shows 1.4 stage_gain_low_shows 0.7} {
+    set wrong [fit::output_stage_loop $frequencies $tv_re $tv_im $ti_re $ti_im 3700.0 1e-12 [expr {$share * $gain}]]
+    check $name [expr {[dict get $wrong error] > 0.05}] [dict get $wrong error]
+}
+
+# A high gain behind an output resistance several times Rf, as A3 without its diode
+# load, and a pole below the input pole.
+lassign [synthetic_stage 25.0 20e6 15000.0 3600.0 1e-12] frequencies tv_re tv_im ti_re ti_im
+set k_high [expr {15000.0 / 3600.0}]
+set fitted [fit::output_stage_loop $frequencies $tv_re $tv_im $ti_re $ti_im 3600.0 1e-12 \
+    [expr {(25.0 - $k_high) / (1.0 + $k_high)}]]
+check stage_high_gain_a0 [within [dict get $fitted a0] 25.0 {relative 0.001}] $fitted
+check stage_high_gain_output_resistance [within [dict get $fitted output_resistance] 15000.0 {relative 0.01}] $fitted
+check stage_low_pole [within [dict get $fitted pole] 20e6 {relative 0.02}] $fitted
+check stage_high_gain_fit_error_small [expr {[dict get $fitted error] < 0.01}] $fitted
+
+# The model's ideal source of the loaded gain and pole gives the circuit's closed-loop
+# transimpedance. Circuit: i = (vi - vo) / R + j w C vi and
+# 0 = -(a0 / Ro) vi - vo (1 / Ro + j w Co) + (vi - vo) / R, Co = 1 / (2 pi pole Ro).
+# Model: vo = -gain vi / (1 + j f / pole'), with the same input node.
+proc closed_loop {a0 pole output_resistance resistance capacitance loaded_gain loaded_pole frequency} {
+    global pi
+    set w [expr {2.0 * $pi * $frequency}]
+    set output_capacitance [expr {1.0 / (2.0 * $pi * $pole * $output_resistance)}]
+    set output_admittance [list [expr {1.0 / $output_resistance + 1.0 / $resistance}] [expr {$w * $output_capacitance}]]
+    set gain_circuit [c_div [list [expr {1.0 / $resistance - $a0 / $output_resistance}] 0] $output_admittance]
+    set gain_model [c_div [list [expr {-$loaded_gain}] 0] [list 1.0 [expr {$frequency / $loaded_pole}]]]
+    set results {}
+    foreach gain [list $gain_circuit $gain_model] {
+        # i / vi = (1 - gain) / R + j w C, and vo = gain vi
+        set admittance [list [expr {(1.0 - [lindex $gain 0]) / $resistance}] \
+            [expr {-[lindex $gain 1] / $resistance + $w * $capacitance}]]
+        lappend results [c_abs [c_div $gain $admittance]]
+    }
+    return $results
+}
+set problems {}
+foreach frequency {1e6 50e6 150e6 400e6} {
+    lassign [closed_loop 1.8 300e6 1000.0 3700.0 1e-12 [expr {(1.8 - $k) / (1.0 + $k)}] [expr {(1.0 + $k) * 300e6}] \
+        $frequency] circuit model
+    if {![within $model $circuit {relative 1e-9}]} {
+        lappend problems "at $frequency Hz the model gives $model ohm against $circuit ohm"
+    }
+}
+verdict stage_loaded_source_same_closed_loop $problems
+
+lassign [synthetic_stage 0.8 300e6 1000.0 3700.0 1e-12] frequencies tv_re tv_im ti_re ti_im
+check stage_below_unity_fails [fails {fit::output_stage_loop $frequencies $tv_re $tv_im $ti_re $ti_im 3700.0 1e-12 0.5}]
+lassign [synthetic_stage 1.8 300e6 1000.0 3700.0 1e-12] frequencies tv_re tv_im ti_re ti_im
+check stage_gain_above_loop_fails [fails {fit::output_stage_loop $frequencies $tv_re $tv_im $ti_re $ti_im 3700.0 1e-12 1.9}]
+check stage_no_gain_fails [fails {fit::output_stage_loop $frequencies $tv_re $tv_im $ti_re $ti_im 3700.0 1e-12 0}]
+check stage_short_lists_fail [fails {fit::output_stage_loop $frequencies [lrange $tv_re 1 end] $tv_im $ti_re $ti_im 3700.0 1e-12 $gain}]
+check stage_no_resistance_fails [fails {fit::output_stage_loop $frequencies $tv_re $tv_im $ti_re $ti_im 0 1e-12 $gain}]
+check stage_garbled_fails [fails {fit::output_stage_loop $frequencies [lreplace $tv_re 20 20 x] $tv_im $ti_re $ti_im 3700.0 1e-12 $gain}]
+check stage_negated_loop_fails [fails {fit::output_stage_loop $frequencies \
+    [lmap v $tv_re {expr {-$v}}] [lmap v $tv_im {expr {-$v}}] [lmap v $ti_re {expr {-$v}}] [lmap v $ti_im {expr {-$v}}] 3700.0 1e-12 $gain}]
+
+# LEVELS, LOOP CLOSED
+# Rf = 3.7 kOhm, gain 1.2, trip 0.52 V: Z = 3.7k x 1.2 / 2.2 = 2018.18 ohm.
+set currents {-15.0 -7.0 1.0 9.0 17.0}
+set ins {}
+set outs {}
+foreach current $currents {
+    set in [expr {0.52 - 3700.0 * $current * 1e-6 / 2.2}]
+    lappend ins $in
+    lappend outs [expr {$in + 3700.0 * $current * 1e-6}]
+}
+set fitted [fit::closed_loop_levels $ins $outs $currents]
+check closed_levels_resistance [within [dict get $fitted resistance] 3700.0 {relative 1e-9}] $fitted
+check closed_levels_transimpedance [within [dict get $fitted transimpedance] [expr {3700.0 * 1.2 / 2.2}] {relative 1e-9}] $fitted
+check closed_levels_gain [within [dict get $fitted gain] 1.2 {relative 1e-9}] $fitted
+check closed_levels_trip [within [dict get $fitted trip] 0.52 1e-9] $fitted
+check closed_levels_swapped_nodes_fail [fails {fit::closed_loop_levels $outs $ins $currents}]
+check closed_levels_negated_currents_fail [fails {fit::closed_loop_levels $ins $outs [lmap c $currents {expr {-$c}}]}]
+check closed_levels_count_mismatch_fails [fails {fit::closed_loop_levels $ins [lrange $outs 1 end] $currents}]
+check closed_levels_one_point_fails [fails {fit::closed_loop_levels [lrange $ins 0 0] [lrange $outs 0 0] [lrange $currents 0 0]}]
+check closed_levels_garbled_fails [fails {fit::closed_loop_levels [lreplace $ins 2 2 0.5x] $outs $currents}]
+
+# in rising with the current, so out moves more than the drop across Rf: no gain fits.
+set rising [lmap current $currents {expr {0.52 + 100.0 * $current * 1e-6}}]
+set moving [lmap current $currents {expr {0.52 + 3800.0 * $current * 1e-6}}]
+check closed_levels_no_gain_fails [fails {fit::closed_loop_levels $rising $moving $currents}]
+
+# DAC TABLE
+# 2 uA steps with the half cell and the fine DAC's 0.125 uA at code 32.
+set codes {}
+set levels {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend codes $code
+    lappend levels [expr {($code - 31.5) * 2.0 + 0.125}]
+}
+set table [fit::dac_table $codes $levels]
+check dac_lsb [within [dict get $table lsb] 2.0 1e-12] $table
+check dac_even_steps [expr {[within [dict get $table smallest_step] 2.0 1e-9] && [within [dict get $table largest_step] 2.0 1e-9]}] $table
+
+# A step of 1.5 uA and one of 2.5 uA, the short one first and then last.
+proc uneven {short long} {
+    set levels {}
+    set level -63.0
+    for {set code 0} {$code < 64} {incr code} {
+        if {$code == $short} {
+            set level [expr {$level - 0.5}]
+        } elseif {$code == $long} {
+            set level [expr {$level + 0.5}]
+        }
+        lappend levels $level
+        set level [expr {$level + 2.0}]
+    }
+    return $levels
+}
+foreach {name short long} {dac_short_step_first 10 50 dac_short_step_last 50 10} {
+    set table [fit::dac_table $codes [uneven $short $long]]
+    check $name [expr {[within [dict get $table lsb] 2.0 1e-12] && [within [dict get $table smallest_step] 1.5 1e-9]
+        && [within [dict get $table largest_step] 2.5 1e-9]}] $table
+}
+check dac_63_codes_fail [fails {fit::dac_table [lrange $codes 0 62] [lrange $levels 0 62]}]
+check dac_codes_out_of_order_fail [fails {fit::dac_table [lreplace $codes 3 4 4 3] $levels}]
+check dac_falling_fails [fails {fit::dac_table $codes [lreverse $levels]}]
+check dac_garbled_level_fails [fails {fit::dac_table $codes [lreplace $levels 7 7 -]}]
+
+# SENSE
+check sensible_inside [expr {[fit::sensible gain 1.5 1.2 4] == 1.5}]
+check sensible_below_fails [fails {fit::sensible gain 1.1 1.2 4}]
+check sensible_above_fails [fails {fit::sensible gain 4.1 1.2 4}]
+check sensible_garbled_fails [fails {fit::sensible gain nan 1.2 4}]
+catch {fit::sensible "low range: pole of A3" 5e6 10e6 20e9 Hz} message
+check sensible_names_value [expr {$message eq "low range: pole of A3 = 5e+06 lies outside 1e+07 to 2e+10 Hz"}] $message
+
 # CROSSINGS
 set times {0 1 2 3 4 5 6}
 set values {0 0 1 2 1 0 0}

@@ -93,30 +93,64 @@ probe_case figures [list {*}$base +wait_ns=1] {tz_dbohm 79.0849 0.001 bw_mhz 100
 # Defaults with no file, the typical design values.
 probe_case defaults [list +wait_ns=1] {lsb_ua 0.25 1e-9}
 
+# LOW RANGE
+# Rf parallel Rf2 = 4 kOhm and a3 = 1.5, so Z0 = 2.4 kOhm about the 0.48 V trip point.
+# Code 40 of the coarse DAC draws 24 uA: out = 0.48 + 2.4k x 24 uA = 0.5376 V and
+# in = out - 4k x 24 uA.
+probe_case low_dark_code_40 [list {*}$base +low_gain=1 +code=40] {out_v 0.5376 1e-5 in_v 0.4416 1e-5 ref_v 0.45 1e-9}
+
+# A3 alone holds the loop in this range, so awake changes nothing.
+probe_case low_ignores_awake [list {*}$base +low_gain=1 +code=40 +awake=0] {out_v 0.5376 1e-5}
+
+# The coarse search cell sources 1 uA, the fine one nothing here.
+probe_case low_search_sources [list {*}$base +low_gain=1 +code=40 +search=1] {out_v 0.5352 1e-5}
+
+# Codes 63 and 0 draw 88 uA and source 80 uA. Code 20 keeps its typical level,
+# (20 - 31.5) x 2 uA with the fine DAC's 0.125 uA at code 32: -22.875 uA.
+probe_case low_code_63 [list {*}$base +low_gain=1 +code=63] {out_v 0.6912 1e-5}
+probe_case low_code_0 [list {*}$base +low_gain=1 +code=0] {out_v 0.288 1e-5}
+probe_case low_code_20_typical [list {*}$base +low_gain=1 +code=20] {out_v 0.4251 1e-5}
+
+# cmp switches where out = 0.452 V, 11.667 uA into in, so 35.667 uA of light at code 40.
+probe_case low_trip_code_40 [list {*}$base +code=40 +wait_ns=1] {low_trip_ua 35.666667 1e-5 trip_ua 8.333333 1e-5}
+probe_case low_trip_search [list {*}$base +code=40 +search=1 +mismatch_ua=2 +wait_ns=1] {low_trip_ua 32.666667 1e-5}
+probe_case low_cmp_low_above [list {*}$base +low_gain=1 +code=40 +light_ua=35.3] {cmp 0 0}
+probe_case low_cmp_high_below [list {*}$base +low_gain=1 +code=40 +light_ua=36] {cmp 1 0 det 1 0}
+
+# 20 log10(2.4 kOhm) = 67.604 dBOhm. With Cin negligible, the closed loop is A3's
+# 40 MHz pole times (1 + 1.5) = 100 MHz. LSB = (88 + 80) uA / 63.
+probe_case low_figures [list {*}$base +wait_ns=1] {low_tz_dbohm 67.6042 0.001 low_bw_mhz 100.0 0.5 low_lsb_ua 2.666667 1e-5}
+
+# Typical low range: 3.11 kOhm x 3.65 / 4.65 = 2.441 kOhm, 67.752 dBOhm, and a 2 uA LSB.
+# With 1.06 pF at the input and A3's pole at 331 MHz, |Z| = R A / (1 + A + s R C) with
+# A = 3.65 / (1 + s / p) falls by 3 dB at 277.0 MHz (solved outside the model).
+probe_case low_defaults [list +wait_ns=1] {low_tz_dbohm 67.7520 0.001 low_bw_mhz 277.0 0.1 low_lsb_ua 2.0 1e-9}
+
+# RANGE SWITCHING
+# Each range settles to its own level at code 40, whichever range the run starts in.
+probe_case switch_to_low [list {*}$base +code=40 +switch=1 +switch_ns=300 +wait_ns=30] {out_v 0.5376 1e-5}
+probe_case switch_to_high [list {*}$base +code=40 +low_gain=1 +switch=0 +switch_ns=300 +wait_ns=60] {out_v 0.527 1e-5}
+probe_case switch_to_high_asleep [list {*}$base +code=40 +low_gain=1 +awake=0 +switch=0 +switch_ns=300 +wait_ns=60] \
+    {out_v 0.5092857 1e-5}
+
 # PULSE AFTER A LONG DARK WAIT
-# With the simple parameters the closed loop is one pole at 100 MHz, so out follows
-# the 5 uA trapezoid through tau = 1.592 ns, scaled by Z0 = 9 kOhm. The model has
-# settled into its long steps when the pulse comes, and must still follow it.
+# With the simple parameters each range's closed loop is one pole at 100 MHz, so out
+# follows the trapezoid through tau = 1.592 ns, scaled by Z0: 9 kOhm for 5 uA in the
+# high range, 2.4 kOhm for 40 uA in the low range. The model has settled into its long
+# steps when the pulse comes, and must still follow it.
 set pulse_image [file join $work pulse.vvp]
-set pulse_path [file join $work pulse.dat]
-if {[catch {exec iverilog -g2012 -o $pulse_image [file join $root model lodtrim_model.sv] \
-        [file join $root model pulse_tb.sv]} message]
-        || [catch {exec vvp -n $pulse_image +model_params=$parameters +model_step_ps=1 +code=40 \
-        +out=$pulse_path 2>@1} message]} {
-    check pulse_known_peak 0 $message
-} else {
-    set tau [expr {1.0 / (2.0 * acos(-1) * 100e6)}]
-    set level 0.0
-    set expected 0.0
-    for {set step 0} {$step < 80000} {incr step} {
-        set time [expr {$step * 0.1e-12}]
-        set drive [expr {$time < 2.5e-9 ? ($time - 2e-9) / 0.5e-9 : $time < 7.5e-9 ? 1.0 : (8e-9 - $time) / 0.5e-9}]
-        set drive [expr {max(0.0, $drive)}]
-        set level [expr {$level + ($drive - $level) * 0.1e-12 / $tau}]
-        set expected [expr {max($expected, $level)}]
+set pulse_built [expr {![catch {exec iverilog -g2012 -o $pulse_image [file join $root model lodtrim_model.sv] \
+        [file join $root model pulse_tb.sv]} pulse_message]}]
+
+proc pulse_case {name arguments expected_v} {
+    global pulse_image pulse_built pulse_message parameters work
+    set path [file join $work $name.dat]
+    if {!$pulse_built || [catch {exec vvp -n $pulse_image +model_params=$parameters +model_step_ps=1 +code=40 \
+            +out=$path {*}$arguments 2>@1} message]} {
+        check $name 0 [expr {$pulse_built ? $message : $pulse_message}]
+        return
     }
-    set expected [expr {$expected * 9e3 * 5e-6}]
-    set channel [open $pulse_path r]
+    set channel [open $path r]
     gets $channel
     set baseline ""
     set lowest ""
@@ -126,8 +160,46 @@ if {[catch {exec iverilog -g2012 -o $pulse_image [file join $root model lodtrim_
         if {$lowest eq "" || $out < $lowest} { set lowest $out }
     }
     close $channel
+    if {$baseline eq ""} {
+        check $name 0 "no samples in $path"
+        return
+    }
     set peak [expr {$baseline - $lowest}]
-    check pulse_known_peak [within $peak $expected {relative 0.01}] "$peak V, not $expected V"
+    check $name [within $peak $expected_v {relative 0.01}] "$peak V, not $expected_v V"
+}
+
+set tau [expr {1.0 / (2.0 * acos(-1) * 100e6)}]
+set level 0.0
+set response 0.0
+for {set step 0} {$step < 80000} {incr step} {
+    set time [expr {$step * 0.1e-12}]
+    set drive [expr {$time < 2.5e-9 ? ($time - 2e-9) / 0.5e-9 : $time < 7.5e-9 ? 1.0 : (8e-9 - $time) / 0.5e-9}]
+    set drive [expr {max(0.0, $drive)}]
+    set level [expr {$level + ($drive - $level) * 0.1e-12 / $tau}]
+    set response [expr {max($response, $level)}]
+}
+pulse_case pulse_known_peak {} [expr {$response * 9e3 * 5e-6}]
+pulse_case low_pulse_known_peak {+low_gain=1 +amplitude_ua=40} [expr {$response * 2.4e3 * 40e-6}]
+
+# THRESHOLD BENCH FIGURES
+# The model bench's figures in both ranges, as the threshold bench prints them before
+# its calibration, with the simple parameters of the figures cases above.
+set threshold_image [file join $work threshold.vvp]
+if {[catch {exec iverilog -g2012 -o $threshold_image [file join $root model lodtrim_model.sv] \
+        [file join $root model threshold_tb.sv] [file join $root rtl lodtrim_cal.sv]} message]
+        || [catch {exec vvp -n $threshold_image +model_params=$parameters +model_step_ps=20 +thr=8 2>@1} message]} {
+    check threshold_bench_figures 0 $message
+} else {
+    set problems {}
+    foreach {figure expected tolerance} {tz_dbohm 79.0849 0.001 lsb_ua 0.333333 1e-5
+            low_tz_dbohm 67.6042 0.001 low_bw_mhz 100.0 0.5 low_lsb_ua 2.666667 1e-5} {
+        if {![regexp -line "^$figure = (\\S+)$" $message -> value]} {
+            lappend problems "no $figure"
+        } elseif {![within $value $expected $tolerance]} {
+            lappend problems "$figure = $value, not $expected"
+        }
+    }
+    verdict threshold_bench_figures $problems
 }
 
 # PARAMETER FILE
@@ -152,5 +224,18 @@ probe_fails extra_field_fails [list +model_params=[parameter_file extra.txt "\nl
 probe_fails half_ps_step_fails [list +model_step_ps=0.5] "whole number of ps"
 probe_fails negative_gain_fails [list +model_params=[parameter_file negative.txt "loop_gain -9\n"]] \
     "not positive"
+probe_fails negative_low_pole_fails [list +model_params=[parameter_file low_pole.txt "low_pole_hz -1e9\n"]] \
+    "not positive"
+probe_fails coarse_code_64_fails [list +model_params=[parameter_file coarse64.txt "coarse_dac_current_ua_64 1\n"]] \
+    "unknown parameter coarse_dac_current_ua_64"
+probe_fails low_resistance_above_rf_fails \
+    [list +model_params=[parameter_file low_rf.txt "feedback_resistance_ohm 10000\nlow_feedback_resistance_ohm 12000\n"]] \
+    "must lie below"
+probe_fails low_gain_above_loop_gain_fails \
+    [list +model_params=[parameter_file low_a.txt "loop_gain 1.2\noutput_stage_gain 1.1\nlow_loop_gain 1.4\n"]] \
+    "must lie below"
+probe_fails coarse_lsb_below_fine_fails \
+    [list +model_params=[parameter_file coarse_lsb.txt "coarse_dac_current_ua_0 -7\ncoarse_dac_current_ua_63 7\n"]] \
+    "coarse DAC's LSB"
 
 finish

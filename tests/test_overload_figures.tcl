@@ -18,7 +18,8 @@ set avdd 1.2
 # spans in which awake is low at the core
 proc write_run {path pulses args} {
     global ns avdd
-    set options [dict merge {stop 900e-9 weak_det 1 dark_det {} end "" asleep {}} $args]
+    set options [dict merge {stop 900e-9 weak_det 1 dark_det {} end "" asleep {} weak_amplitude 5e-6} $args]
+    set weak_amplitude [dict get $options weak_amplitude]
     set awake {0 1.2}
     foreach {from to} [dict get $options asleep] {
         lappend awake $from 1.2 [expr {$from + 0.1 * $ns}] 0 $to 0 [expr {$to + 0.1 * $ns}] 1.2
@@ -33,8 +34,8 @@ proc write_run {path pulses args} {
         set light_end [expr {$start + 5.75 * $ns}]
         set weak [expr {$start + 50 * $ns}]
         lappend iph $start 0 [expr {$start + 0.5 * $ns}] $amplitude [expr {$start + 5.5 * $ns}] $amplitude \
-            [expr {$start + 6 * $ns}] 0 $weak 0 [expr {$weak + 0.5 * $ns}] 5e-6 \
-            [expr {$weak + 5.5 * $ns}] 5e-6 [expr {$weak + 6 * $ns}] 0
+            [expr {$start + 6 * $ns}] 0 $weak 0 [expr {$weak + 0.5 * $ns}] $weak_amplitude \
+            [expr {$weak + 5.5 * $ns}] $weak_amplitude [expr {$weak + 6 * $ns}] 0
         set back [expr {$light_end + $recovery * $ns}]
         lappend out [expr {$start + 0.5 * $ns}] 0.55 [expr {$start + 1 * $ns}] 0.1 \
             [expr {$back - 10 * $ns}] 0.1 $back 0.535 [expr {$back + 1 * $ns}] 0.55
@@ -90,9 +91,14 @@ proc write_run {path pulses args} {
 proc run_case {name pulses args} {
     global work
     set path [file join $work $name.dat]
+    set floor 10
+    if {[dict exists $args floor]} {
+        set floor [dict get $args floor]
+        dict unset args floor
+    }
     write_run $path $pulses {*}$args
     set stop [expr {[dict exists $args stop] ? [dict get $args stop] : 900e-9}]
-    return [run_figures [list --stop $stop $path]]
+    return [run_figures [list --stop $stop --strong-floor-ua $floor $path]]
 }
 
 proc expect {case figures expected} {
@@ -209,10 +215,32 @@ if {$status eq "ok"} {
     check ended_in_pair_runs 0 $figures
 }
 
+# LOW RANGE
+# Strong returns of 100 uA, 500 uA and 2 mA each followed by 30 uA, judged with a strong
+# floor of 60 uA. With the high range's 10 uA floor the 30 uA returns read as strong ones.
+set low_pulses {
+    {100e-9 100e-6 9 13 -0.5}
+    {300e-9 500e-6 15 17 -0.2}
+    {500e-9 2e-3 11 18 -0.04}
+}
+lassign [run_case low_range $low_pulses weak_amplitude 30e-6 floor 60] status figures
+if {$status eq "ok"} {
+    expect low_range_figures $figures {
+        errors 0 in_peak_v -0.04 recovery_ns 18 det_count_100ua 1 det_count_2ma 1
+        det_stretch_100ua_ns 3.5 det_stretch_2ma_ns 5.5 recovery_500ua_ns 17
+    }
+} else {
+    check low_range_runs 0 $figures
+}
+check_failure low_range_with_high_floor [list --stop 900e-9 --strong-floor-ua 10 [file join $work low_range.dat]] \
+    "not followed by a weak pulse"
+
 # BROKEN INPUTS
-check_failure missing_file [list --stop 900e-9 [file join $work absent.dat]] "cannot open"
-check_failure no_stop [list [file join $work known.dat]] "usage"
-check_failure bad_stop [list --stop -1 [file join $work known.dat]] "stop time"
+check_failure missing_file [list --stop 900e-9 --strong-floor-ua 10 [file join $work absent.dat]] "cannot open"
+check_failure no_stop [list --strong-floor-ua 10 [file join $work known.dat]] "usage"
+check_failure no_floor [list --stop 900e-9 [file join $work known.dat]] "usage"
+check_failure bad_floor [list --stop 900e-9 --strong-floor-ua 0 [file join $work known.dat]] "strong floor"
+check_failure bad_stop [list --stop -1 --strong-floor-ua 10 [file join $work known.dat]] "stop time"
 
 set channel [open [file join $work known.dat] r]
 set lines [split [string trimright [read $channel] \n] \n]
@@ -223,14 +251,14 @@ foreach line $lines {
     puts $channel [join [lreplace [regexp -all -inline {\S+} $line] 5 5] " "]
 }
 close $channel
-check_failure no_det_column [list --stop 900e-9 [file join $work no_det_column.dat]] "column det is missing"
+check_failure no_det_column [list --stop 900e-9 --strong-floor-ua 10 [file join $work no_det_column.dat]] "column det is missing"
 
 set channel [open [file join $work garbled.dat] w]
 puts $channel [join [lrange $lines 0 200] \n]
 puts $channel " 5.0e-7 nan 1.2 0.5 0.55 0 1.2 1.2 1.2"
 puts $channel [join [lrange $lines 201 end] \n]
 close $channel
-check_failure garbled_number [list --stop 900e-9 [file join $work garbled.dat]] "not a number"
+check_failure garbled_number [list --stop 900e-9 --strong-floor-ua 10 [file join $work garbled.dat]] "not a number"
 
 # A strong pulse with no weak pulse after it in a run that reached its stop time.
 write_run [file join $work lone.dat] [list {100e-9 20e-6 8 12 -0.6}]
@@ -246,6 +274,6 @@ foreach line $lone {
     puts $channel [join $fields " "]
 }
 close $channel
-check_failure lone_strong [list --stop 900e-9 [file join $work lone_strong.dat]] "not followed by a weak pulse"
+check_failure lone_strong [list --stop 900e-9 --strong-floor-ua 10 [file join $work lone_strong.dat]] "not followed by a weak pulse"
 
 finish

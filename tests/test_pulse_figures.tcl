@@ -55,18 +55,26 @@ proc write_trial {path amplitude_ua level {options {}}} {
 }
 
 # The deck's search: halvings of the bracket from thr x 0.25 uA - 0.6 uA to
-# + 1.0 uA, where a pulse at or above threshold_ua sets cmp to level_hit and
-# a smaller one raises it to level_miss. Order reverse numbers the trials last
+# + 1.0 uA in the high range, and from thr x 2 uA - 4.8 uA to + 8 uA in the low
+# range, where a pulse at or above threshold_ua sets cmp to level_hit and a
+# smaller one raises it to level_miss. Order reverse numbers the trials last
 # first. Options go to every trial.
 proc write_search {folder thr threshold_ua {halvings 5} {order forward} {options {}}
-        {level_hit 1.0} {level_miss 0.45}} {
+        {level_hit 1.0} {level_miss 0.45} {range high}} {
     file mkdir $folder
-    set low [expr {$thr * 0.25 - 0.6}]
-    set high [expr {$thr * 0.25 + 1.0}]
+    if {$range eq "high"} {
+        set low [expr {$thr * 0.25 - 0.6}]
+        set high [expr {$thr * 0.25 + 1.0}]
+        set stem pulse_thr
+    } else {
+        set low [expr {$thr * 2.0 - 4.8}]
+        set high [expr {$thr * 2.0 + 8.0}]
+        set stem pulse_low_thr
+    }
     for {set trial 1} {$trial <= $halvings} {incr trial} {
         set amplitude [expr {($low + $high) / 2.0}]
         set number [expr {$order eq "forward" ? $trial : $halvings + 1 - $trial}]
-        set path [file join $folder pulse_thr${thr}_$number.dat]
+        set path [file join $folder ${stem}${thr}_$number.dat]
         if {$amplitude >= $threshold_ua} {
             write_trial $path $amplitude $level_hit $options
             set high $amplitude
@@ -79,19 +87,26 @@ proc write_search {folder thr threshold_ua {halvings 5} {order forward} {options
 }
 
 # Thresholds of 2.17, 3.93 and 6.41 uA leave the smallest detected pulses at
-# 2.2, 3.95 and 6.45 uA (worked out for five halvings).
+# 2.2, 3.95 and 6.45 uA, and in the low range 17.1 and 50.3 uA leave 17.2 and
+# 50.4 uA (worked out for five halvings).
 proc standard_case {name {order forward} {options {}}} {
     global work
     set folder [file join $work $name]
     write_search $folder 8 2.17 5 $order $options
     write_search $folder 16 3.93 5 $order $options
     write_search $folder 24 6.41 5 $order $options
+    write_low $folder $order $options
     return $folder
+}
+
+proc write_low {folder {order forward} {options {}}} {
+    write_search $folder 8 17.1 5 $order $options 1.0 0.45 low
+    write_search $folder 24 50.3 5 $order $options 1.0 0.45 low
 }
 
 # HARNESS
 
-proc check_figures {name arguments smallest} {
+proc check_figures {name arguments smallest {low_smallest {8 17.2 24 50.4}}} {
     lassign [run_figures $arguments] status figures
     if {$status ne "ok"} {
         check $name 0 $figures
@@ -101,6 +116,10 @@ proc check_figures {name arguments smallest} {
     foreach {thr pulse} $smallest {
         dict set wanted excess_thr${thr}_ua [expr {$pulse - $thr * 0.25}]
         dict set wanted pulse_thr${thr}_ua $pulse
+    }
+    foreach {thr pulse} $low_smallest {
+        dict set wanted low_excess_thr${thr}_ua [expr {$pulse - $thr * 2.0}]
+        dict set wanted low_pulse_thr${thr}_ua $pulse
     }
     set problems {}
     if {[lsort [dict keys $figures]] ne [lsort [dict keys $wanted]]} {
@@ -129,6 +148,7 @@ set folder [file join $work fine]
 write_search $folder 8 2.17 8
 write_search $folder 16 3.93
 write_search $folder 24 6.41
+write_low $folder
 check_figures fine_search [list $folder] {8 2.175 16 3.95 24 6.45}
 
 # cmp is judged against dvdd/2 of its own run: at 1.32 V a miss reaching 0.47
@@ -137,6 +157,7 @@ set folder [file join $work high_supply]
 foreach {thr threshold} {8 2.17 16 3.93 24 6.41} {
     write_search $folder $thr $threshold 5 forward {dvdd 1.32} 0.53 0.47
 }
+write_low $folder
 check_figures judged_at_half_supply [list $folder] $standard
 
 # A hit long after the pulse, 6.5 ns past its end, still counts.
@@ -164,12 +185,14 @@ set folder [file join $work never]
 write_search $folder 8 2.17
 write_search $folder 16 3.93
 write_search $folder 24 8.0
+write_low $folder
 check_failure never_sets_cmp [list $folder] "no pulse up to 6.95 uA sets cmp at thr = 24"
 
 set folder [file join $work always]
 write_search $folder 8 1.0
 write_search $folder 16 3.93
 write_search $folder 24 6.41
+write_low $folder
 check_failure always_sets_cmp [list $folder] "every pulse sets cmp at thr = 8"
 
 set folder [standard_case miss_above_hit]
@@ -185,6 +208,28 @@ foreach path [glob [file join $folder pulse_thr16_*.dat]] {
     file delete $path
 }
 check_failure missing_threshold [list $folder] "no trials for thr = 16"
+
+# LOW RANGE
+# The low range's own thresholds and file names: 20.3 and 45.9 uA leave 20.4 and
+# 46.0 uA, an excess of 4.4 and -2.0 uA, while the high range keeps its own.
+set folder [file join $work low_own]
+write_search $folder 8 2.17
+write_search $folder 16 3.93
+write_search $folder 24 6.41
+write_search $folder 8 20.3 5 forward {} 1.0 0.45 low
+write_search $folder 24 45.9 5 reverse {} 1.0 0.45 low
+check_figures low_range_own_files [list $folder] $standard {8 20.4 24 46.0}
+
+set folder [file join $work low_missing]
+write_search $folder 8 2.17
+write_search $folder 16 3.93
+write_search $folder 24 6.41
+write_search $folder 8 17.1 5 forward {} 1.0 0.45 low
+check_failure low_threshold_missing [list $folder] "no trials for low_thr = 24"
+
+set folder [standard_case low_miss_above_hit]
+write_trial [file join $folder pulse_low_thr8_6.dat] 18.0 0.45
+check_failure low_miss_above_hit [list $folder] "18 uA pulse is missed at low_thr = 8"
 
 # BROKEN TRIALS
 foreach {name options reason} {

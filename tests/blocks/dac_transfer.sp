@@ -9,9 +9,11 @@ lodtrim trim DAC block test
 vbias_avdd bias_avdd 0 {vsup}
 vdac_avdd dac_avdd 0 {vsup}
 vdvdd dvdd 0 {vsup}
+vclamp_avdd clamp_avdd 0 {vsup}
 iref 0 iref 10u
 rref iref 0 10meg
-xbias bias_avdd 0 iref vbn vbp bias
+xbias bias_avdd 0 iref vbn vbp clb bias
+xclamp_diode clb clb clamp_avdd clamp_avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the core's clamp diode, on its own supply
 
 * TIA INPUT HELD AT VM
 * i(vin) is the current the DAC sources into in

@@ -6,11 +6,11 @@ namespace eval channel_case {
 
     variable column_order {
         time iph avdd iavdd out ref vin dvdd cmp det rst_n cal_en sleep awake det_en
-        search cal_done trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
+        search cal_done trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 range_low
     }
 
     variable defaults {
-        tstop 6.6e-6
+        tstop 9.2e-6
         stop_at {}
 
         avdd 1.2
@@ -28,9 +28,12 @@ namespace eval channel_case {
 
         pulses_before {2.8e-6 strong 3.0e-6 weak 3.2e-6 strong 3.3e-6 mid 3.4e-6 weak}
         pulses_after {5.3e-6 strong 5.5e-6 weak 5.7e-6 strong 5.9e-6 weak}
+        pulses_range {7.6e-6 low_strong 7.7e-6 low_weak 8.1e-6 strong 8.6e-6 low_strong 8.75e-6 low_weak}
         strong_current 5e-6
         mid_current 2.6e-6
         weak_current 1e-6
+        low_strong_current 30e-6
+        low_weak_current 10e-6
         dark_photocurrent 1e-9
         pulse_width 5e-9
         pulse_edge 0.3e-9
@@ -44,6 +47,7 @@ namespace eval channel_case {
         sleep_current_start 2e-6
         sleep_current_end 3e-6
         wake_current_factor 1.0
+        low_current 300e-6
 
         out_quiescent 0.5
         out_tilt 2e-3
@@ -61,6 +65,9 @@ namespace eval channel_case {
         excursions_after {0.15 0.17}
         weak_excursion 0.03
         mid_excursion 0.08
+        strong_excursion 0.15
+        low_strong_excursion 0.15
+        low_weak_excursion 0.03
         wake_excursion_factor 1.0
 
         code_steps {
@@ -68,6 +75,15 @@ namespace eval channel_case {
             1100e-9 trim_mag2 1 1300e-9 trim_mag1 1 1500e-9 trim_mag0 1 1600e-9 trim_mag0 0
         }
         code_flips {}
+
+        range_changes {6.5e-6 7.8e-6 8.4e-6}
+        low_search {6.55e-6 7.3e-6}
+        range_code_steps {
+            6.7e-6 trim_mag4 0 7.0e-6 trim_mag3 1 7.81e-6 trim_mag3 0 8.41e-6 trim_mag3 1
+        }
+        high_bumps {80e-9 0.004}
+        range_glitches {}
+        low_bumps {70e-9 -0.003}
         missed {}
         weak_hits {}
         late_release {}
@@ -125,7 +141,16 @@ proc channel_case::pulses {settings} {
             lappend result [list $start $kind [set ${kind}_excursion]]
         }
     }
+    foreach {start kind} $pulses_range {
+        lappend result [list $start $kind [set ${kind}_excursion]]
+    }
     return $result
+}
+
+# True for a time in the low range, between the first two changes or after the third.
+proc channel_case::in_low {settings time} {
+    lassign [dict get $settings range_changes] to_low to_high to_low_again
+    expr {$to_low ne "" && (($time >= $to_low && $time < $to_high) || ($to_low_again ne "" && $time >= $to_low_again))}
 }
 
 # A strong pulse with a foot {current duration} first rises to the foot
@@ -313,9 +338,20 @@ proc channel_case::build {settings} {
         [list [expr {$asleep_edge + 100*$ns}] $sleep_current_start] \
         [list $wake_edge $sleep_current_end] \
         [list [expr {$wake_edge + 30*$ns}] $wake_current]]
+    foreach {change level} [list [lindex $range_changes 0] $low_current [lindex $range_changes 1] $wake_current \
+            [lindex $range_changes 2] $low_current] {
+        if {$change ne ""} {
+            lappend points [list $change $wake_current] [list [expr {$change + 30*$ns}] $level]
+            set wake_current $level
+        }
+    }
+    set wake_current [expr {$active_current * $wake_current_factor}]
     foreach pulse $pulses {
         set start [lindex $pulse 0]
         set base [expr {$start < $sleep_rise ? $active_current : $wake_current}]
+        if {[in_low $settings $start]} {
+            set base $low_current
+        }
         if {$start != $first_pulse_edge} {
             lappend points [list $start $base]
         }
@@ -346,16 +382,28 @@ proc channel_case::build {settings} {
         lappend points {*}[sleep_points $short_asleep_edge $short_wake_edge $short_wake_cross \
             $short_wake_bumps $out_quiescent $sleep_out $wake_spike]
     }
+    foreach {change bumps} [list [lindex $range_changes 1] $high_bumps [lindex $range_changes 2] $low_bumps] {
+        if {$change eq ""} {
+            continue
+        }
+        foreach {offset amplitude} $bumps {
+            set peak [expr {$change + $offset}]
+            lappend points [list [expr {$peak - $wake_bump_half_width}] $out_quiescent] \
+                [list $peak [expr {$out_quiescent + $amplitude}]] \
+                [list [expr {$peak + $wake_bump_half_width}] $out_quiescent]
+        }
+    }
     set signals(out) $points
 
     # detector and comparator
     set responses {}
     foreach pulse $pulses {
         lassign $pulse start kind
-        if {$kind ne "weak" && $start in $missed} {
+        set rejected [expr {$kind in {weak low_weak}}]
+        if {!$rejected && $start in $missed} {
             continue
         }
-        if {$kind eq "weak" && $start ni $weak_hits} {
+        if {$rejected && $start ni $weak_hits} {
             continue
         }
         set rise 2e-9
@@ -387,7 +435,29 @@ proc channel_case::build {settings} {
     # bench inputs and logic outputs
     set signals(rst_n) [logic [list [list 150e-9 "" $dvdd]]]
     set signals(cal_en) [logic [list [list $cal_en_rise [expr {$cal_done_edge + 100*$ns}] $dvdd]]]
-    set signals(cal_done) [logic [expr {$cal_done_rises ? [list [list $cal_done_edge "" $dvdd]] : {}}]]
+    set done_runs {}
+    if {$cal_done_rises} {
+        if {[llength $low_search] == 2} {
+            lassign $low_search search_start search_end
+            lappend done_runs [list $cal_done_edge $search_start $dvdd] [list $search_end "" $dvdd]
+        } else {
+            lappend done_runs [list $cal_done_edge "" $dvdd]
+        }
+    }
+    set signals(cal_done) [logic $done_runs]
+    set range_runs {}
+    lassign $range_changes to_low to_high to_low_again
+    if {$to_low ne ""} {
+        lappend range_runs [list $to_low $to_high $dvdd]
+    }
+    if {$to_low_again ne ""} {
+        lappend range_runs [list $to_low_again "" $dvdd]
+    }
+    foreach glitch $range_glitches {
+        lassign $glitch start width
+        lappend range_runs [list $start [expr {$start + $width}] $dvdd]
+    }
+    set signals(range_low) [logic $range_runs]
     set sleeps [list [list $sleep_rise $sleep_fall $dvdd]]
     set awake_runs [list [list 120e-9 $asleep_edge $dvdd]]
     set det_en_runs [list [list [expr {$cal_done_edge + 20*$ns}] [expr {$sleep_rise + 20*$ns}] $dvdd]]
@@ -404,6 +474,10 @@ proc channel_case::build {settings} {
     set signals(awake) [logic $awake_runs]
     set signals(det_en) [logic $det_en_runs]
     set intervals [list [list 210e-9 700e-9 $dvdd] [list 710e-9 [expr {$cal_done_edge - 10*$ns}] $dvdd]]
+    if {[llength $low_search] == 2} {
+        lassign $low_search search_start search_end
+        lappend intervals [list [expr {$search_start + 50*$ns}] [expr {$search_end - 50*$ns}] $dvdd]
+    }
     foreach glitch $search_glitches {
         lassign $glitch start width
         lappend intervals [list $start [expr {$start + $width}] $dvdd]
@@ -415,7 +489,7 @@ proc channel_case::build {settings} {
     foreach bit $bits {
         set changes($bit) {}
     }
-    foreach {time bit state} $code_steps {
+    foreach {time bit state} [concat $code_steps $range_code_steps] {
         lappend changes($bit) [list $time $state]
     }
     foreach flip $code_flips {
@@ -483,6 +557,7 @@ proc channel_case::build {settings} {
 # lie wholly inside or wholly outside the wake window for wake_error_mv.
 proc channel_case::expected {settings} {
     variable wake_bump_half_width
+    variable logic_edge
     set events [events $settings]
     dict with settings {}
     dict with events {}
@@ -515,6 +590,27 @@ proc channel_case::expected {settings} {
 
     # Bumps of in and ref lie inside their windows, and in's lies after its 30 ns step.
     set in_sleep [expr {max(abs($in_sleep_shift), abs($in_sleep_shift + [lindex $in_sleep_bump 1]))}]
+
+    # Bumps after the last two range changes count where they peak between 50 ns after
+    # the change and 110 ns before the next pulse, where out is flat at its quiescent level.
+    set range_error 0.0
+    foreach {change bumps} [list [lindex $range_changes 1] $high_bumps [lindex $range_changes 2] $low_bumps] {
+        set cross [expr {$change + $logic_edge / 2}]
+        set next ""
+        foreach pulse [lsort -real -index 0 [pulses $settings]] {
+            lassign $pulse start kind
+            if {$start > $cross} {
+                set next [pulse_crossing $settings $start $kind]
+                break
+            }
+        }
+        foreach {offset amplitude} $bumps {
+            set peak [expr {$change + $offset}]
+            if {$peak >= $cross + 50*$ns && $peak <= $next - 110*$ns} {
+                set range_error [expr {max($range_error, abs($amplitude))}]
+            }
+        }
+    }
     set in_wake [expr {max(abs($in_sleep_shift) * (1 - ($wake_cross - $wake_edge) / (30*$ns)),
         abs([lindex $in_wake_bump 1]))}]
 
@@ -528,7 +624,9 @@ proc channel_case::expected {settings} {
         in_sleep_mv [expr {$in_sleep * 1e3}] \
         ref_sleep_mv [expr {abs([lindex $ref_sleep_bump 1]) * 1e3}] \
         in_wake_mv [expr {$in_wake * 1e3}] \
-        ref_wake_mv [expr {abs([lindex $ref_wake_bump 1]) * 1e3}]
+        ref_wake_mv [expr {abs([lindex $ref_wake_bump 1]) * 1e3}] \
+        low_mw [expr {$avdd * $low_current * 1e3}] \
+        range_error_mv [expr {$range_error * 1e3}]
 }
 
 # Largest distance from the dark mean of out over a wake window, with the bumps

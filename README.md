@@ -12,6 +12,13 @@ is the same in every channel. Between shots the channel can sleep. The first two
 are then power-gated and bypassed, and the third stage alone holds the input node
 through the feedback resistor, so the channel wakes without a new search.
 
+A second, low gain range for strong returns and bright scenes is selected by the pin
+`low_gain`. It is the high range scaled by 8 in current: the third stage alone closes
+the loop, its diode load switched off, through Rf in parallel with a 3.3 kOhm Rf2, so
+the transimpedance is 18 dB lower, and a coarse trim DAC with a 2 uA LSB takes the same
+6-bit code. The threshold is then thr x 2 uA, and every voltage at `out` and at the
+comparator is the same as in the high range. Each range keeps its own calibrated code.
+
 The input node is protected and kept quiet:
 - a wide PMOS clamp, biased one diode drop below avdd, takes a strong return (up to
   2 mA) before any junction does and holds `in` below avdd;
@@ -22,19 +29,21 @@ The input node is protected and kept quiet:
                           avdd                                         dvdd
   photodiode     clamp      |                                            |
   0.49 pF, 50 Ohm ─in─┬──┬──[A1]──n1──[A2]──n2──[A3]──┬── out ──┐    lodtrim_cal (RTL)
-                   Ccan  │   S1 bypass   S2 bypass     │         │    sync, SAR, + thr
-                  (avdd) ├──────────── Rf 20k ─────────┘  comparator ── cmp ──┬──► logic
-                         │                             replica ─ ref ─┘        └─[AND]─ det
-                         │                                                         ▲ det_en
-                         └── trim_dac ◄── trim_sign, trim_mag[4:0], search ◄── logic
-                                ▲ vbn, vbp                   awake ─► tia_core
-                              bias ◄── iref 10 uA
+                   Ccan  │   S1 bypass   S2 bypass  ▲  │         │    sync, SAR, + thr,
+              (avdd, off │───── S3, low range ──────┘  │         │    one code a range
+               when low) ├──────────── Rf 20k ─────────┤  comparator ── cmp ──┬──► logic
+                         ├── Srange ── Rf2 3.3k ───────┘         │             └─[AND]─ det
+                         │                             replica ─ ref ─┘            ▲ det_en
+                         ├── trim_dac (0.25 uA LSB) ◄── code, search ◄── logic, high range
+                         └── trim_dac_coarse (2 uA) ◄── code, search ◄── logic, low range
+                                ▲ vbn, vbp          awake, low_gain ─► tia_core
+                              bias ◄── iref 10 uA   clamp bias ─► tia_core
 ```
 
-The TIA core (the three stages, their sleep switches and driver, Rf, the replica, the
-clamp and the cancellation capacitor) is drawn in Magic from the kit's device generators,
-and every bench simulates its extraction. The trim DAC, the comparator and the bias
-block stay schematics with estimated wire loads.
+The TIA core (the three stages, their sleep switches and driver, Rf, the low range's Rf2
+and switches, the replica, the clamp and the cancellation capacitor) is drawn in Magic
+from the kit's device generators, and every bench simulates its extraction. The two trim
+DACs, the comparator and the bias block stay schematics with estimated wire loads.
 
 ## Results
 
@@ -150,12 +159,16 @@ tt and fast, and `make rails` writes the table of rail currents.
 | iref | analog | 10 uA reference current sourced into the bias block |
 | trim_sign, trim_mag[4:0], search | digital in | DAC code and the search cell, from the logic |
 | awake | digital in | 1 awake, 0 sleep, from the logic |
+| low_gain | digital in | 1 selects the low range, from the logic's range_low |
 | det_en | digital in | unmasks det |
 | cmp | digital out | raw comparator output, to the logic |
 | det | digital out | cmp AND det_en, to the time-to-digital converter |
 
-The logic (rtl/lodtrim_cal.sv) has clk (20 MHz), rst_n, cal_en, sleep, thr[4:0] and cmp as
-inputs, and drives the code, search, awake, det_en and cal_done.
+The logic (rtl/lodtrim_cal.sv) has clk (20 MHz), rst_n, cal_en, sleep, low_gain, thr[4:0]
+and cmp as inputs, and drives the code, search, awake, range_low, det_en and cal_done. The
+channel routes the code to the DAC of the selected range and holds the other at rest: in
+the low range the fine DAC is held at code 32, and in the high range every cell of the
+coarse DAC is dumped.
 
 Normal operation:
 - Hold rst_n low until 1 us after the supply ramp ends, so the bias lines and the TIA
@@ -170,6 +183,18 @@ Normal operation:
   A change of thr takes effect after two equal samples, with no new search.
 - Raise sleep to sleep. det_en falls one clock before awake, and rises one clock after
   awake on wake, so det stays masked while the bypasses switch. The code is kept.
+- Raise low_gain for the low range. The pin is loaded after two equal samples of its
+  synchroniser. det_en falls on that clock, range_low and the range's code change on the
+  next, and det_en rises two clocks later (not while sleep is requested). A range that has
+  not been searched since reset is searched first, with cal_done low and the channel
+  awake, once cal_en has risen since reset; a range already searched keeps its code and
+  cal_done stays high. A change during a search waits for its end. cal_en searches the
+  range selected at that moment. With low_gain high through reset, raise cal_en a few
+  clocks after the release, once range_low has risen, or the high range is searched
+  first and the low range after it.
+- In the low range a 5 ns pulse above thr x 2 uA sets det, the same standing imbalance
+  at the comparator as in the high range. sleep in the low range only masks det, as the
+  core is already in its sleep configuration.
 
 Limits of use:
 - The input node follows the TIA's trip point, which follows avdd, and the capacitor from

@@ -70,15 +70,35 @@ lifetime, and their averages stay under 55 %.
 A strong return drives `in` up, because A3 saturates near avss and Rf cannot carry the
 current. The clamp is a 100/0.13 um PMOS from `in` to avss in 20 fingers, its n-well on
 avdd, so no junction on `in` is forward-biased while `in` stays below avdd. Its gate clg
-sits one diode Vgs below avdd: a 2/0.13 um PMOS diode carries 42 to 54 uA set by a
-1/2.5 um NMOS with its gate on avdd, whose falling mobility offsets its rising overdrive
-over the corners. At in = avdd the clamp copies that current about 60 times, 2.4 mA at
-slow. A 0.94 pF MIM capacitor holds clg while the clamp's Cgs couples the swing of `in`.
+sits one diode Vgs below avdd: a 2/0.13 um PMOS diode takes a sink from the bias block, a
+2 uA copy of iref through a DAC source into a plain diode, mirrored 25 times. At in = avdd
+the clamp copies the diode current about 50 times. A 0.94 pF MIM capacitor holds clg while
+the clamp's Cgs couples the swing of `in`. The sink was a 1/2.5 um NMOS with its gate on
+avdd until its current fell to 26 uA at ss, 1.08 V, 105 C, where `in` then passed avdd at
+2 mA.
 
-The rows come from one device's curves at slow and fast (bench/clamp_curves.sp, run by
-hand outside CI). Its onset, the `in` voltage at which it draws 1 uA, sits 0.28 V above
-Vm at every corner, above the low range's full-scale swing. At in = Vm it leaks 7.5 pA at
-slow and 1.35 nA into `in` at fast (the well's junction), and it adds about 55 fF at `in`.
+The rows come from one device's curves (bench/clamp_curves.sp, `make clamp-curves`, run by
+hand outside CI, the clamp with its diode and the bias block's sink, no TIA). The onset is
+the `in` voltage at which the clamp draws 1 uA, and Vm is a replica unit's trip point:
+
+| corner | diode current | onset less Vm | leakage at Vm | current at in = avdd |
+|---|---|---|---|---|
+| slow (ss, 1.08 V, -40 C) | 46 uA | 0.27 V | 11 pA | 2.7 mA |
+| tt | 52 uA | 0.27 V | 0.13 nA | 3.2 mA |
+| fast (ff, 1.32 V, 105 C) | 58 uA | 0.27 V | under 2 nA | 3.6 mA |
+| ss, 1.08 V, 105 C | 48 uA | 0.17 V | 7.4 nA | 2.7 mA |
+| ss, 1.32 V, 105 C | 53 uA | 0.28 V | under 2 nA | 3.2 mA |
+| ff, 1.08 V, 105 C | 54 uA | 0.15 V | 18 nA | 3.2 mA |
+
+Hot and at the low supply the onset comes within 0.15 V of Vm and the leakage at Vm
+reaches 18 nA, a fourteenth of the fine DAC's LSB, inside the 0.1 uA the plan allows.
+The sink was 60 uA at first, which left the channel's sleep current just over half of its
+awake current at slow, the limit of the check for a core that did not sleep. At 50 uA the
+overload bench leaves `in` at least 20 mV below avdd for 2 mA at slow, ss, 1.08 V, 105 C and
+ss with bcs passives, awake and asleep, in both ranges (extracted); at 40 uA `in` rose 3 mV
+above avdd in sleep at slow (schematic). The
+`in` swing left below the onset is then still several times the low range's, where A3's
+loop gain of 20 or more holds `in` within tens of mV. The clamp adds about 55 fF at `in`.
 A gate at a fixed shift below Vm was tried first and cannot hold the onset, because the
 shift would have to move from 0.13 V below Vm at slow to 0.19 V above it at fast.
 
@@ -101,6 +121,43 @@ top plate is on `in` and its Metal5 bottom plate, with the larger parasitic to t
 substrate, on avdd. It is k / (1 - k) of the grounded capacitance at `in`, the extracted
 wiring included. Without it the psrr bench gave 0.79 to 0.82 V/V at 30 MHz and 2.1 to
 2.7 V/V at 100 MHz on the extracted core.
+
+## Low gain range
+
+The low range is the high range scaled by 8 in current, so every voltage at `out` and at
+the comparator is the same in both ranges. `low_gain` puts the core in its sleep
+configuration (A1 and A2 gated and bypassed) and then:
+- closes xms3, a 12/0.13 um NMOS from `in` to n2, A3's gate. The sleep bypasses, two
+  minimum switches in series through n1, are far too slow for 80 MHz, and xms3's own
+  thermal noise on the input capacitance sets most of the low range's noise at slow;
+- closes xmrs, a 12/0.3 um NMOS from `in` to Rf2, a 3.3 kOhm rppd to `out`, in parallel
+  with Rf. The switch sits at the `in` end because `in` stays at the trip point while
+  `out` carries the threshold's standing imbalance, up to 0.15 V above it, where an
+  NMOS at slow has no overdrive left;
+- cuts A3's diode load by switching its gates to the rails through transmission gates,
+  so A3's loop gain goes from 1.8 to 21 to 31. With the load on, A3 could carry the
+  coarse DAC's standing current (up to 63 uA) only with `in` far from the trip point,
+  and a 5 ns pulse had to slew the input capacitance back first;
+- opens the cancellation capacitor's bottom plate from avdd (xmcan), which would
+  otherwise add 0.3 pF at `in`. Rf2 already divides the supply error by about 6;
+- moves the code to the coarse DAC (spice/trim_dac_coarse.spice): the fine DAC's 2 uA
+  cell as its unit, 1, 2, 4, 8 and 16 cells a side, a 1 uA half cell and a 1 uA search
+  cell. Its cells steer onto a bus that one 16/0.3 um NMOS joins to `in`, so it adds
+  14 to 15 fF at `in` in the high range, and in the high range a self-biased inverter
+  holds the bus near the trip point. The channel holds the fine DAC at code 32 in the
+  low range.
+
+The first low range kept A3's load and a 4.4 kOhm Rf2 with the range switch at the `out`
+end. It missed the bandwidth on the extraction and the 5 ns threshold at slow, and
+doc/failures.md has the steps from there. On the schematic the present design gives 67.1
+to 67.9 dBOhm, 173 to 306 MHz with at most 0.2 dB of peaking, 62 to 68 deg of phase
+margin, 35 to 46 nA of noise, and a 5 ns threshold 0.4 to 1.6 uA above thr x 2 uA at
+thr = 8 and 24 (signoff sim on the schematic at tt, slow and fast). The extracted figures
+are in the README's results table.
+
+In the high range A3's load gates follow `out` through the transmission gates, which
+carry no dc current, so A3 and its trip point are as before, and in sleep in the high
+range the load is on, so the hold is unchanged.
 
 ## Trim DAC wells
 

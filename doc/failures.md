@@ -382,3 +382,96 @@ capacitors are largest, the input capacitance reaches 1.23 pF and the bandwidth 
 90 MHz. More gain in A2 (loads of 3 and 6 um) gave 0.85 uA and took the loaded phase
 margin at ss with bcs passives to 40 deg, so the design keeps 3.5 and 7 um and the case
 stays in signoff/pending.
+
+## Clamp bias lost current hot and slow
+
+The clamp diode's 42 to 54 uA came from a 1/2.5 um NMOS with its gate on avdd. At ss,
+1.08 V, 105 C with wcs passives its current fell to about 26 uA, the clamp gave only
+1.55 mA at in = avdd, and `in` rose 31 mV above avdd for a 2 mA return awake and 40 mV in
+sleep. The sink now sits in the bias block: a 2 uA copy of iref through a DAC source into
+a plain diode, mirrored 25 times, 46 to 58 uA over the corners. A 40 uA copy left `in`
+3 mV above avdd at slow in sleep (scratch transient, schematic), and a 60 uA one pushed
+the sleep current at slow over half of the awake current (next entry).
+
+## Low range's bandwidth at 80 MHz on the extraction
+
+The first low range had A3 with its diode load, Rf2 of 4.4 kOhm and a 4u switch from `in`
+to n2. On the schematic it gave 65.4 to 66.1 dBOhm and 90 to 116 MHz with the coarse DAC,
+and on the extraction 79.95 MHz at slow, under the row's 80 MHz. The coarse DAC puts 100
+to 340 fF at `in` in the low range through its closed range switch, and A3 alone has a
+loop gain of only 1.8. Cutting half of A3's load raised the gain to 3.5 and the bandwidth
+to 107 MHz at slow on the extraction, and cutting all of it (below) to 170 MHz and more
+on the schematic.
+
+## Range switch starved at the fb end
+
+With the range switch between Rf2 and fb, a 16/0.3 um NMOS, `out` sits up to 0.15 V above
+the trip point at thr = 24 with the threshold's standing imbalance. At slow the switch's
+gate overdrive then vanished and its resistance rose from 470 Ohm to 15 kOhm, so Rf2 left
+the loop exactly where the threshold is judged. A transmission gate would have put its
+PMOS junctions on fb2, which loads `in` through Rf2 in the high range. The switch now sits
+at the `in` end, where the voltage stays at the trip point, 12/0.3 um, about 8 fF at `in`.
+
+## Low range's 5 ns threshold 7.6 uA high at slow
+
+With A3's load on (half or whole), a 5 ns pulse at thr = 24 in the low range had to exceed
+thr x 2 uA by 4.4 uA at tt and 7.6 uA at slow, against 4.8 uA. The coarse DAC's standing
+current of 49 uA flows through Rf2, and A3, a subthreshold inverter at slow with a loop
+gain near 1.2 at that large signal, carried it only with `in` 90 mV below the trip point.
+Each pulse then had to slew the 1 pF at `in` back first. A3's whole diode load is now cut
+in the low range, so its loop gain is 21 to 31 and `in` sits 56 mV below the trip point at
+the same code at slow; the excess is 0.4 to 1.6 uA (schematic). Rf2 went to 3.3 kOhm to keep the transimpedance
+near 67 dBOhm.
+
+## Load gate switches lagged at slow
+
+The load's gates first went to `out` through 2/0.13 um NMOS switches. At slow their
+resistance rose as `out` swung, the load lagged a pulse, and the high range's 5 ns
+threshold rose by 0.25 uA at thr = 24. Transmission gates of 6/0.13 um on each gate node
+bring it back to 0.4 uA (schematic).
+
+## Low range's noise from the switch to A3
+
+In the low range the switch from `in` to A3's gate sits in series with A3's input, and its
+thermal noise on the input capacitance gave 52 nA at slow with a 4u switch, against a row
+of 60 nA. It is 12u now (46 nA at slow on the schematic), which adds about 3 fF at `in`.
+
+## Double injection with the wrong sign
+
+The loop bench's low-range run first took Ti = -i(vmeas)/i(vinj). At low frequency, where
+Ti is large, the combined loop gain still read right (1.78), but at slow it rose above 1
+again near 300 MHz and the phase margin came out near 170 deg. A resistive loop with a
+known gain (a gain of 3, 1 kOhm out and 3 kOhm load, T = 2.25) showed the sign; the bench
+and the model's fit take Ti = i(vmeas)/i(vinj).
+
+## String tests in ngspice control loops
+
+`foreach range high low` with `if $range eq low` failed with "vector high is not
+available": ngspice takes the words of an `if` as vectors. The benches loop over 0 and 1.
+
+## Coarse DAC's capacitance in the low range
+
+The coarse DAC adds 14 to 15 fF at `in` in the high range, inside its 20 fF share, but in
+the low range its bus, switches and steered cell drains reach `in` through the range
+switch: about 100 to 140 fF near mid-code and up to 340 fF at the end codes. A cascode
+does not fit in the 0.18 V left at slow. The low range's bandwidth is judged with it, and
+the block test lists the case as a miss.
+
+## mc sample took 97 s
+
+One sample now calibrates both ranges, and the deck runs 4.17 us. It took 97 s at tt on
+the schematic, against a target of 60 s: most of it is the two clocked searches, each step
+evaluating about 440 MOS devices. A largest step of 5 ns instead of 2 ns saved a tenth
+and moved the offsets by under 3 nA. The rest stays, and CI runs `make typ` beside
+`make test` to keep its wall time.
+
+## Sleep current over half of awake at slow
+
+At slow and at ss with bcs passives the channel run counted a core that did not sleep. At
+ss with bcs passives the channel drew 0.371 mW asleep against 0.602 mW awake, against the
+check's half. The self-biased stages draw little at slow, so the always-on blocks weigh
+most there, and the low range added to them: the coarse DAC's cells, dumped in the high
+range, drew about 124 uA. With them cut off at their degeneration rails in the high range
+(their gates stay on the bias lines) the ratio was still 0.504, because the clamp's sink
+had grown from about 54 to 60 uA. At 50 uA it is 0.494 at slow and 0.496 at ss with bcs
+passives (channel run, extracted), about where it stood before the low range (0.487).
