@@ -14,12 +14,14 @@ proc read_table {path} {
 
 # LOOP FIGURES
 # Phase is unwrapped from the lowest frequency, where a negative-feedback loop gain is positive.
+# A loop gain that starts at or below unity has no crossover and no margin: only its a0 is
+# returned, and the rows that need its margin find no figure and fail.
 proc loop_figures {rows} {
     set pi [expr {acos(-1)}]
     set first [lindex $rows 0]
     set a0 [expr {hypot([dict get $first t_re], [dict get $first t_im])}]
     if {[dict get $first t_re] <= 0} { fail "loop gain at the lowest frequency is not positive" }
-    if {$a0 <= 1} { fail "loop gain $a0 never reaches unity" }
+    if {$a0 <= 1} { return [list $a0 "" ""] }
     set previous_phase 0.0
     set previous_magnitude $a0
     set previous_frequency [dict get $first frequency]
@@ -79,16 +81,22 @@ lassign [loop_figures $low] low_a0 low_crossover low_margin
 set cin [value_at $awake input_cap 1e7]
 set low_cin [value_at $low input_cap 1e7]
 
-puts [format "pm_deg = %.2f" $margin]
-puts [format "a0 = %.3f" $a0]
-puts [format "crossover_mhz = %.2f" [expr {$crossover / 1e6}]]
+proc print_loop {prefix a0 crossover margin} {
+    if {$margin ne ""} {
+        puts [format "%spm_deg = %.2f" $prefix $margin]
+    }
+    puts [format "%sa0 = %.3f" $prefix $a0]
+    if {$crossover ne ""} {
+        puts [format "%scrossover_mhz = %.2f" $prefix [expr {$crossover / 1e6}]]
+    }
+}
+
+print_loop "" $a0 $crossover $margin
 puts [format "cin_pf = %.4f" [expr {$cin * 1e12}]]
-puts [format "sleep_pm_deg = %.2f" $sleep_margin]
-puts [format "sleep_a0 = %.3f" $sleep_a0]
-puts [format "sleep_crossover_mhz = %.2f" [expr {$sleep_crossover / 1e6}]]
-puts [format "loaded_pm_deg = %.2f" $loaded_margin]
-puts [format "loaded_crossover_mhz = %.2f" [expr {$loaded_crossover / 1e6}]]
-puts [format "low_pm_deg = %.2f" $low_margin]
-puts [format "low_a0 = %.3f" $low_a0]
-puts [format "low_crossover_mhz = %.2f" [expr {$low_crossover / 1e6}]]
+print_loop sleep_ $sleep_a0 $sleep_crossover $sleep_margin
+if {$loaded_margin ne ""} {
+    puts [format "loaded_pm_deg = %.2f" $loaded_margin]
+    puts [format "loaded_crossover_mhz = %.2f" [expr {$loaded_crossover / 1e6}]]
+}
+print_loop low_ $low_a0 $low_crossover $low_margin
 puts [format "low_cin_pf = %.4f" [expr {$low_cin * 1e12}]]

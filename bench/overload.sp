@@ -63,7 +63,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-option reltol=1e-3
+* Trapezoidal integration takes a fifth fewer iterations than gear, as in the channel run.
+option reltol=1e-3 method=trap
 tran 0.1n 6.5u 0 2n
 let iph = i(vpd)
 let vin = v(in)

@@ -105,8 +105,24 @@ if {$status eq "ok"} {
 }
 
 # BROKEN INPUTS
+# A loop gain below unity has no crossover: its a0 is printed and its margin is not, so
+# the rows that need the margin find no figure, while the other runs keep theirs.
 lassign [loop_case below_unity {0.8 {10e6}} {10 {10e6}}] status figures
-check below_unity_fails [expr {$status eq "error"}] "printed $figures"
+if {$status eq "ok"} {
+    check below_unity_has_no_margin [expr {![dict exists $figures pm_deg] && ![dict exists $figures crossover_mhz]
+        && ![dict exists $figures loaded_pm_deg]}] "printed $figures"
+    check below_unity_a0 [within [dict get $figures a0] 0.8 0.005] [dict get $figures a0]
+    check below_unity_leaves_sleep [within [dict get $figures sleep_pm_deg] 95.74 0.3] "printed $figures"
+} else {
+    check below_unity_runs 0 $figures
+}
+lassign [loop_case low_below_unity {10 {10e6}} {16 {20e6 20e6}} {} {0.013 {60e6}}] status figures
+if {$status eq "ok"} {
+    check low_below_unity_has_no_margin [expr {![dict exists $figures low_pm_deg]}] "printed $figures"
+    check low_below_unity_leaves_sleep [within [dict get $figures sleep_a0] 16.0 0.05] "printed $figures"
+} else {
+    check low_below_unity_runs 0 $figures
+}
 
 lassign [loop_case positive_feedback {10 {10e6} 0.8e-12 -1} {10 {10e6}}] status figures
 check positive_feedback_fails [expr {$status eq "error"}] "printed $figures"

@@ -209,10 +209,26 @@ step up to 1 ns once every node has settled to 1 uV, and waits for an input to c
 once it has settled at 1 ns. Inputs are latched after each step, so a step never sees an
 input before its time.
 
-The sleep loop is fitted with one pole, which lands at 3 MHz at slow against 64 MHz at tt
-and 224 MHz at fast, and the loop bench's input capacitance in sleep at slow reads
-0.65 pF against 0.75 pF awake. The model's sleep dynamics at slow and its wake waveform
-beyond the fitted time constant are not compared with the transistors.
+The sleep loop is fitted with two poles and the model keeps the lower one: since A3's
+load is switched through transmission gates, the loop's phase at slow leaves a one-pole
+fit above a few MHz (0.104 rms against the bench's 0.1 limit, 0.092 with two poles on the
+extraction). The model's sleep dynamics and its wake waveform beyond the fitted time
+constant are not compared with the transistors.
+
+The low range is modelled as A3 alone: `in` as above with Rf_lo in place of Rf and its own
+input capacitance, one stage of gain a_lo with one pole, the coarse DAC's 64 levels (the
+fine DAC's 0.125 uA at code 32 folded in) and a 1 uA search cell. The bench fits it from
+its own block runs: the low range's loop broken at fb with a double injection
+(bench/model_low.sp, which also takes closed-loop levels at codes 24 to 40), the coarse
+DAC's levels held at the low range's trip point (bench/model_coarse_dac.sp), and a
+30 uA, 5 ns pulse at code 40 (bench/model_pulse_low.sp). Rf_lo and a_lo come from the
+levels near the trip point, and A3's output resistance and pole from the double-injection
+loop gain, which is exact for a one-pole A3. The levels are taken up to code 40 only,
+because at slow `out` moves about a sixth less per code at code 56 than at code 24, and a
+straight line over 24 to 56 missed the pulse's peak by 12 %. The input capacitance is
+read at 100 MHz, where A3's Miller part has fallen with its gain (1.29 pF at 1 MHz,
+0.95 pF at 100 MHz at slow). The bench prints low_peak_error_pct and the model's own
+low-range transimpedance, bandwidth and mean coarse LSB, held by project rows.
 
 
 ## Calibration logic bench and flow
@@ -227,16 +243,29 @@ both orders, thr above 24 and the clamp at code 63, cal_en at reset release, at 
 against the clock and again during a search, sleep requested during the search, a 10 uA,
 10 ns light pulse on each sampling edge of every trial and swept over the search in 5 ns
 steps at three offsets (the behavioural stand-in it replaced swept 2.5 ns steps at six
-offsets, which around the model would take four times as long), and 5 uA and 1 uA pulses after calibration. The whole run takes about
-25,000 clocks, and it stops as a failure past 100,000.
+offsets, which around the model would take four times as long), and 5 uA and 1 uA pulses
+after calibration. The low range adds range changes before any cal_en and before and after
+each range's search, a change and its return inside one search, a change during a search,
+changes while asleep to a searched and an unsearched range, thr and low_gain changing on
+one clock in both directions, eight low-range searches with offsets past the coarse DAC's
+reach, 30 uA and 10 uA pulses at thr = 8 in the low range, an unknown low_gain, and reset
+while in the low range. The whole run takes about 25,500 clocks and 1.14 million model
+steps, about 40 s, and it stops as a failure past 100,000 clocks.
+
+The logic keeps one code register and one searched flag for each range. low_gain passes a
+two-flop synchroniser and is loaded after two equal samples; det_en falls on that clock,
+range_low and the range's code change on the next, and det_en returns two clocks later. A
+range not yet searched since reset is searched then, with cal_done low, once cal_en has
+risen since reset. cal_done otherwise stays high across a change, so it means that the
+selected range holds a searched code and no search is running.
 
 flow/lodtrim_cal.tcl takes the logic through the kit's stock OpenROAD flow at 20 MHz with
 the slang front end, the slow and fast Liberty corners both repaired, a 5 % derate, and
 the clock tree and routing settings that the kit needs here. It then times the final
 database at each corner alone, with the flow's extraction, and bench/flow_figures.tcl
 reads the reports. The asynchronous inputs enter synchronisers, so hold is not checked
-from them. In the CI run the routed logic has 353 cells on 5835 um2, its worst setup slack
-is 14.76 ns at slow and its hold slack 0.31 ns at slow and 0.10 ns at fast (hold repair
-keeps a 0.1 ns margin), with no route, slew, capacitance or fanout violation. The flow
-takes about 3.5 minutes on two cores.
+from them, low_gain among them. With both ranges the routed logic has 464 instances on
+7758 um2 (353 cells on 5835 um2 before), and `make flow` gave a worst slack of 0.351 ns at
+slow and 0.120 ns at fast (hold repair keeps a 0.1 ns margin), with no route, slew,
+capacitance or fanout violation. The flow takes about 3.5 minutes on two cores.
 
