@@ -1346,9 +1346,11 @@ Stretch rows are printed and gate nothing. Figures of the schematics (make schem
     lappend lines "## Timing" ""
     set cal_time [worst_phrase [find_row $rows cal_time] us]
     set wake [worst_phrase [find_row $rows wake] mV]
+    set startup [worst_phrase [find_row $rows startup] ns]
     lappend lines "| event | timing |"
     lappend lines "|---|---|"
     lappend lines "| clk | 20 MHz, 50 ns period |"
+    lappend lines "| start-up | out, ref, vbn and vbp within 10 mV of their final values at most $startup after a 1 us supply ramp ends |"
     lappend lines "| rst_n release | at least 1 us after the supply ramp ends, with no ready counter in the logic |"
     lappend lines "| cal_en | rises at reset release at the earliest |"
     lappend lines "| search | 24 clocks from cal_en to cal_done, three clocks a bit, at most $cal_time in the channel run |"
@@ -1560,7 +1562,7 @@ proc datasheet::main {arguments} {
         noise "Input-referred noise density from the .noise analysis of the noise bench in the high range (solid) and the low range (dashed), with each one's rms figure over 1 to 80 MHz" $view \
         offset "Offset before (open) and after (filled) calibration over the mismatch samples, with the limits of the offset rows" $view \
         channel "The channel run at $first: out and ref, cmp and det, the code b of the selected range, and awake, det_en and range_low" $view \
-        pulse "Smallest 5 ns pulse that sets cmp against thr, with the line thr x 0.25 uA and the limits of the pulse rows" $view \
+        pulse "Smallest pulse of 5 ns flat top with 0.5 ns edges that sets cmp against thr, with the line thr x 0.25 uA and the limits of the pulse rows" $view \
         overload "The 2 mA, 5 ns return of the overload bench and the 5 uA return 50 ns later: the light, `in` against avdd, and `out`" $view \
         model "Pulse response of the real-number model (dashed) against the transistors (solid)" "model against $view transistors"]
     foreach {name caption view} $plan {

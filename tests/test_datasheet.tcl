@@ -489,6 +489,7 @@ check complete_low_parameters_apart [expr {$low_start > [lsearch -glob $datashee
     && $low_start < [lsearch -glob $datasheet_lines "| low_loop_gain |*"]}] $low_start
 check complete_parameter_series [string match "*\n| dac_current_ua_N, N = 0 to 5 | -7.875 to -6.625 | *" $datasheet] "no row for the DAC levels"
 check complete_timing_from_run [string match "*at most 1.16 us at tt in the channel run*" $datasheet] "cal_time not in the timing table"
+check complete_startup_from_run [string match "*at most 64 ns at slow after a 1 us supply ramp ends*" $datasheet] "startup not in the timing table"
 check complete_nothing_missing [expr {[string first missing $datasheet] < 0 && [string first "## Missing" $datasheet] < 0}] "datasheet says missing"
 check complete_readme_table [has_line $readme "| offset | at least -0.6, at most 0.6 | 0.3 uA | slow sample 1 | -0.2 to 0.3, 6 values | pass | extracted | demo_channel |"] $readme
 check complete_readme_kept [expr {[string first "Text after the table." $readme] > 0 && [string first "an old table" $readme] < 0}] $readme
