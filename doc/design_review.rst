@@ -268,3 +268,9 @@ specification's range that no corner covered (R33, R34).
      - The notes quote the bias current and the onset at each corner and crossing with
        the run that made them (make clamp-curves and make crossings).
      - doc/design_notes.md, Input clamp; doc/crossings.md
+   * - R35
+     - The documents described the core before the low range. In extracted whole-channel
+       transients avdd drops never set det but left 4.7 mV of margin at fast, not 11.
+     - minor
+     - Tables regenerated from a clean run, README corrected.
+     - README, datasheet
