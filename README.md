@@ -267,8 +267,8 @@ Limits of use:
   bandwidth to 98 MHz at fast, the 5 ns pulse threshold at thr = 24 to 0.7 uA above
   6 uA, and the psrr to 0.45 V/V at 30 MHz and 1.05 V/V at 100 MHz. The low range's
   switches add capacitance at `in`, which raises the psrr (psrr rows), so expect a larger
-  photodiode to raise it further. Keep the photodiode near 0.5 pF, or resize the capacitor to
-  about 0.6 times the photodiode's capacitance.
+  photodiode to raise it further. Keep the photodiode near 0.5 pF, or resize the
+  capacitor to about 0.6 times the photodiode's capacitance.
 - A search taken while light falls on the photodiode keeps a trial bit only when two
   samples of `cmp` half a clock apart both read 1, so a single pulse of cmp shorter than
   25 ns leaves the result unchanged. cmp outlasts the light that sets it, so a shorter

@@ -110,9 +110,9 @@ signoff/pending, which CI prints.
 
 ## CI wall time
 
-`.ci/run` installs Tcl, tcllib, make and gnuplot from Debian, prints signoff/pending, builds
-the logic image and the core's GDS, and runs `make typ` beside `make test`. In the run
-above it took 1573 s in all: about 7 s for the packages (already installed on the
+`.ci/run` installs Tcl, tcllib, make and gnuplot from Debian, prints signoff/pending,
+builds the logic image and the core's GDS, and runs `make typ` beside `make test`. In the
+run above it took 1573 s in all: about 7 s for the packages (already installed on the
 machine), the logic image and the GDS, 380 s for `make typ` beside the tests, about 200 s
 for the project's own tests, 1355 s for signoff/lodtrim.toml (942 s of benches, 413 s of
 planted faults) and 12 s for signoff/tia_core.toml. The channel bench took about 6 min at
