@@ -177,9 +177,11 @@ proc draw_row {name placed base} {
                 set rail $net
             }
         }
-        # Where the pitch allows, the stub is 0.45 um wide, 0.9 mA at the kit's
-        # 2 mA/um. A bare device keeps 0.2 um, for less coupling between its strips.
-        set stub [expr {$pitch >= 680 && $device ni $bare ? 450 : 200}]
+        # Where the pitch allows, the stub is wide: at most 0.45 um, and 0.24 um
+        # from the next, the kit's space beside a line wider than 0.39 um. At a
+        # 0.68 um pitch that is 0.44 um, 0.88 mA at the kit's 2 mA/um. A bare
+        # device keeps 0.2 um, for less coupling between its strips.
+        set stub [expr {$pitch >= 680 && $device ni $bare ? min(450, $pitch - 240) : 200}]
         for {set index 0} {$index <= $nf} {incr index} {
             set x [expr {$strip0 + $index * $pitch}]
             set net [expr {$index % 2 ? $odd : $even}]

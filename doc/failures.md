@@ -475,3 +475,14 @@ range, drew about 124 uA. With them cut off at their degeneration rails in the h
 (their gates stay on the bias lines) the ratio was still 0.504, because the clamp's sink
 had grown from about 54 to 60 uA. At 50 uA it is 0.494 at slow and 0.496 at ss with bcs
 passives (channel run, extracted), about where it stood before the low range (0.487).
+
+## Metal2 stubs 0.23 um apart beside wide lines
+
+The source and drain stubs of the devices with a 0.68 um finger pitch were drawn 0.45 um
+wide, which left 0.23 um between neighbours over runs of several um. The kit's rule for
+Metal(n) beside a line wider than 0.39 um over a run of more than 1 um asks for 0.24 um:
+54 places on Metal2. The sign-off DRC run, and the kit's KLayout deck run in full, report
+none of them. The stubs are now at most 0.45 um and keep 0.24 um from the next, 0.44 um
+(0.88 mA at the kit's 2 mA/um) at that pitch. A flat space check run outside the project
+on the merged Metal2 of the GDS drawn now, at 0.24 um over runs of more than 1 um beside
+shapes wider than 0.39 um, found none.
