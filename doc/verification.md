@@ -5,7 +5,7 @@
 Every figure of the README's results table and of doc/datasheet.md comes from one run of
 `.ci/run` in a fresh clone of the committed design, with the low range drawn into the core
 (git clone into a folder beside the project's own, an empty HOME, CI=true), followed by
-`make datasheet` in that clone. It exited 0 after 1573 s on 8 cores, with nothing else
+`make datasheet` in that clone. It exited 0 after 2571 s on 8 cores, with no other job
 running on the machine.
 
 - `make typ` drew the core from its script and ran the whole channel at tt on the
@@ -18,10 +18,10 @@ running on the machine.
   (306, 226 and 320 fF at code 63 at tt, slow and fast against its own 20 fF budget).
 - `signoff run signoff/lodtrim.toml` ended SIGNOFF PASS: 56 of 56 rows met on the
   extracted core, the model and the routed logic, in both ranges, and all seven planted
-  faults caught. Its benches took 942 s and its faults 413 s.
+  faults caught. Its benches took 1587 s and its faults 672 s.
 - `signoff run signoff/tia_core.toml` ended SIGNOFF PASS: DRC clean, LVS matched (84
   devices and 9 ports, with Rf2, the range and cancellation switches and A3's gated load
-  in the core), core_bandwidth met at the three corners (129 MHz at fast), the layout
+  in the core), core_bandwidth met at the three corners (128.5 MHz at fast), the layout
   fault caught.
 
 Planted faults, each a patch that signoff applies to a copy:
@@ -36,6 +36,14 @@ Planted faults, each a patch that signoff applies to a copy:
 | bias_diode_half_units | the bias block's NMOS reference diode with 40 fingers in place of 80 | model_lsb, 0.310 uA at fast |
 | either_sample_keeps_bit | one sample of `cmp` keeps a trial bit | rtl_bench, 13 cases |
 | range_keeps_old_code | the threshold add reads the code of the range selected before the clock | rtl_bench, 8 cases |
+
+Outside CI, run for this record on the core's GDS built from the same layout script:
+- A flat space check, not part of the project, of the merged Metal2 for the kit's rule
+  beside lines wider than 0.39 um found no two shapes closer than 0.24 um over a run of
+  more than 1 um where one of them is wider than 0.39 um. The kit's KLayout deck, as the
+  sign-off runs it and run alone with every table but density, reports no such place
+  here, but it also passes a GDS of this core with 0.45 um stubs 0.23 um apart, so it
+  does not stand as a check of that rule here.
 
 Outside CI, and not rerun for this record:
 - `make crossings` was last run on the core before the low range. doc/crossings.md holds
@@ -77,10 +85,10 @@ Not run:
 The figures below are from the same run, on the extracted core.
 
 The drawn core passes DRC in the kit's KLayout deck and LVS in netgen, and measures
-86.8 x 114.9 um (9972 um2). Magic extracts 872 fF of wiring capacitance, of which 68 fF
-is on `in` and 50 fF on `out`.
+86.8 x 114.9 um (9972 um2). Magic extracts 869 fF of wiring capacitance, of which 68 fF
+is on `in` and 49 fF on `out`.
 
-The offset before calibration over the 60 samples lies between -0.48 and +0.81 uA, and
+The offset before calibration over the 60 samples lies between -0.48 and +0.77 uA, and
 after it between -0.128 and +0.122 uA. In the low range it lies between -1.06 and
 +0.94 uA after calibration. The loop gain is 11.5 to 14.4 with its crossover at 79 to
 85 MHz, and the input capacitance seen by the photodiode current, the photodiode's own
@@ -98,12 +106,12 @@ output is within 0.009 mV of its quiescent value 20 ns after wake-up, and 50 ns 
 range change it is within 3.1 mV of its new dark level.
 
 For a 2 mA, 5 ns return the overload bench gives `in` 32 / 64 / 96 mV below avdd, det
-7.3 / 4.2 / 3.2 ns longer than the light and recovery within 6.0 ns at slow / tt / fast.
-For the 2 mA return in sleep `in` stays 23 / 46 / 72 mV below avdd. In the low range the
-overload_low bench gives `in` at least 23 mV below avdd, det at most 4.1 ns longer than
-the light and recovery within 6.6 ns. psrr at 30 MHz is 0.106 / 0.129 / 0.196 V/V and at
-100 MHz 0.30 / 0.37 / 0.53 V/V at tt / slow / fast in the high range, and at most 0.14
-and 0.38 V/V in the low range.
+7.3 / 4.2 / 3.2 ns longer than the light and recovery in 6.0 / 5.7 / 5.4 ns at slow / tt /
+fast. For the 2 mA return in sleep `in` stays 23 / 46 / 72 mV below avdd. In the low
+range the overload_low bench gives `in` at least 23 mV below avdd, det at most 4.1 ns
+longer than the light and recovery within 6.6 ns. psrr at 30 MHz is 0.106 / 0.129 /
+0.196 V/V and at 100 MHz 0.30 / 0.37 / 0.53 V/V at tt / slow / fast in the high range,
+and at most 0.14 and 0.38 V/V in the low range.
 
 Rows that are not met, or whose part is not built, are listed with their reasons in
 signoff/pending, which CI prints.
@@ -112,8 +120,9 @@ signoff/pending, which CI prints.
 
 `.ci/run` installs Tcl, tcllib, make and gnuplot from Debian, prints signoff/pending,
 builds the logic image and the core's GDS, and runs `make typ` beside `make test`. In the
-run above it took 1573 s in all: about 7 s for the packages (already installed on the
-machine), the logic image and the GDS, 380 s for `make typ` beside the tests, about 200 s
-for the project's own tests, 1355 s for signoff/lodtrim.toml (942 s of benches, 413 s of
-planted faults) and 12 s for signoff/tia_core.toml. The channel bench took about 6 min at
-tt on one thread.
+run above it took 2571 s in all: about 20 s for the packages (already installed on the
+machine), the logic image and the GDS, 590 s for `make typ` beside the tests, about 260 s
+for the project's own tests, 2259 s for signoff/lodtrim.toml (1587 s of benches, 672 s of
+planted faults) and 28 s for signoff/tia_core.toml. The channel bench took about 10 min at
+tt on one thread, beside the tests. The times are read from the run's log and the times
+of the files it wrote.
