@@ -481,8 +481,8 @@ passives (channel run, extracted), about where it stood before the low range (0.
 The source and drain stubs of the devices with a 0.68 um finger pitch were drawn 0.45 um
 wide, which left 0.23 um between neighbours over runs of several um. The kit's rule for
 Metal(n) beside a line wider than 0.39 um over a run of more than 1 um asks for 0.24 um:
-54 places on Metal2. The sign-off DRC run, and the kit's KLayout deck run in full, report
-none of them. The stubs are now at most 0.45 um and keep 0.24 um from the next, 0.44 um
-(0.88 mA at the kit's 2 mA/um) at that pitch. A flat space check run outside the project
-on the merged Metal2 of the GDS drawn now, at 0.24 um over runs of more than 1 um beside
-shapes wider than 0.39 um, found none.
+54 places on Metal2. Neither the sign-off's DRC nor the kit's KLayout deck, run alone with
+every table but density, flagged any of them. The stubs are now at most 0.45 um and keep
+0.24 um from the next, 0.44 um (0.88 mA at the kit's 2 mA/um) at that pitch. A flat space
+check run outside the project on the merged Metal2 of the GDS drawn now, at 0.24 um over
+runs of more than 1 um beside shapes wider than 0.39 um, found none.
